@@ -1,0 +1,39 @@
+# Build and test targets
+
+.PHONY: all test
+all: logic
+
+# Unit tests of the measurement code, then the logic testbenches
+test: logic
+	python3 -m pytest -q tests
+	$(MAKE) logic-test
+
+# ---- logic: clock generator and DAC driver -------------------------------
+
+KIT_CELLS ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_stdcell.v
+KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC_BUILD := build/logic
+LOGIC_BLOCKS := clockgen dac_driver
+
+# abc hangs where TERM is unset or dumb and TMPDIR is long
+YOSYS := TMPDIR=/tmp TERM=xterm yosys -q
+
+.PHONY: logic logic-test logic-clean
+logic: $(LOGIC_BLOCKS:%=$(LOGIC_BUILD)/%.spice)
+
+$(LOGIC_BUILD)/sg13g2_blackbox.v: logic/blackbox.py $(KIT_SPICE) $(KIT_VERILOG)
+	python3 logic/blackbox.py $(KIT_SPICE) $(KIT_VERILOG) $@
+
+$(LOGIC_BUILD)/%.spice: rtl/%.sv logic/synth.tcl $(LOGIC_BUILD)/sg13g2_blackbox.v
+	$(YOSYS) -l $(LOGIC_BUILD)/$*.log -p "tcl logic/synth.tcl $* $< $(LOGIC_BUILD)/sg13g2_blackbox.v $(KIT_LIBERTY) $@"
+	@echo "logic: $@ written, $$(grep -c ' sg13g2_' $@) cells"
+
+logic-test:
+	KIT_VERILOG=$(KIT_VERILOG) sh logic/run_tests.sh
+
+logic-clean:
+	rm -rf $(LOGIC_BUILD)
+
+# ---- end of logic ---------------------------------------------------------

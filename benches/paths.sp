@@ -1,0 +1,31 @@
+* First integrator, path A against path B
+.include int1_fixture.sp
+
+* Input: +0.5 V differential for every path A sample, -0.5 V for every path B sample
+.param swing=0.25
+vinp inp_source 0 pulse({vcm-swing} {vcm+swing} 60n 200p 200p {50n-200p} 100n)
+vinn inn_source 0 pulse({vcm+swing} {vcm-swing} 60n 200p 200p {50n-200p} 100n)
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+* Code 2 throughout, so the DAC adds nothing
+vt0 t0_source 0 {vdd}
+vt1 t1_source 0 {vdd}
+vt2 t2_source 0 0
+vt3 t3_source 0 0
+rt0 t0_source t0 50
+rt1 t1_source t1 50
+rt2 t2_source t2 50
+rt3 t3_source t3 50
+
+.save v(x1p) v(x1n)
+.tran 0.05n 910n 0 5n uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage totcputime
+wrdata paths.txt v(x1p) v(x1n)
+.endc
+.end

@@ -1,0 +1,28 @@
+* Modulator with a -3 dBFS sine, 1024 output samples
+.include fixture.sp
+
+* Coherent input, bin 5 of 1024 samples at 20 MS/s, 0.566 V differential peak
+.param fin={5*20e6/1024} amplitude=0.2828
+vinp inp_source 0 sin({vcm} {amplitude} {fin})
+vinn inn_source 0 sin({vcm} {-amplitude} {fin})
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+.save v(t0) v(t1) v(t2) v(t3) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n)
+.tran 0.1n 52.9u 0 5n uic
+
+* Power over the record, all pins that draw from the bench
+.meas tran supply_current avg i(vdd) from=1.65u to=52.85u
+.meas tran refp_current avg i(vrp) from=1.65u to=52.85u
+.meas tran refn_current avg i(vrn) from=1.65u to=52.85u
+.meas tran cm_current avg i(vcm) from=1.65u to=52.85u
+.meas tran power_mw param='-1e3*(vdd*supply_current + vrefp*refp_current + vrefn*refn_current + vcm*cm_current)'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage totcputime
+wrdata sine.txt v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
+.endc
+.end

@@ -1,0 +1,29 @@
+import numpy as np
+import pytest
+
+from measure import reset, wave
+
+
+def test_release_time_and_single_edge():
+    time = np.linspace(0, 1e-6, 1001)
+    level = np.where(time > 450e-9, 1.2, 0.0)
+    assert reset.release_time(time, level, 1.2) == pytest.approx(450e-9, abs=1.1e-9)
+    twice = np.where((time > 300e-9) & (time < 400e-9) | (time > 600e-9), 1.2, 0.0)
+    with pytest.raises(wave.WaveError):
+        reset.release_time(time, twice, 1.2)
+
+
+def test_worst_common_mode_in_both_orders():
+    time = np.linspace(0, 1e-6, 101)
+    for offsets in ((0.010, 0.030, 0.0), (0.030, 0.010, 0.0), (0.0, -0.020, 0.005)):
+        columns = {"time": time, "v(xdut.vcmlo)": np.full(101, 0.3)}
+        for name, offset in zip(reset.INTEGRATORS, offsets):
+            columns[f"v(xdut.{name}.vgp)"] = np.full(101, 0.3 + offset + 0.1)
+            columns[f"v(xdut.{name}.vgn)"] = np.full(101, 0.3 + offset - 0.1)
+        assert reset.worst_common_mode_mv(columns, 500e-9) == pytest.approx(max(map(abs, offsets)) * 1e3)
+
+
+def test_missing_node_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(KeyError):
+        reset.worst_common_mode_mv({"time": time, "v(xdut.vcmlo)": time}, 5e-7)
