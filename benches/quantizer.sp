@@ -1,6 +1,6 @@
 Quantizer: summer, ladder and four comparators
 
-* Supplies and references
+* Supply the block
 vdd vdd 0 {vdd}
 vrefp vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 50
@@ -9,8 +9,9 @@ rrefn vrefn_s vrefn 50
 vcm vcm_s 0 {vcm}
 rcm vcm_s vcm 100
 
-* Phases: p1 and p2 high for 47.5 ns with 2.5 ns gaps, latch 2 ns in each gap
-* The first half period (p2) only clears set A and is not judged.
+* Drive the phases
+* p1 and p2 are high for 47.5 ns with 2.5 ns gaps, and latch is high for 2 ns
+* in each gap. The first half period (p2) only clears set A and is not judged.
 vp1 p1_s 0 pulse(0 {vdd} 50n 150p 150p 47.35n 100n)
 rp1 p1_s p1 100
 vp1b p1b_s 0 pulse({vdd} 0 50n 150p 150p 47.35n 100n)
@@ -22,8 +23,12 @@ rp2b p2b_s p2b 100
 vlatch latch_s 0 pulse(0 {vdd} 47.8n 150p 150p 1.85n 50n)
 rlatch latch_s latch 100
 
-* Sum inputs, one value a sample, changed 1 ns into the phase
-* Each side is vcm plus or minus half the differential value, through 1 kOhm.
+* Drive the sum inputs
+* Each input takes one value a sample, changed 1 ns into the phase. A side is
+* vcm plus or minus half the differential value, through 1 kOhm. Odd samples
+* go to set A and even ones to set B. Samples 1 to 8 (X of +-0.5 V and 0) give
+* gain and memory, 9 to 12 put X on either side of each threshold, 13 to 16
+* check the sign of x1, x2 and w3 in both sets, and 17 and 18 add all four.
 vincm incm 0 {vcm}
 vxp xp_s incm pwl(0 0 51n 0 51.15n 0.25 101n 0.25 101.15n 0 151n 0 151.15n -0.25 201n -0.25 201.15n 0 301n 0 301.15n 0.25 351n 0.25 351.15n 0 401n 0 401.15n -0.25 451n -0.25 451.15n 0.35 501n 0.35 501.15n -0.35 551n -0.35 551.15n -0.05 601n -0.05 601.15n 0.05 651n 0.05 651.15n 0 851n 0 851.15n 0.2)
 rxp xp_s xp 1k
@@ -50,7 +55,7 @@ xcomp1 sp sn rl1 rh1 latch t1 tb1 vdd 0 comparator
 xcomp2 sp sn rh1 rl1 latch t2 tb2 vdd 0 comparator
 xcomp3 sp sn rh2 rl2 latch t3 tb3 vdd 0 comparator
 
-* Logic load on every comparator output
+* Load every comparator output with the logic that follows
 ct0 t0 0 30f
 ctb0 tb0 0 30f
 ct1 t1 0 30f
@@ -60,7 +65,7 @@ ctb2 tb2 0 30f
 ct3 t3 0 30f
 ctb3 tb3 0 30f
 
-* Delay probe: a fifth comparator with +5 mV and -5 mV on alternate samples
+* Probe the delay with a fifth comparator, +5 mV and -5 mV on alternate samples
 vprobep probep_s incm pwl(0 -2.5m 51n -2.5m 51.15n 2.5m 101n 2.5m 101.15n -2.5m 151n -2.5m 151.15n 2.5m 201n 2.5m 201.15n -2.5m)
 vproben proben_s incm pwl(0 2.5m 51n 2.5m 51.15n -2.5m 101n -2.5m 101.15n 2.5m 151n 2.5m 151.15n -2.5m 201n -2.5m 201.15n 2.5m)
 rprobep probep_s probep 1k
@@ -73,17 +78,19 @@ cpoutb poutb 0 30f
 .option method=gear reltol=1e-4
 
 .control
-save v(vdd) v(latch) v(sp) v(sn) v(t0) v(t1) v(t2) v(t3) v(pout) v(rh2) v(rh1) v(rl1) v(rl2) i(vrefp)
+save v(vdd) i(vdd) v(latch) v(sp) v(sn) v(t0) v(t1) v(t2) v(t3) v(pout) v(rh2) v(rh1) v(rl1) v(rl2) i(vrefp)
 tran 20p 1000n 0 50p
 
-* Read the probe delay on two rising and two falling decisions
-let half = v(vdd)[0]/2
+* Set the logic threshold
+let half = v(vdd)[0] / 2
+
+* Measure the probe delay on two rising and two falling decisions
 meas tran dr1 trig v(latch) val=$&half rise=2 targ v(pout) val=$&half rise=1 td=95n
 meas tran df1 trig v(latch) val=$&half rise=3 targ v(pout) val=$&half fall=1 td=145n
 meas tran dr2 trig v(latch) val=$&half rise=4 targ v(pout) val=$&half rise=1 td=195n
 meas tran df2 trig v(latch) val=$&half rise=5 targ v(pout) val=$&half fall=1 td=245n
 compose delays values $&dr1 $&df1 $&dr2 $&df2
-let delay = vecmax(delays)
+let delay_ns = vecmax(delays) * 1e9
 
 * Read the held sum just before each latch edge
 let sumdiff = v(sp) - v(sn)
@@ -103,49 +110,52 @@ meas tran held8 find sumdiff at=447.75n
 let memory = (held2 - held4) / (held1 - held3)
 let gain_a = ((held1 - held3) - memory * (held0 - held2)) / 1.0
 let gain_b = ((held6 - held8) - memory * (held5 - held7)) / 1.0
+let gain = (gain_a + gain_b) / 2
 
-* Read the ladder
+* Read the ladder taps and current
 meas tran vh2 find v(rh2) at=90n
 meas tran vh1 find v(rh1) at=90n
 meas tran vl1 find v(rl1) at=90n
 meas tran vl2 find v(rl2) at=90n
 meas tran iref find i(vrefp) at=90n
+let ladder_gain = (vh1 - vl1) / 0.2
+let ladder_gain_outer = (vh2 - vl2) / 0.6
+let gain_error_pct = 100 * (gain / ladder_gain - 1)
+let ladder_ua = -iref * 1e6
 
-* Read the code of every sample 20 ns after its decision
+* Average the supply power over the judged samples
+* This counts the probe too, one comparator in five.
+meas tran isupply avg i(vdd) from=50n to=950n
+let supply_uw = -isupply * v(vdd)[0] * 1e6
+
+* Print the analog figures
+echo "gain = $&gain"
+echo "gain_a = $&gain_a"
+echo "gain_b = $&gain_b"
+echo "memory = $&memory"
+echo "ladder_gain = $&ladder_gain"
+echo "ladder_gain_outer = $&ladder_gain_outer"
+echo "gain_error_pct = $&gain_error_pct"
+echo "delay_ns = $&delay_ns"
+echo "ladder_ua = $&ladder_ua"
+echo "supply_uw = $&supply_uw"
+
+* Sample the code 20 ns after each decision on a 20 ps grid
+set threshold = "$&half"
+linearize v(t0) v(t1) v(t2) v(t3)
 compose expected values 3 2 1 2 2 3 2 1 4 0 2 2 3 1 3 1 4 3
 let correct = 0
 let k = 1
 while k <= 18
-  let when = 50n * (k + 1) + 20n
-  meas tran c0 find v(t0) at=$&when
-  meas tran c1 find v(t1) at=$&when
-  meas tran c2 find v(t2) at=$&when
-  meas tran c3 find v(t3) at=$&when
-  let code = (c0 gt half) + (c1 gt half) + (c2 gt half) + (c3 gt half)
+  let index = (50n * (k + 1) + 20n) / 20p
+  let code = (v(t0)[index] gt $threshold) + (v(t1)[index] gt $threshold) + (v(t2)[index] gt $threshold) + (v(t3)[index] gt $threshold)
   let wanted = expected[k - 1]
   let correct = correct + (code eq wanted)
   echo "sample $&k code $&code expected $&wanted"
   let k = k + 1
 end
-
-* Print the figures
 let errors = 18 - correct
-let gain = (gain_a + gain_b) / 2
-let ladder_gain = (vh1 - vl1) / 0.2
-let ladder_gain_outer = (vh2 - vl2) / 0.6
-let gain_error_pct = 100 * (gain / ladder_gain - 1)
-let delay_ns = delay * 1e9
-let ladder_ua = -iref * 1e6
-echo "gain = $&gain"
-echo "gain_a = $&gain_a"
-echo "memory = $&memory"
-echo "gain_b = $&gain_b"
-echo "ladder_gain = $&ladder_gain"
-echo "ladder_gain_outer = $&ladder_gain_outer"
-echo "gain_error_pct = $&gain_error_pct"
 echo "code_errors = $&errors"
-echo "delay_ns = $&delay_ns"
-echo "ladder_ua = $&ladder_ua"
 .endc
 
 .end

@@ -22,8 +22,11 @@ xsinap bap p1d inap vss sg13_lv_nmos w=1u l=0.13u $ input switch, a quarter of t
 xsipap bap p1db inap vdd sg13_lv_pmos w=2u l=0.13u $ PMOS twice the NMOS for hole mobility
 xsinan ban p1d inan vss sg13_lv_nmos w=1u l=0.13u
 xsipan ban p1db inan vdd sg13_lv_pmos w=2u l=0.13u
-xshan bap p2d ban vss sg13_lv_nmos w=1u l=0.13u $ bottom plates shorted while integrating, so no common-mode charge moves
-xshap bap p2db ban vdd sg13_lv_pmos w=2u l=0.13u $ the shorted plates sit near 0.6 V, where the NMOS alone is weak at ss_cold
+* Bottom plates go to vcm while integrating, so each transfer also pulls the virtual-ground common mode to vcmlo
+xsrnap bap p2d vcm vss sg13_lv_nmos w=1u l=0.13u $ vcm switch, Vgs is only 0.48 V at ss_cold
+xsrpap bap p2db vcm vdd sg13_lv_pmos w=2u l=0.13u $ PMOS half carries the switch near 0.6 V
+xsrnan ban p2d vcm vss sg13_lv_nmos w=1u l=0.13u
+xsrpan ban p2db vcm vdd sg13_lv_pmos w=2u l=0.13u
 xstap tap p1 vcmlo vss sg13_lv_nmos w=1u l=0.13u $ top plate to vcmlo while sampling
 xstan tan p1 vcmlo vss sg13_lv_nmos w=1u l=0.13u
 xsvap tap p2 vgn vss sg13_lv_nmos w=2u l=0.13u $ virtual-ground switch, about 600 Ohm against 0.1 pF
@@ -36,8 +39,10 @@ xsinbp bbp p2d inbp vss sg13_lv_nmos w=1u l=0.13u
 xsipbp bbp p2db inbp vdd sg13_lv_pmos w=2u l=0.13u
 xsinbn bbn p2d inbn vss sg13_lv_nmos w=1u l=0.13u
 xsipbn bbn p2db inbn vdd sg13_lv_pmos w=2u l=0.13u
-xshbn bbp p1d bbn vss sg13_lv_nmos w=1u l=0.13u
-xshbp bbp p1db bbn vdd sg13_lv_pmos w=2u l=0.13u
+xsrnbp bbp p1d vcm vss sg13_lv_nmos w=1u l=0.13u
+xsrpbp bbp p1db vcm vdd sg13_lv_pmos w=2u l=0.13u
+xsrnbn bbn p1d vcm vss sg13_lv_nmos w=1u l=0.13u
+xsrpbn bbn p1db vcm vdd sg13_lv_pmos w=2u l=0.13u
 xstbp tbp p2 vcmlo vss sg13_lv_nmos w=1u l=0.13u
 xstbn tbn p2 vcmlo vss sg13_lv_nmos w=1u l=0.13u
 xsvbp tbp p1 vgn vss sg13_lv_nmos w=2u l=0.13u

@@ -1,13 +1,13 @@
 * Quantizer reference ladder
 .subckt ladder vrefp vrefn rh2 rh1 rl1 rl2 vss
 
-* The string is 19 equal rppd units: 8 above rh2, one each between the four
-* taps, 8 below rl2. A unit drops 0.8 V / 19 = 42.1 mV, so rh1 - rl1 = 0.2 g
+* The string is 19 equal rppd units, 8 above rh2, one between each pair of
+* taps and 8 below rl2. A unit drops 0.8 V / 19 = 42.1 mV, so rh1 - rl1 = 0.2 g
 * and rh2 - rl2 = 0.6 g with g = 4/19 = 0.2105, the summer gain. Equal units
 * keep the ratios exact over process and temperature, and the taps stay
 * symmetric about 0.6 V.
-* One unit is w=1u l=9u, 2.38 kOhm at tt, so the string draws 17.7 uA
-* (16 to 20 uA over the resistor corners).
+* One unit is w=1u l=9u, about 2.4 kOhm, so the string draws 17.6 uA at tt
+* and 16.2 to 19.7 uA at ss_cold and ff_cold (quantizer testbench, schematic).
 
 * Upper eight units
 * Unit segment, identical to every other unit
@@ -54,9 +54,9 @@ xr18 nl6 nl7 vss rppd w=1u l=9u
 xr19 nl7 vrefn vss rppd w=1u l=9u
 
 * Tap decoupling
-* The reference pairs draw charge from the taps at every latch edge. 0.5 pF
-* holds that step under 2 mV, and with the 11 kOhm tap resistance it recovers
-* in 5.5 ns, well inside a sample.
+* The reference gates draw a little charge from the taps at every latch edge.
+* 0.5 pF against the 11 kOhm tap resistance settles it with a 5.5 ns time
+* constant, well inside a sample.
 * 18.2 um square is 0.5 pF
 xc_rh2 rh2 vss cap_cmim w=18.2u l=18.2u
 * 18.2 um square is 0.5 pF

@@ -42,7 +42,7 @@ def main():
     wave.report("vg_cm_mv", worst_common_mode_mv(columns, released + HALF_PERIOD))
 
     # Read every sample from the fourth after release; each must be a clean thermometer code
-    first = int(np.ceil((released - FIRST_RISE) / HALF_PERIOD)) + VALID_AFTER
+    first = int(np.ceil((released - FIRST_RISE) / HALF_PERIOD - 0.01)) + VALID_AFTER
     times = codes.instants(FIRST_RISE, HALF_PERIOD, CHECKED, skip=first)
     found = codes.sample(columns, times, vdd)
     wave.report("first_codes_mean_fs", float(codes.to_full_scale(found).mean()))

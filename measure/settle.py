@@ -39,8 +39,8 @@ FULL_SCALE_STEP = 0.8
 
 def phases(time, level, vdd):
     """(start, end) of every complete high interval of a phase: from its rise through half the supply to the
-    last instant before its fall at 90% of the supply, when the switches it drives begin to open."""
-    high, on = level > vdd / 2, level > 0.9 * vdd
+    last instant before its fall at 98% of the supply, when the switches it drives begin to open."""
+    high, on = level > vdd / 2, level > 0.98 * vdd
     rises = [time[index + 1] for index in np.nonzero(~high[:-1] & high[1:])[0]]
     ends = [time[index] for index in np.nonzero(on[:-1] & ~on[1:])[0]]
     return [(rise, min(end for end in ends if end > rise)) for rise in rises if any(end > rise for end in ends)]

@@ -1,0 +1,30 @@
+# Design notes
+
+Each design failure met on the way, with its cause and the fix. Figures come from schematic runs at the corner named.
+
+## OTAs and bias
+
+- **Loop bench virtual grounds moved by volts.** The 1 TOhm DC feedback path could not carry the gate leakage of the input pair (about 15 pA), so the operating point was far off. The DC path is 100 MOhm, which still sits decades below the loop's lowest pole.
+- **CMFB control floated in the AC bench.** With the phases held static, the switched CMFB has no DC level. The bench sets cmo to vbn plus the output common-mode error through 100 MOhm, which is what the clocked network settles to.
+- **CMFB sign.** A non-inverting switched-capacitor CMFB acting on a PMOS-input stage with NMOS loads closes a positive loop. The control reaches the first stage through an inverting mirror.
+- **CMFB on the second-stage sources.** The first version gave a common-mode phase margin of 29 to 55 degrees, because the loop skipped the Miller pole and met the first-stage sense pole. The CMFB now acts on the first stage, so the Miller capacitors compensate both loops.
+- **Common-mode loop phase rose by 180 degrees.** The input pair's common-mode gain through the tail's output resistance closed a positive loop through the integrating capacitors. Common-mode loads were added and the tail lengthened to 1 um.
+- **Gain stuck at 54 to 55 dB.** The NMOS Early voltage of this process is 2 to 5 V even at L = 2 um. A small cross-coupled NMOS pair on the first stage cancels 32 to 54% of its output conductance (never 100% at any corner, so the stage cannot latch).
+- **vcmlo rose to 0.33 V at ss_cold.** Made from I times R, it moved the wrong way for the tail's headroom. It is now 0.23 of vdd from an rppd divider, buffered by a replica-biased follower.
+
+## Logic
+
+- **Operating point of the phase generator.** Newton's first plain iteration on the long phase loop returned NaN. The modulator benches start from zero instead (below).
+- **Yosys wrote no `.subckt` with `-top`.** The top attribute is removed and `-top` dropped.
+- **Bus nets became `hold2.3` names and zero-volt jumpers.** The delay chain is wired with scalar nets.
+- **Gap of 1.05 ns at tt.** Each feedback path now has four dlygate4sd3 cells.
+- **Complement skew of 106 ps.** An inv_2 drove an inv_16. The complement stages are now inv_4 and inv_8.
+- **Latch window margin of 33 ps.** The latch clock is now an a22oi window that rises two stages after a phase falls and falls one delay cell before the next phase.
+
+## Integrators and the modulator
+
+- **No operating point for the modulator.** Every virtual ground of a switched-capacitor integrator has no DC path, and the phase generator and the comparator latches have several states, so gmin and source stepping failed. The modulator benches power up from zero (`uic`, supply, references and bias ramped over 50 ns), as the chip does, and release reset at 450 ns.
+- **173 s of CPU per simulated microsecond.** ngspice caps the time step at the `.tran` output step, so a 0.1 ns step forced 13 points a nanosecond. An explicit maximum step of 5 ns gave 107 s per microsecond at tt.
+- **Integrator sign inverted.** The p-side sampling capacitors were switched into the virtual ground whose CI feeds back from outn. The bottom plate falling to its DAC level draws charge from that node, which raises the output on the other side of CI, so x1 came out as -(X - Y). The p side now integrates into vgn.
+- **Settling read 48 ns at tt.** The window ended where the phase had already fallen to 90%, after the switches began to inject charge. The window now ends while the phase is still above 98% of the supply, and the same run reads 17.7 ns.
+- **Virtual-ground common mode of the second integrator and the fs/2 section near 0.59 V.** Their bottom plates were shorted together while integrating, which moves no common-mode charge, so nothing pulled the virtual grounds back to vcmlo after power-up. The bottom plates now go to vcm, and each transfer halves the common-mode error.
