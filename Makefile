@@ -1,7 +1,15 @@
 # Build and test targets
 
-.PHONY: all test
+.PHONY: all test sine signoff
 all: logic
+
+# Main job: the modulator with a -3 dBFS sine at the typical corner
+sine: logic
+	signoff sim signoff/dsmod.toml sine --corner tt -j 1
+
+# Whole sign-off, as CI runs it
+signoff: logic
+	signoff run signoff/dsmod.toml
 
 # Unit tests of the measurement code, then the logic testbenches
 test: logic

@@ -1,6 +1,5 @@
 """DC bench: the modulator at two DC inputs, mean code over 200 clock cycles."""
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -50,10 +49,11 @@ def run(name, input_fs, folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"dc: running {len(INPUTS)} inputs at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
-    with concurrent.futures.ThreadPoolExecutor(len(INPUTS)) as pool:
-        runs = {name: pool.submit(run, name, value, folder) for name, value in INPUTS.items()}
-        results = {name: future.result() for name, future in runs.items()}
+    # Run the inputs one after the other, so that the bench takes one core as signoff expects
+    results = {}
+    for name, value in INPUTS.items():
+        print(f"dc: input {value:+.2f} FS at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr)
+        results[name] = run(name, value, folder)
     errors = []
     for name, (path, cpu, wall) in results.items():
         columns = wave.read(path, ["time", *codes.BITS])

@@ -1,10 +1,11 @@
 * First integrator, path A against path B
 .include int1_fixture.sp
 
-* Input: +0.5 V differential for every path A sample, -0.5 V for every path B sample
-.param swing=0.25
-vinp inp_source 0 pulse({vcm-swing} {vcm+swing} 60n 200p 200p {50n-200p} 100n)
-vinn inn_source 0 pulse({vcm+swing} {vcm-swing} 60n 200p 200p {50n-200p} 100n)
+* Input: +0.25 V differential for two samples (one a path), then -0.25 V for two, so that the
+* offset of the OTA cancels out of each path's gain
+.param swing=0.125
+vinp inp_source 0 pulse({vcm-swing} {vcm+swing} 75n 200p 200p {100n-200p} 200n)
+vinn inn_source 0 pulse({vcm+swing} {vcm-swing} 75n 200p 200p {100n-200p} 200n)
 rinp inp_source inp 100
 rinn inn_source inn 100
 

@@ -17,14 +17,27 @@ def phase_ends(count=PHASES, first=FIRST_PHASE_END):
     return first + HALF_PERIOD * np.arange(count + 1) - READ_BEFORE_END
 
 
-def mismatch(values, first_is_a=True):
-    """(A - B)/(A + B) of the mean step sizes, from output values read at successive phase ends."""
-    steps = np.abs(np.diff(np.asarray(values, dtype=float)))
-    if steps.size < 4 or steps.size % 2:
-        raise wave.WaveError("need an even number of at least four steps")
-    if steps.min() < 0.2 * steps.max():
-        raise wave.WaveError("a path did not integrate (a step is near zero)")
-    path_a, path_b = (steps[0::2], steps[1::2]) if first_is_a else (steps[1::2], steps[0::2])
+# Sign of the input in each integration after reset: path A, path B, path A, path B, ...
+SIGNS = np.array([1, 1, -1, -1, 1, 1, -1, -1])
+
+
+def mismatch(values, signs=SIGNS, first_is_a=True):
+    """(A - B)/(A + B) of the path gains, from output values read at successive phase ends.
+
+    Each path integrates the input with both signs equally often, so a constant step (the OTA offset)
+    cancels out of its gain.
+    """
+    steps = np.diff(np.asarray(values, dtype=float))
+    signs = np.asarray(signs)
+    if steps.size != signs.size or steps.size < 4:
+        raise wave.WaveError(f"{steps.size} steps read, the input pattern has {signs.size}")
+    gains = steps * signs
+    if gains.min() <= 0.2 * gains.max():
+        raise wave.WaveError("a path did not integrate, or integrated with the wrong sign")
+    for first in (0, 1):
+        if sum(signs[first::2]) != 0:
+            raise wave.WaveError("each path must see both signs equally often")
+    path_a, path_b = (gains[0::2], gains[1::2]) if first_is_a else (gains[1::2], gains[0::2])
     return (path_a.mean() - path_b.mean()) / (path_a.mean() + path_b.mean())
 
 

@@ -28,3 +28,14 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Integrator sign inverted.** The p-side sampling capacitors were switched into the virtual ground whose CI feeds back from outn. The bottom plate falling to its DAC level draws charge from that node, which raises the output on the other side of CI, so x1 came out as -(X - Y). The p side now integrates into vgn.
 - **Settling read 48 ns at tt.** The window ended where the phase had already fallen to 90%, after the switches began to inject charge. The window now ends while the phase is still above 98% of the supply, and the same run reads 17.7 ns.
 - **Virtual-ground common mode of the second integrator and the fs/2 section near 0.59 V.** Their bottom plates were shorted together while integrating, which moves no common-mode charge, so nothing pulled the virtual grounds back to vcmlo after power-up. The bottom plates now go to vcm, and each transfer halves the common-mode error.
+- **Path mismatch read up to 1.0% at tt.** The input alternated sign from path A to path B, so the OTA offset added to one path's step and took from the other's. Each path now sees both signs equally often and the offset cancels. The same eight samples then read 0.012 to 0.092%.
+- **Half of every CPU second went into rejected time steps.** The time-step control rejected 30% of the points on the many sharp logic edges. A truncation-error tolerance of 50 (`trtol`) cut the CPU time per simulated microsecond by 1.8 times, and moved x1 at the sample instants by 0.11 mV with the same codes, over 1 us at tt.
+
+## Quantizer
+
+- **Shared-tail latched comparator.** The tail falling at the latch edge pulled the floating summer output common mode down by about 0.45 V, so decisions followed the references only. The clocked switches now sit above the input devices.
+- **Threshold moved with the common mode.** With the input devices in saturation, a 30 mV common-mode difference between the signal and reference pairs shifted the threshold by more than 12 mV at ss_cold. The inputs work in triode at L = 0.5 um.
+- **Decisions alternated by 2 to 10 mV.** The NAND SR latch loaded the regenerating nodes by the stored bit. Two inverters a side now buffer it.
+- **Summer plate common mode drifted by 0.25 V.** The bottom plates were reset by shorting p to n. They now reset to vcm.
+- **Held gain 20% high.** Charge from the input switches at the end of p1 added to the sum. The input switches are 0.3 um wide, the output switches stay closed through the latch, and the load capacitor is trimmed.
+- **Carry-over of 0.10 of the previous sum.** The comparator input nodes kept the other set's value. sp and sn are shorted for 1 to 2 ns after each phase rises, then connected to the new set until the other phase rises.
