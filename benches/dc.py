@@ -42,7 +42,7 @@ def run(name, input_fs, folder):
               if re.match(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line, re.I)]
     if done.returncode or errors:
         raise RuntimeError(f"ngspice failed at input {input_fs} FS: {errors[:2] or done.returncode}; see {folder}/run.log")
-    cpu = re.findall(r"Total CPU time \(seconds\) = (\S+)", done.stdout)
+    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", done.stdout)
     return folder / "dc.txt", float(cpu[-1]) if cpu else float("nan"), time.monotonic() - started
 
 

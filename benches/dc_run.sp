@@ -15,6 +15,6 @@ rinn inn_source inn 100
 set wr_singlescale
 set wr_vecnames
 run
-rusage totcputime
+rusage time
 wrdata dc.txt v(t0) v(t1) v(t2) v(t3)
 .endc

@@ -48,7 +48,7 @@ ct3 t3 0 20f
 set wr_singlescale
 set wr_vecnames
 run
-rusage totcputime
+rusage time
 wrdata impulse.txt v(sp) v(sn) v(w3p) v(w3n)
 .endc
 .end

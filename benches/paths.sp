@@ -26,7 +26,7 @@ rt3 t3_source t3 50
 set wr_singlescale
 set wr_vecnames
 run
-rusage totcputime
+rusage time
 wrdata paths.txt v(x1p) v(x1n)
 .endc
 .end

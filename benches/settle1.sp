@@ -25,7 +25,7 @@ rt3 t3_source t3 50
 set wr_singlescale
 set wr_vecnames
 run
-rusage totcputime
+rusage time
 wrdata settle.txt v(p1) v(p2) v(x1p) v(x1n)
 .endc
 .end

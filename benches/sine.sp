@@ -22,7 +22,7 @@ rinn inn_source inn 100
 set wr_singlescale
 set wr_vecnames
 run
-rusage totcputime
+rusage time
 wrdata sine.txt v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
 .endc
 .end
