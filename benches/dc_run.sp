@@ -17,4 +17,5 @@ set wr_vecnames
 run
 rusage time
 wrdata dc.txt v(t0) v(t1) v(t2) v(t3)
+quit
 .endc

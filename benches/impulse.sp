@@ -50,5 +50,6 @@ set wr_vecnames
 run
 rusage time
 wrdata impulse.txt v(sp) v(sn) v(w3p) v(w3n)
+quit
 .endc
 .end

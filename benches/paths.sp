@@ -28,5 +28,6 @@ set wr_vecnames
 run
 rusage time
 wrdata paths.txt v(x1p) v(x1n)
+quit
 .endc
 .end

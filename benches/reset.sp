@@ -18,5 +18,6 @@ run
 rusage time
 wrdata reset.txt v(t0) v(t1) v(t2) v(t3) v(rst_n) v(xdut.vcmlo) v(xdut.xint1.vgp) v(xdut.xint1.vgn)
 + v(xdut.xint2.vgp) v(xdut.xint2.vgn) v(xdut.xnyq.xint.vgp) v(xdut.xnyq.xint.vgn)
+quit
 .endc
 .end

@@ -27,5 +27,6 @@ set wr_vecnames
 run
 rusage time
 wrdata settle.txt v(p1) v(p2) v(x1p) v(x1n)
+quit
 .endc
 .end

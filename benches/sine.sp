@@ -24,5 +24,6 @@ set wr_vecnames
 run
 rusage time
 wrdata sine.txt v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
+quit
 .endc
 .end

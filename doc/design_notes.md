@@ -39,3 +39,5 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Summer plate common mode drifted by 0.25 V.** The bottom plates were reset by shorting p to n. They now reset to vcm.
 - **Held gain 20% high.** Charge from the input switches at the end of p1 added to the sum. The input switches are 0.3 um wide, the output switches stay closed through the latch, and the load capacitor is trimmed.
 - **Carry-over of 0.10 of the previous sum.** The comparator input nodes kept the other set's value. sp and sn are shorted for 1 to 2 ns after each phase rises, then connected to the new set until the other phase rises.
+- **Every transient bench with a `.meas` line ran twice.** In batch mode ngspice runs the netlist's analysis again after the `.control` block when the deck holds measurements, so the sine record took two full runs. Each transient deck now ends its control block with `quit`.
+- **Time step too small at vrefp in two 21.7 us dc runs.** At ss_cold (+0.3 FS, at 18.9 us) and ss_hot (-0.45 FS, at 21.3 us) Newton stopped converging at an edge and the step fell to 6e-21 s. The truncation-error tolerance is 30 (was 50) with up to 40 Newton iterations a time point, and the dc bench runs an input again with the default tolerance if its first run stops this way.
