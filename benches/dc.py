@@ -53,13 +53,6 @@ def run(name, input_fs, folder):
             f".param input_fs={input_fs}"]
     started = time.monotonic()
     errors, cpu = simulate(folder, [*head, ".end"])
-
-    # Retry once with the default truncation-error tolerance, which takes smaller steps through
-    # the edge where the looser setting gave up; the retry is a whole, independent run
-    if errors and any("Timestep too small" in line for line in errors):
-        print(f"dc: {name}: {errors[0]}; running again with trtol=7", file=sys.stderr)
-        (folder / "run.log").rename(folder / "run_first.log")
-        errors, cpu = simulate(folder, [*head, ".option trtol=7", ".end"])
     if errors:
         raise RuntimeError(f"ngspice failed at input {input_fs} FS: {errors[:2]}; see {folder}/run.log")
     return folder / "dc.txt", cpu, time.monotonic() - started

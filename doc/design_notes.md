@@ -29,7 +29,7 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Settling read 48 ns at tt.** The window ended where the phase had already fallen to 90%, after the switches began to inject charge. The window now ends while the phase is still above 98% of the supply, and the same run reads 17.7 ns.
 - **Virtual-ground common mode of the second integrator and the fs/2 section near 0.59 V.** Their bottom plates were shorted together while integrating, which moves no common-mode charge, so nothing pulled the virtual grounds back to vcmlo after power-up. The bottom plates now go to vcm, and each transfer halves the common-mode error.
 - **Path mismatch read up to 1.0% at tt.** The input alternated sign from path A to path B, so the OTA offset added to one path's step and took from the other's. Each path now sees both signs equally often and the offset cancels. The same eight samples then read 0.012 to 0.092%.
-- **Half of every CPU second went into rejected time steps.** The time-step control rejected 30% of the points on the many sharp logic edges. A truncation-error tolerance of 50 (`trtol`) cut the CPU time per simulated microsecond by 1.8 times, and moved x1 at the sample instants by 0.11 mV with the same codes, over 1 us at tt.
+- **Half of every CPU second went into rejected time steps.** The time-step control rejected 30% of the points on the many sharp logic edges. A truncation-error tolerance of 50 (`trtol`) cut the CPU time per simulated microsecond by 1.8 times, and 30 by 1.6 times. Both moved x1 at the sample instants by less than 0.2 mV with the same codes, over 1 us at tt. The configuration uses 30.
 
 ## Quantizer
 
@@ -40,4 +40,4 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Held gain 20% high.** Charge from the input switches at the end of p1 added to the sum. The input switches are 0.3 um wide, the output switches stay closed through the latch, and the load capacitor is trimmed.
 - **Carry-over of 0.10 of the previous sum.** The comparator input nodes kept the other set's value. sp and sn are shorted for 1 to 2 ns after each phase rises, then connected to the new set until the other phase rises.
 - **Every transient bench with a `.meas` line ran twice.** In batch mode ngspice runs the netlist's analysis again after the `.control` block when the deck holds measurements, so the sine record took two full runs. Each transient deck now ends its control block with `quit`.
-- **Time step too small at vrefp in two 21.7 us dc runs.** At ss_cold (+0.3 FS, at 18.9 us) and ss_hot (-0.45 FS, at 21.3 us) Newton stopped converging at an edge and the step fell to 6e-21 s. The truncation-error tolerance is 30 (was 50) with up to 40 Newton iterations a time point, and the dc bench runs an input again with the default tolerance if its first run stops this way.
+- **Time step too small at vrefp in the dc runs at the slow corners (open).** Newton stops converging at node vrefp and the step falls to 6e-21 s. With trtol = 50 it happened at ss_cold (+0.3 FS, 18.9 us) and ss_hot (-0.45 FS, 21.3 us). With trtol = 30 and up to 40 Newton iterations a point it happened at ss_cold (-0.45 FS at 23 ns, +0.3 FS at 20.7 us) and ss_hot (+0.3 FS at 21.7 us). Run again with the default trtol = 7, ss_cold -0.45 FS finished, while ss_hot +0.3 FS stopped at 6.2 us. The tt and ff_cold runs finish at every setting. The cause is not found yet. The dc_function row stays pending at the slow corners, and the next candidates are the stiff node that the 2 pF cap_cmim decoupling (with its 55 mOhm series resistance) makes at vrefp, and the ladder's rppd at the same node.
