@@ -76,8 +76,8 @@ longer runs a stalled input again), the list of open items and the documents.
 | int1_settle | at most 40 ns | 29.0 ns at ss_hot (22.2 at tt, 26.0 at ss_cold, 17.9 at ff_cold) | all four | schematic, settle1 |
 | int1_paths | at most 0.5% | 0.086% worst of 8 mismatch samples (0.014 to 0.086%) | tt | schematic, paths |
 | dc_function | at most 1% FS | 0.125% FS at tt and ff_cold (both inputs); no figure at ss_cold and ss_hot, where ngspice stops with time step too small at vrefp (pending) | tt, ff_cold | schematic, dc |
-| tran_sndr | at least 62 dB | 65.0 dB (sign-off run on commit 744138b) | tt | schematic, sine |
-| power | at most 2.2 mW | 0.816 mW, of which 0.800 mW from vdd (sign-off run on commit 744138b) | tt | schematic, sine |
+| tran_sndr | at least 62 dB | 67.7 dB (65.0 dB in the run on commit 744138b, trtol 50) | tt | schematic, sine |
+| power | at most 2.2 mW | 0.816 mW, of which 0.800 mW from vdd | tt | schematic, sine |
 | fs2_wiring (own row) | at most 0.2 | 0.009 | tt | schematic, impulse |
 | reset_release_cm (own row) | at most 50 mV | 10.0 mV | ss_cold | schematic, reset |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | event simulation | Icarus, logic |
@@ -112,12 +112,12 @@ faster.
 | impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 82 s | 70 s |
 | reset | whole modulator | 1.35 us | 171 s | 127 s |
 | dc | whole modulator, one run an input | 21.7 us | 2444 to 2594 s at tt and ff_cold | 113 to 120 s |
-| sine | whole modulator | 52.9 us | 4175 s (commit 744138b) | 79 s |
+| sine | whole modulator | 52.9 us | 5200 s (4175 s on commit 744138b with trtol 50) | 98 s |
 
-The sine record stays in CI at about 70 minutes, over the 25 minutes aimed at for one run, because no record is
+The sine record stays in CI at 70 to 90 minutes, over the 25 minutes aimed at for one run, because no record is
 shortened to fit. Its cost was cut by a maximum time step of 5 ns (the `.tran` output step had capped the step at
 0.1 ns), a looser truncation-error tolerance, and saving only the nodes that are read. The sign-off run on commit
-4e5a2cc had been running for 70 minutes when this file was written, with the sine record and two dc runs still
+4e5a2cc had been running for 97 minutes when this file was written, with two dc runs at ss_cold and ss_hot still
 going, so the whole time of CI is not known yet. `.ci/run` prints it.
 
 ## Using it
