@@ -33,7 +33,7 @@ FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) 
 
 
 def simulate(folder, deck):
-    """Run one deck; return (failure lines, log text, CPU seconds)."""
+    """Run one deck; return (failure lines, CPU seconds)."""
     (folder / "dc.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -49,10 +49,10 @@ def run(name, input_fs, folder):
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     body = inline(ROOT / "benches" / "dc_run.sp")
-    head = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", *body[1:],
-            f".param input_fs={input_fs}"]
+    deck = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", *body[1:],
+            f".param input_fs={input_fs}", ".end"]
     started = time.monotonic()
-    errors, cpu = simulate(folder, [*head, ".end"])
+    errors, cpu = simulate(folder, deck)
     if errors:
         raise RuntimeError(f"ngspice failed at input {input_fs} FS: {errors[:2]}; see {folder}/run.log")
     return folder / "dc.txt", cpu, time.monotonic() - started
