@@ -39,7 +39,7 @@ $(LOGIC_BUILD)/%.spice: rtl/%.sv logic/synth.tcl $(LOGIC_BUILD)/sg13g2_blackbox.
 	@echo "logic: $@ written, $$(grep -c ' sg13g2_' $@) cells"
 
 logic-test:
-	KIT_VERILOG=$(KIT_VERILOG) sh logic/run_tests.sh
+	KIT_VERILOG=$(KIT_VERILOG) sh logic/run_tests.sh --strict
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

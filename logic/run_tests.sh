@@ -1,7 +1,14 @@
 #!/bin/sh
-# Icarus testbenches of the logic
+# Icarus testbenches of the logic.
+# Prints failures and unknown_outputs summed over every bench. The exit status is
+# non-zero when a bench could not be compiled or run or printed no figures; with
+# --strict (the test target) it is also non-zero when either figure is above 0.
 
 set -u
+strict=0
+if [ "${1:-}" = "--strict" ]; then
+  strict=1
+fi
 KIT_CELLS=${KIT_CELLS:-$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell}
 KIT_VERILOG=${KIT_VERILOG:-$KIT_CELLS/verilog/sg13g2_stdcell.v}
 KIT_UDP=$(dirname "$KIT_VERILOG")/sg13g2_udp.v
@@ -56,4 +63,9 @@ done
 total_failures=$((total_failures + broken))
 echo "failures = $total_failures"
 echo "unknown_outputs = $total_unknown"
-[ "$total_failures" -eq 0 ] && [ "$total_unknown" -eq 0 ]
+if [ "$broken" -ne 0 ]; then
+  exit 1
+fi
+if [ "$strict" -eq 1 ]; then
+  [ "$total_failures" -eq 0 ] && [ "$total_unknown" -eq 0 ]
+fi
