@@ -18,6 +18,7 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Yosys wrote no `.subckt` with `-top`.** The top attribute is removed and `-top` dropped.
 - **Bus nets became `hold2.3` names and zero-volt jumpers.** The delay chain is wired with scalar nets.
 - **Gap of 1.05 ns at tt.** Each feedback path now has four dlygate4sd3 cells.
+- **A planted clockgen fault gave the logic bench no value.** The logic command exited non-zero whenever a bench counted failures, and signoff reads a non-zero exit as a run that gave no figure, so the fault check saw an error instead of a failed row. The command now exits non-zero only when a bench cannot be compiled or run or prints no figures; the test target adds `--strict`, which also fails on any failure or unknown output.
 - **Complement skew of 106 ps.** An inv_2 drove an inv_16. The complement stages are now inv_4 and inv_8.
 - **Latch window margin of 33 ps.** The latch clock is now an a22oi window that rises two stages after a phase falls and falls one delay cell before the next phase.
 
@@ -40,4 +41,4 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Held gain 20% high.** Charge from the input switches at the end of p1 added to the sum. The input switches are 0.3 um wide, the output switches stay closed through the latch, and the load capacitor is trimmed.
 - **Carry-over of 0.10 of the previous sum.** The comparator input nodes kept the other set's value. sp and sn are shorted for 1 to 2 ns after each phase rises, then connected to the new set until the other phase rises.
 - **Every transient bench with a `.meas` line ran twice.** In batch mode ngspice runs the netlist's analysis again after the `.control` block when the deck holds measurements, so the sine record took two full runs. Each transient deck now ends its control block with `quit`.
-- **Time step too small at vrefp in the dc runs at the slow corners (open).** Newton stops converging at node vrefp and the step falls to 6e-21 s. With trtol = 50 it happened at ss_cold (+0.3 FS, 18.9 us) and ss_hot (-0.45 FS, 21.3 us). With trtol = 30 and up to 40 Newton iterations a point it happened at ss_cold (-0.45 FS at 23 ns, +0.3 FS at 20.7 us) and ss_hot (+0.3 FS at 21.7 us). Run again with the default trtol = 7, ss_cold -0.45 FS finished, while ss_hot +0.3 FS stopped at 6.2 us. The tt and ff_cold runs finish at every setting. The cause is not found yet. The dc_function row stays pending at the slow corners, and the next candidates are the stiff node that the 2 pF cap_cmim decoupling (with its 55 mOhm series resistance) makes at vrefp, and the ladder's rppd at the same node.
+- **Time step too small at vrefp in the dc runs at the slow corners.** Newton stopped converging and the step fell to 6e-21 s, always naming node vrefp. Under trtol = 30 it happened at ss_cold (-0.45 FS at 23 ns, during the supply ramp; +0.3 FS at 20.65 us) and at ss_hot (+0.3 FS at 21.65 us); under trtol = 7 at ss_hot +0.3 FS at 6.15 us. Every stop after power-up fell on a rising edge of the bench clock (50 ns + k 100 ns), on the first step after the source's breakpoint, from a quiet circuit. What was tried, each on the same decks: a clock without breakpoints (tanh of a sine) stopped earlier, near clock edges at 0.2 to 0.3 us, so the breakpoint is not the cause. In the 23 ns case, an ideal 2 pF decoupling capacitor or ideal tap capacitors still stopped, while ideal resistors for any part of the ladder, or no tap capacitors, got past it. While the step collapsed at 6.15 us, the ladder's r3_cmc units warned that |V(i1,c)| exceeded 9.9e9 V, so Newton's iterates diverged there. rshunt = 1e10 got both +0.3 FS runs through but stopped ss_cold -0.45 FS at 17.85 us, alone and with abstol. A Newton current tolerance of 100 pA (abstol = 1e-10, default 1 pA) took all four slow-corner runs to the end of the record, with errors of 0 to -0.125% FS. The dc deck now sets abstol = 1e-10; the other benches keep the default. The root cause inside the models is not found; the likely part is the ladder's rppd (r3_cmc) next to the stiff vrefp node.
