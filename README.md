@@ -61,11 +61,11 @@ Path B does the same half a period later.
 
 ## Results
 
-The sign-off run is `.ci/run` (a whole `signoff run signoff/dsmod.toml`) on commit 4e5a2cc, in a fresh clone on
-2026-12-22. Every figure is from the schematic, with estimated wire loads; no layout is extracted yet, so the rows
-that ask for the extracted first integrator are met on the schematic only. Where a row holds at several corners,
-the worst corner is given first. The commit that holds this file differs from 4e5a2cc in the dc runner (it no
-longer runs a stalled input again), the list of open items and the documents.
+The sign-off run is `.ci/run` (a whole `signoff run signoff/dsmod.toml`) on commit 343636f, in a fresh clone with
+an empty HOME, started on 2026-12-23; its verdict is SIGNOFF OPEN, with every failing item on the open list. Every
+figure is from the schematic, with estimated wire loads; no layout is extracted yet, so the rows that ask for the
+extracted first integrator are met on the schematic only. Where a row holds at several corners, the worst corner is
+given first. The commit that holds this file differs from 343636f in the documents and the spectrum plot only.
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ longer runs a stalled input again), the list of open items and the documents.
 | int1_settle | at most 40 ns | 29.0 ns at ss_hot (22.2 at tt, 26.0 at ss_cold, 17.9 at ff_cold) | all four | schematic, settle1 |
 | int1_paths | at most 0.5% | 0.086% worst of 8 mismatch samples (0.014 to 0.086%) | tt | schematic, paths |
 | dc_function | at most 1% FS | 0.125% FS at tt and ff_cold (both inputs); no figure at ss_cold and ss_hot, where ngspice stops with time step too small at vrefp (pending) | tt, ff_cold | schematic, dc |
-| tran_sndr | at least 62 dB | 67.7 dB (65.0 dB in the run on commit 744138b, trtol 50) | tt | schematic, sine |
+| tran_sndr | at least 62 dB | 67.7 dB (65.0 dB in the earlier run on commit 744138b, trtol 50) | tt | schematic, sine |
 | power | at most 2.2 mW | 0.816 mW, of which 0.800 mW from vdd | tt | schematic, sine |
 | fs2_wiring (own row) | at most 0.2 | 0.009 | tt | schematic, impulse |
 | reset_release_cm (own row) | at most 50 mV | 10.0 mV | ss_cold | schematic, reset |
@@ -86,39 +86,38 @@ longer runs a stalled input again), the list of open items and the documents.
 
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 
-The spectrum above is from the sine bench of the sign-off run on commit 744138b, whose circuit is the same as on 4e5a2cc with a looser time-step tolerance (trtol 50 against 30). The noise rises at 40 dB a decade above the band and
-falls again towards 10 MHz, where the zero at fs/2 sits.
+The spectrum above is from the sine bench of the sign-off run on commit 343636f (schematic). The noise rises at
+40 dB a decade above the band and falls again towards 10 MHz, where the zero at fs/2 sits.
 
-Two faults are planted as patches on a copy of the project. With ota2's Miller capacitors at a tenth, loop2 reads a
-phase margin of -2.6 to +0.4 degrees at the four corners (schematic, a scratch deck of the loop2 network). With the
-clockgen hold chain bypassed, the logic testbench counts 228 failures (`make logic-test` on a patched copy). The
-sign-off fault check itself had not been reached when this file was written, because the sign-off run was still
-simulating.
+Two faults are planted as patches on a copy of the project, and the sign-off fault check of the run on commit
+343636f caught both (2 of 2): ota2's Miller capacitors at a tenth fail ota2_pm in loop2, and the clockgen hold chain
+bypassed fails logic_bench. Outside sign-off, the same Miller fault gave a loop2 phase margin of -2.6 to +0.4 degrees
+at the four corners (schematic, a scratch deck of the loop2 network), and the hold bypass 228 logic-bench failures
+(`sh logic/run_tests.sh` on a patched copy).
 
 ## Simulation time
 
 ngspice with the PSP103 models of this kit is slow, so every transient bench was timed.
 
 Each ngspice run uses one thread. The times below are the analysis times that each deck prints (`rusage time`),
-from the sign-off run on commit 4e5a2cc, in which eight to ten runs shared eight cores, and from the first
-sign-off run of the same circuit (commit 744138b) for the sine record. A run on an idle machine is about a fifth
-faster.
+from the sign-off run on commit 343636f, in which up to eight runs shared eight cores. A run on an idle machine is
+about a fifth faster.
 
 | Bench | Circuit | Simulated | CPU time | CPU per simulated us |
 |---|---|---|---|---|
 | loop1, loop2, loop3 | one OTA in its network, AC | | about 1 s each | |
-| settle1 | integrator1, clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 52 to 54 s | 66 s |
-| paths | the same fixture, one run a mismatch sample | 0.91 us | 67 s a sample | 74 s |
-| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 82 s | 70 s |
-| reset | whole modulator | 1.35 us | 171 s | 127 s |
-| dc | whole modulator, one run an input | 21.7 us | 2444 to 2594 s at tt and ff_cold | 113 to 120 s |
-| sine | whole modulator | 52.9 us | 5200 s (4175 s on commit 744138b with trtol 50) | 98 s |
+| settle1 | integrator1, clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 62 to 69 s | 77 to 85 s |
+| paths | the same fixture, one run a mismatch sample | 0.91 us | 69 to 75 s a sample | 76 to 83 s |
+| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 81 s | 69 s |
+| reset | whole modulator | 1.35 us | 154 s | 114 s |
+| dc | whole modulator, one run an input | 21.7 us | 2309 to 2465 s at tt and ff_cold | 106 to 114 s |
+| sine | whole modulator | 52.9 us | 5098 s | 96 s |
 
-The sine record stays in CI at 70 to 90 minutes, over the 25 minutes aimed at for one run, because no record is
+The sine record stays in CI at 85 minutes, over the 25 minutes aimed at for one run, because no record is
 shortened to fit. Its cost was cut by a maximum time step of 5 ns (the `.tran` output step had capped the step at
-0.1 ns), a looser truncation-error tolerance, and saving only the nodes that are read. The sign-off run on commit
-4e5a2cc had been running for 97 minutes when this file was written, with two dc runs at ss_cold and ss_hot still
-going, so the whole time of CI is not known yet. `.ci/run` prints it.
+0.1 ns), a looser truncation-error tolerance, and saving only the nodes that are read. The whole of `.ci/run` on
+commit 343636f took 5269 s (88 minutes) on this eight-core machine, with the sine record as its longest path; the
+run on commit 797dd0d took 4858 s. The margin to 90 minutes is small, and the next cut is the sine record's cost.
 
 ## Using it
 
