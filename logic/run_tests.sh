@@ -6,9 +6,11 @@
 
 set -u
 strict=0
-if [ "${1:-}" = "--strict" ]; then
-  strict=1
-fi
+case "$#:${1:-}" in
+  0:) ;;
+  1:--strict) strict=1 ;;
+  *) echo "logic-test: usage: sh logic/run_tests.sh [--strict]" >&2; exit 2 ;;
+esac
 KIT_CELLS=${KIT_CELLS:-$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell}
 KIT_VERILOG=${KIT_VERILOG:-$KIT_CELLS/verilog/sg13g2_stdcell.v}
 KIT_UDP=$(dirname "$KIT_VERILOG")/sg13g2_udp.v
