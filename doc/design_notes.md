@@ -41,4 +41,4 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Held gain 20% high.** Charge from the input switches at the end of p1 added to the sum. The input switches are 0.3 um wide, the output switches stay closed through the latch, and the load capacitor is trimmed.
 - **Carry-over of 0.10 of the previous sum.** The comparator input nodes kept the other set's value. sp and sn are shorted for 1 to 2 ns after each phase rises, then connected to the new set until the other phase rises.
 - **Every transient bench with a `.meas` line ran twice.** In batch mode ngspice runs the netlist's analysis again after the `.control` block when the deck holds measurements, so the sine record took two full runs. Each transient deck now ends its control block with `quit`.
-- **Time step too small at vrefp in the dc runs at the slow corners (open).** Newton stopped converging and the step fell to 6e-21 s, always naming node vrefp. Under trtol = 30 it happened at ss_cold (-0.45 FS at 23 ns, during the supply ramp; +0.3 FS at 20.65 us) and at ss_hot (+0.3 FS at 21.65 us); under trtol = 7 at ss_hot +0.3 FS at 6.15 us. Every stop after power-up fell on a rising edge of the bench clock (50 ns + k 100 ns), on the first step after the source's breakpoint, from a quiet circuit. What was tried, each on the same decks: a clock without breakpoints (tanh of a sine) stopped earlier, near clock edges at 0.2 to 0.3 us, so the breakpoint is not the cause. In the 23 ns case, an ideal 2 pF decoupling capacitor or ideal tap capacitors still stopped, while ideal resistors for any part of the ladder, or no tap capacitors, got past it. While the step collapsed at 6.15 us, the ladder's r3_cmc units warned that |V(i1,c)| exceeded 9.9e9 V, so Newton's iterates diverged there. rshunt = 1e10 got both +0.3 FS runs through but stopped ss_cold -0.45 FS at 17.85 us, alone and with abstol. A Newton current tolerance of 100 pA (abstol = 1e-10, default 1 pA) took all four slow-corner runs to the end of the record, with errors of 0 to -0.125% FS, but in the next sign-off run on the same setting (commit 7cacf5d) tt +0.3 FS stopped at 5.45 us and ff_cold -0.45 FS at 17 ns during the supply ramp, where the default finishes. Each setting so far stops about one run in four at a point that moves with the setting, so no setting was kept: the dc deck runs at the default, and dc_function stays open at the slow corners. The root cause inside the models is not found; the likely part is the ladder's rppd (r3_cmc) next to the stiff vrefp node, and the next step is a ladder bench at the slow corners with the tap loads switched as in the modulator.
+- **Time step too small at vrefp in the dc runs at the slow corners (open).** Newton stopped converging and the step fell to 6e-21 s, always naming node vrefp. Under trtol = 30 it happened at ss_cold (-0.45 FS at 23 ns, during the supply ramp; +0.3 FS at 20.65 us) and at ss_hot (+0.3 FS at 21.65 us); under trtol = 7 at ss_hot +0.3 FS at 6.15 us. Every stop after power-up whose time was read exactly fell on a rising edge of the bench clock (50 ns + k 100 ns), on the first step after the source's breakpoint, from a quiet circuit. What was tried, each on the same decks: a clock without breakpoints (tanh of a sine) stopped earlier, near clock edges at 0.2 to 0.3 us, so the breakpoint is not the cause. With that clock, ss_cold +0.3 FS stopped at 21.8 ns during the supply ramp; there an ideal 2 pF decoupling capacitor or ideal tap capacitors still stopped, while ideal resistors for any part of the ladder, no tap capacitors, or rshunt = 1e10 got past it. The 23 ns stop of ss_cold -0.45 FS with the bench clock is more fragile: an ideal decoupling capacitor, ideal ladder resistors, typical resistors or typical capacitors each got past it. While the step collapsed at 6.15 us, the ladder's r3_cmc units warned that |V(i1,c)| exceeded 9.9e9 V, so Newton's iterates diverged there. rshunt = 1e10 got both +0.3 FS runs through but stopped ss_cold -0.45 FS at 17.85 us, alone and with abstol. A Newton current tolerance of 100 pA (abstol = 1e-10, default 1 pA) took all four slow-corner runs to the end of the record, with errors of 0 to -0.125% FS, but in the next sign-off run on the same setting (commit 7cacf5d) tt +0.3 FS stopped at 5.45 us and ff_cold -0.45 FS at 17 ns during the supply ramp, where the default finishes. Each setting so far stops about one run in four at a point that moves with the setting, so no setting was kept: the dc deck runs at the default, and dc_function stays open at the slow corners. The root cause inside the models is not found; the likely part is the ladder's rppd (r3_cmc) next to the stiff vrefp node, and the next step is a ladder bench at the slow corners with the tap loads switched as in the modulator.
