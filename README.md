@@ -65,7 +65,9 @@ The sign-off run is `.ci/run` (a whole `signoff run signoff/dsmod.toml`) on comm
 an empty HOME, started on 2026-12-23; its verdict is SIGNOFF OPEN, with every failing item on the open list. Every
 figure is from the schematic, with estimated wire loads; no layout is extracted yet, so the rows that ask for the
 extracted first integrator are met on the schematic only. Where a row holds at several corners, the worst corner is
-given first. The commit that holds this file differs from 343636f in the documents and the spectrum plot only.
+given first. The commit that holds this file differs from 343636f in the documents, the spectrum plot and the logic
+test command, which now refuses an argument other than `--strict` (checked with `make test`, not with a whole
+sign-off run).
 
 | Row | Limit | Result | Corners | Source |
 |---|---|---|---|---|
