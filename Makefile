@@ -1,7 +1,7 @@
 # Build and test targets
 
 .PHONY: all test sine signoff
-all: logic
+all: logic layout
 
 # Main job: the modulator with a -3 dBFS sine at the typical corner
 sine: logic
@@ -45,3 +45,20 @@ logic-clean:
 	rm -rf $(LOGIC_BUILD)
 
 # ---- end of logic ---------------------------------------------------------
+
+# ---- layout: ota1 and integrator1 ----------------------------------------
+
+LAYOUT_BUILD := build/layout
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout
+layout: $(LAYOUT_BUILD)/ota1.gds $(LAYOUT_BUILD)/integrator1.gds
+
+$(LAYOUT_BUILD)/ota1.gds: layout/ota1.py
+	@mkdir -p $(LAYOUT_BUILD)
+	$(KLAYOUT) -r layout/ota1.py -rd output=$@
+
+$(LAYOUT_BUILD)/integrator1.gds: layout/integrator1.py $(LAYOUT_BUILD)/ota1.gds
+	$(KLAYOUT) -r layout/integrator1.py -rd ota1=$(LAYOUT_BUILD)/ota1.gds -rd output=$@
+
+# ---- end of layout --------------------------------------------------------
