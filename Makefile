@@ -1,6 +1,6 @@
 # Build and test targets
 
-.PHONY: all test sine signoff
+.PHONY: all test sine signoff crossings
 all: logic layout
 
 # Main job: the modulator with a -3 dBFS sine at the typical corner
@@ -10,6 +10,14 @@ sine: logic
 # Whole sign-off, as CI runs it
 signoff: logic
 	signoff run signoff/dsmod.toml
+
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSING_CORNERS := ff_hot_low,ss_cold_high,tt_low,tt_high,ss_cold_bcs,ff_cold_wcs
+CROSSING_BENCHES := loop1 loop2 loop3 settle1 impulse quantizer clockgen
+CROSSING_CORES ?= 2
+crossings: logic layout
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j $(CROSSING_CORES) --out build/crossings
 
 # Unit tests of the measurement code, then the logic testbenches
 test: logic
