@@ -116,13 +116,4 @@ xsrnbn3 bbn3 bhi3 vrefn vss sg13_lv_nmos w=1u l=0.13u
 xstbn tbn p2 vcmlo vss sg13_lv_nmos w=2u l=0.13u
 xsvbn tbn p1 vgp vss sg13_lv_nmos w=4u l=0.13u
 
-* Estimated wiring
-xwvgp vgp vss cparasitic c=15f
-xwvgn vgn vss cparasitic c=15f
-xwoutp outp vss cparasitic c=20f
-xwoutn outn vss cparasitic c=20f
-xwtap tap vss cparasitic c=10f
-xwtan tan vss cparasitic c=10f
-xwtbp tbp vss cparasitic c=10f
-xwtbn tbn vss cparasitic c=10f
 .ends integrator1
