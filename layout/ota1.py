@@ -168,7 +168,9 @@ def mos(name, x, y, row):
         level = active_bottom + (height / 2 if fingers == 1 else height * (0.75 if parity == 0 else 0.25))
         for strip in chosen:
             via(1, strip.center().x, level)
-        if fingers > 1:
+            if fingers == 1:
+                rect("Metal1", strip.center().x - 0.145, level - 0.25, strip.center().x + 0.145, level)
+        if len(chosen) > 1:
             rect("Metal2", chosen[0].center().x - 0.145, level - 0.15, chosen[-1].center().x + 0.145, level + 0.15)
         else:
             centred("Metal2", chosen[0].center().x, level, 0.28, 0.54)
