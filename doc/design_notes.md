@@ -42,3 +42,36 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Carry-over of 0.10 of the previous sum.** The comparator input nodes kept the other set's value. sp and sn are shorted for 1 to 2 ns after each phase rises, then connected to the new set until the other phase rises.
 - **Every transient bench with a `.meas` line ran twice.** In batch mode ngspice runs the netlist's analysis again after the `.control` block when the deck holds measurements, so the sine record took two full runs. Each transient deck now ends its control block with `quit`.
 - **Time step too small at vrefp in the dc runs at the slow corners (open).** Newton stopped converging and the step fell to 6e-21 s, always naming node vrefp. Under trtol = 30 it happened at ss_cold (-0.45 FS at 23 ns, during the supply ramp; +0.3 FS at 20.65 us) and at ss_hot (+0.3 FS at 21.65 us); under trtol = 7 at ss_hot +0.3 FS at 6.15 us. Every stop after power-up whose time was read exactly fell on a rising edge of the bench clock (50 ns + k 100 ns), on the first step after the source's breakpoint, from a quiet circuit. What was tried, each on the same decks: a clock without breakpoints (tanh of a sine) stopped earlier, near clock edges at 0.2 to 0.3 us, so the breakpoint is not the cause. With that clock, ss_cold +0.3 FS stopped at 21.8 ns during the supply ramp; there an ideal 2 pF decoupling capacitor or ideal tap capacitors still stopped, while ideal resistors for any part of the ladder, no tap capacitors, or rshunt = 1e10 got past it. The 23 ns stop of ss_cold -0.45 FS with the bench clock is more fragile: an ideal decoupling capacitor, ideal ladder resistors, typical resistors or typical capacitors each got past it. While the step collapsed at 6.15 us, the ladder's r3_cmc units warned that |V(i1,c)| exceeded 9.9e9 V, so Newton's iterates diverged there. rshunt = 1e10 got both +0.3 FS runs through but stopped ss_cold -0.45 FS at 17.85 us, alone and with abstol. A Newton current tolerance of 100 pA (abstol = 1e-10, default 1 pA) took all four slow-corner runs to the end of the record, with errors of 0 to -0.125% FS, but in the next sign-off run on the same setting (commit 7cacf5d) tt +0.3 FS stopped at 5.45 us and ff_cold -0.45 FS at 17 ns during the supply ramp, where the default finishes. Each setting so far stops about one run in four at a point that moves with the setting, so no setting was kept: the dc deck runs at the default, and dc_function stays open at the slow corners. The root cause inside the models is not found; the likely part is the ladder's rppd (r3_cmc) next to the stiff vrefp node, and the next step is a ladder bench at the slow corners with the tap loads switched as in the modulator.
+
+## Layout
+
+integrator1 is drawn by `layout/integrator1.py` around the ota1 cell of `layout/ota1.py`, and `make layout` writes both into `build/layout/`. The 16 sampling units and the 8 CI1 units form two rows of twelve, and a ring of 32 dummy units surrounds them. The upper row reads `ap bp cp cn bn an ap bp cp cn bn an` (a for path A, b for path B, c for CI1, then the side), and the lower row is its point reflection. Every group of four units therefore has its centroid at the centre of the array, so linear gradients cancel between the paths and between the sides, and the array is its own mirror image with p and n exchanged.
+
+The strip between the two rows holds the four switches of each sampling unit beside that unit, and the top-plate and reset switches under the CI1 columns. Its buses run the length of the array, on Metal2 for the switch nets and on Metal4 for the plate nets. The MIM sits between Metal5 and TopMetal1, so each top plate leaves through a TopMetal1 tab and a TopVia1 onto Metal5, and each bottom plate through a Via4. The switch wiring stays on Metal1 to Metal4. The dummy plates are bridged in Metal5 and tied to vss at the left end of the strip, so LVS drops them as shorted devices.
+
+ota1 is placed to the right of the array with its top edge 3 um below the lowest bus. Its Metal2 pins are found from their labels each time the layout is drawn, so the script follows ota1 as it changes.
+
+| Port | Where it is labelled |
+|---|---|
+| inp, inn, vrefp, vrefn, vcmlo, p1, p2, p1d, p1db, p2d, p2db, rst, rstb, vdd, vss | Metal2 buses, left end of the strip |
+| outp, outn | Metal4 buses, left end |
+| ahi0 to blob3 (the 32 DAC controls) | Metal3 stubs at the gates of their switches |
+| vbp, vbn, vcm, p1b, p2b | Metal2 stubs above ota1's pins |
+
+Extracted results, uncommitted tree on commit 9cee7c6 (ota1 drawn from its script as it stood then):
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, kit deck | 0 errors on integrator1 and ota1 | `signoff run signoff/int1.toml --only drc,lvs,pex`, build/work/B/layout_checks |
+| LVS | both cells match | the same run |
+| Path A against path B | 806.4438 fF and 806.4408 fF, error 0.00018% | `python3 -m measure.capratio build/extracted/integrator1.spice` |
+| int1_settle at tt | 21.76 ns (schematic 22.2 ns) | settle1, build/work/B/settle1_tt |
+| int1_settle at ss_hot | 30.54 ns (schematic 29.0 ns) | settle1, build/work/B/settle1_ss_hot |
+
+The capacitance of a path is the sum over its eight units of each cap_cmim (area and fringe terms of the kit's model at nominal values) and of the extracted wiring capacitance between that unit's top and bottom plate nets. Couplings to other nets are left out.
+
+The layout fault `tests/faults/unit_b_2pct.patch` draws the path B unit bbp0 8.275 um wide. On a patched copy, `make layout` followed by `signoff run signoff/int1.toml --only lvs` fails integrator1 with `xcbp0 is cap_cmim area=65.772 in the schematic and area=67.11 in the layout`, and the clean tree passes.
+
+You can redraw the picture below with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py` after `make layout`.
+
+![integrator1 with ota1](integrator1_layout.png)
