@@ -9,7 +9,7 @@ LAYERS = {
 }
 CUT = 0.19
 TRACK_PITCH = 0.6
-TRUNK_PITCH = 0.7
+TRUNK_PITCH = 1.0
 PIN_PITCH = 2.0
 
 layout = db.Layout()
@@ -124,29 +124,39 @@ CAPS = {
     "xcsbp": ("sbp", "sbc", 4), "xcsbn": ("sbn", "sbc", 4),
 }
 
-# rows from the bottom up: well, items, flipped devices
-switch_n = [f"x{name}n" for name, *_ in SWITCHES]
-switch_p = [f"x{name}p" for name, *_ in SWITCHES]
+# rows from the bottom up, a side's switches mirrored about the middle
+switches_n = {name: f"x{name}n" for name, *_ in SWITCHES}
+switches_p = {name: f"x{name}p" for name, *_ in SWITCHES}
+SWITCH_ORDER = ["sapo", "sapr", "sbpo", "sbpr", "saco", "sacr", "tap", "sbcr", "sbco", "sbnr", "sbno", "sanr", "sano"]
 ROWS = [
     ("caps", ["xcc1", "xcc2"]),
     ("caps", ["xcsap", "xcsbp", "xcfa", "xcfb", "xcsbn", "xcsan"]),
-    ("sub", ["ptap", *switch_n[:6], "ptap", *switch_n[6:], "ptap"]),
+    ("sub", ["ptap", *[switches_n.get(name, "ptap") for name in SWITCH_ORDER], "ptap"]),
     ("sub", ["ptap", "xrza", "xmra", "xmcca", "ptap", "xmccb", "xmrb", "xrzb", "ptap"]),
     ("sub", ["ptap", "xm2a", "xm3a", "xm3da", "ptap", "xm6", "ptap", "xm3db", "xm3b", "xm2b", "ptap"]),
+    ("vdd", ["ntap", *[switches_p.get(name, "ntap") for name in SWITCH_ORDER], "ntap"]),
+    ("vdd", ["ntap", "xm5a", "ntap", "xm7", "ntap", "xm5b", "ntap"]),
+    ("vdd", ["ntap", "xm8a", "xmt", "xm8b", "ntap"]),
     ("tail", ["ntap", *[f"xm1{side.lower()}{index}" for index, side in enumerate(PAIR)], "ntap"]),
-    ("vdd", ["ntap", *switch_p[:6], "ntap", *switch_p[6:], "ntap"]),
-    ("vdd", ["ntap", "xm7", "xm8a", "xmt", "xm8b", "ntap"]),
-    ("vdd", ["ntap", "xm5a", "ntap", "xm5b", "ntap"]),
 ]
 FLIPPED = {"xmrb", "xmccb"}
 PORTS = "inp inn outp outn cmo cmi vbp vbn vcm p1 p1b p2 p2b vdd vss".split()
+
+# trunk columns from the core outward, the halves of each pair at the same distance; the port order also sets
+# the jogs to the pins, where a supply runs between each input and its output to keep positive feedback out
+LEFT = ["x1", "inp", "vss", "outp", "za", "sap", "sbp", "vbn", "cmi", "p1", "p1b", "vcm", "tail", "g", "sac"]
+RIGHT = ["x2", "inn", "vdd", "outn", "zb", "san", "sbn", "vbp", "cmo", "p2", "p2b", "h", "sbc"]
+
+# channel tracks from the bottom up, with a free track between the first-stage outputs and the inputs
+TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn"]
+SPACED = {"x2"}
 ITEM_GAP = 1.0
 CORE_WIDTH = 56.0
 
 # stubs: (row, net, x, y, layer) rising from a landing to the row's channel
 stubs = []
+tracks = {}
 row_tops = []
-row_bottoms = []
 well_boxes = {}
 
 
@@ -282,12 +292,16 @@ for row, (well, items) in enumerate(ROWS):
     if well in ("tail", "vdd"):
         box = db.DBox((CORE_WIDTH - width) / 2 - 1.0, y - 1.0, (CORE_WIDTH + width) / 2 + 1.0, row_top + 0.2)
         well_boxes.setdefault(well, []).append(box)
-    row_bottoms.append(y)
-    row_tops.append(row_top)
-    nets = sorted({net for stub_row, net, *_ in stubs if stub_row == row})
-    channel = row_top + 0.5
-    row_tops[-1] = channel + TRACK_PITCH * len(nets)
-    y = row_tops[-1] + (3.0 if well != (ROWS[row + 1][0] if row + 1 < len(ROWS) else well) else 1.6)
+
+    # channel tracks above the row, one Metal4 line per net
+    nets = sorted({net for stub_row, net, *_ in stubs if stub_row == row},
+                  key=lambda net: (TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER), net))
+    track = row_top + 0.8
+    for net in nets:
+        tracks[(row, net)] = track
+        track += TRACK_PITCH * (2 if net in SPACED and net != nets[-1] else 1)
+    row_tops.append(track)
+    y = track + (2.7 if well != (ROWS[row + 1][0] if row + 1 < len(ROWS) else well) else 1.3)
     if row + 1 < len(ROWS) and ROWS[row + 1][0] == "caps":
         y += 0.6
 
@@ -298,14 +312,6 @@ for boxes in well_boxes.values():
         merged += box
     rect("NWell", merged.left, merged.bottom, merged.right, merged.top)
 
-# channel tracks, one Metal4 line per net above each row
-tracks = {}
-for row in range(len(ROWS)):
-    nets = sorted({net for stub_row, net, *_ in stubs if stub_row == row})
-    base = row_tops[row] - TRACK_PITCH * len(nets) + 0.3
-    for index, net in enumerate(nets):
-        tracks[(row, net)] = base + index * TRACK_PITCH
-
 # stubs up to their tracks
 for row, net, x, y, layer in stubs:
     track = tracks[(row, net)]
@@ -313,22 +319,16 @@ for row, net, x, y, layer in stubs:
          track + 0.145)
     centred("Via3" if layer == "Metal3" else "Via4", x, track, CUT, CUT)
 
-# trunks: every net that spans rows or is a port gets a Metal3 column on the nearer side
+# trunks: every net that spans rows or is a port gets a Metal3 column
 rows_of = {}
 for row, net, x, y, layer in stubs:
     rows_of.setdefault(net, set()).add(row)
-trunk_nets = sorted(net for net in rows_of if len(rows_of[net]) > 1 or net in PORTS)
-mean_x = {net: sum(x for _, n, x, *_ in stubs if n == net) / sum(1 for _, n, *_ in stubs if n == net)
-          for net in trunk_nets}
-left_nets = [net for net in trunk_nets if mean_x[net] < CORE_WIDTH / 2]
-right_nets = [net for net in trunk_nets if mean_x[net] >= CORE_WIDTH / 2]
+trunk_nets = {net for net in rows_of if len(rows_of[net]) > 1 or net in PORTS}
+assert trunk_nets == set(LEFT) | set(RIGHT), trunk_nets ^ (set(LEFT) | set(RIGHT))
 core_left = min(x for *_, x, y, layer in stubs) - 1.5
 core_right = max(x for *_, x, y, layer in stubs) + 1.5
-trunk_x = {}
-for index, net in enumerate(sorted(left_nets, key=lambda net: -mean_x[net])):
-    trunk_x[net] = core_left - index * TRUNK_PITCH
-for index, net in enumerate(sorted(right_nets, key=lambda net: mean_x[net])):
-    trunk_x[net] = core_right + index * TRUNK_PITCH
+trunk_x = {net: core_left - index * TRUNK_PITCH for index, net in enumerate(LEFT)}
+trunk_x |= {net: core_right + index * TRUNK_PITCH for index, net in enumerate(RIGHT)}
 
 # tracks run from their stubs to the trunk
 for (row, net), track in tracks.items():
@@ -338,24 +338,24 @@ for (row, net), track in tracks.items():
         centred("Via3", trunk_x[net], track, CUT, CUT)
     rect("Metal4", min(xs) - 0.2, track - 0.15, max(xs) + 0.2, track + 0.15)
 
-# ports: a Metal4 jog from each trunk to a Metal2 pin on the top edge
+# ports: a Metal4 jog from each trunk to a Metal2 pin on the top edge, mirrored pairs level with each other
 jog_base = row_tops[-1] + 1.5
-pin_top = jog_base + TRACK_PITCH * len(PORTS) + 1.0
-pin_left = CORE_WIDTH / 2 - PIN_PITCH * (len(PORTS) - 1) / 2
-ordered = sorted(PORTS, key=lambda net: trunk_x[net])
-for index, net in enumerate(ordered):
-    jog = jog_base + index * TRACK_PITCH
-    pin_x = pin_left + index * PIN_PITCH
-    tracks_y = [track for (row, n), track in tracks.items() if n == net]
-    rect("Metal3", trunk_x[net] - 0.15, min(tracks_y) - 0.15, trunk_x[net] + 0.15, jog + 0.15)
-    centred("Via3", trunk_x[net], jog, CUT, CUT)
-    rect("Metal4", min(pin_x, trunk_x[net]) - 0.2, jog - 0.15, max(pin_x, trunk_x[net]) + 0.2, jog + 0.15)
-    centred("Via3", pin_x, jog, CUT, CUT)
-    centred("Metal3", pin_x, jog, 0.4, 0.4)
-    centred("Via2", pin_x, jog, CUT, CUT)
-    rect("Metal2", pin_x - 0.5, jog - 0.3, pin_x + 0.5, pin_top)
-    rect("Metal2.pin", pin_x - 0.5, jog - 0.3, pin_x + 0.5, pin_top)
-    label(net, pin_x, (jog + pin_top) / 2)
+sides = [[net for net in side if net in PORTS] for side in (LEFT, RIGHT)]
+pin_top = jog_base + TRACK_PITCH * max(map(len, sides)) + 1.0
+for sign, ports in zip((-1, 1), sides):
+    for rank, net in enumerate(ports):
+        jog = jog_base + rank * TRACK_PITCH
+        pin_x = CORE_WIDTH / 2 + sign * PIN_PITCH * (rank + 0.5)
+        tracks_y = [track for (row, n), track in tracks.items() if n == net]
+        rect("Metal3", trunk_x[net] - 0.15, min(tracks_y) - 0.15, trunk_x[net] + 0.15, jog + 0.15)
+        centred("Via3", trunk_x[net], jog, CUT, CUT)
+        rect("Metal4", min(pin_x, trunk_x[net]) - 0.2, jog - 0.15, max(pin_x, trunk_x[net]) + 0.2, jog + 0.15)
+        centred("Via3", pin_x, jog, CUT, CUT)
+        centred("Metal3", pin_x, jog, 0.4, 0.4)
+        centred("Via2", pin_x, jog, CUT, CUT)
+        rect("Metal2", pin_x - 0.5, jog - 0.3, pin_x + 0.5, pin_top)
+        rect("Metal2.pin", pin_x - 0.5, jog - 0.3, pin_x + 0.5, pin_top)
+        label(net, pin_x, (jog + pin_top) / 2)
 
 # trunks of inner nets span their own tracks
 for net in trunk_nets:
