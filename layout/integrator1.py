@@ -108,7 +108,7 @@ def terminal(row, x, depth):
 def transistor(kind, row, x, width, left, right, gate):
     """One switch with its gate contact; left, right and gate name their nets, and 'b' is the unit's plate."""
     ys = depth_y(row, ACTIVE_TOP + width) if row == 1 else depth_y(row, ACTIVE_TOP)
-    place(kind, {"w": f"{width}u", "l": "0.13u", "ng": 1}, x, ys)
+    place(kind, {"w": f"{width}u", "l": "0.13u", "ng": "1"}, x, ys)
     end = ACTIVE_TOP + width
 
     # gate contact beside the device, away from the plate
