@@ -9,6 +9,7 @@ LAYERS = {
 }
 CUT = 0.19
 TRACK_PITCH = 0.6
+JOG_PITCH = 1.0
 TRUNK_PITCH = 1.0
 PIN_PITCH = 2.0
 
@@ -142,13 +143,15 @@ ROWS = [
 FLIPPED = {"xmrb", "xmccb"}
 PORTS = "inp inn outp outn cmo cmi vbp vbn vcm p1 p1b p2 p2b vdd vss".split()
 
-# trunk columns from the core outward, the halves of each pair at the same distance; the port order also sets
-# the jogs to the pins, where a supply runs between each input and its output to keep positive feedback out
-LEFT = ["x1", "inp", "vss", "outp", "za", "sap", "sbp", "vbn", "cmi", "p1", "p1b", "vcm", "tail", "g", "sac"]
-RIGHT = ["x2", "inn", "vdd", "outn", "zb", "san", "sbn", "vbp", "cmo", "p2", "p2b", "h", "sbc"]
+# trunk columns from the core outward, the halves of each pair at the same distance and the clocks outermost; the
+# port order also sets the jogs to the pins, where a supply runs between each input and its output to keep positive
+# feedback out
+LEFT = ["x1", "inp", "vss", "outp", "za", "vbn", "cmi", "tail", "g", "sap", "sbp", "sac", "p1", "p1b"]
+RIGHT = ["x2", "inn", "vdd", "outn", "zb", "vbp", "cmo", "h", "vcm", "san", "sbn", "sbc", "p2", "p2b"]
 
-# channel tracks from the bottom up, with a free track between the first-stage outputs and the inputs
-TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn"]
+# channel tracks from the bottom up: first-stage outputs and inputs apart, clocks last above a supply
+TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn", "cmo", "cmi", "vbn", "vbp", "vcm", "outp", "outn", "za", "zb", "h", "g",
+               "sap", "san", "sac", "sbp", "sbn", "sbc", "vss", "vdd", "p1", "p1b", "p2", "p2b"]
 SPACED = {"x2"}
 ITEM_GAP = 1.0
 CORE_WIDTH = 56.0
@@ -294,8 +297,7 @@ for row, (well, items) in enumerate(ROWS):
         well_boxes.setdefault(well, []).append(box)
 
     # channel tracks above the row, one Metal4 line per net
-    nets = sorted({net for stub_row, net, *_ in stubs if stub_row == row},
-                  key=lambda net: (TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER), net))
+    nets = sorted({net for stub_row, net, *_ in stubs if stub_row == row}, key=TRACK_ORDER.index)
     track = row_top + 0.8
     for net in nets:
         tracks[(row, net)] = track
@@ -341,10 +343,10 @@ for (row, net), track in tracks.items():
 # ports: a Metal4 jog from each trunk to a Metal2 pin on the top edge, mirrored pairs level with each other
 jog_base = row_tops[-1] + 1.5
 sides = [[net for net in side if net in PORTS] for side in (LEFT, RIGHT)]
-pin_top = jog_base + TRACK_PITCH * max(map(len, sides)) + 1.0
+pin_top = jog_base + JOG_PITCH * max(map(len, sides)) + 1.0
 for sign, ports in zip((-1, 1), sides):
     for rank, net in enumerate(ports):
-        jog = jog_base + rank * TRACK_PITCH
+        jog = jog_base + rank * JOG_PITCH
         pin_x = CORE_WIDTH / 2 + sign * PIN_PITCH * (rank + 0.5)
         tracks_y = [track for (row, n), track in tracks.items() if n == net]
         rect("Metal3", trunk_x[net] - 0.15, min(tracks_y) - 0.15, trunk_x[net] + 0.15, jog + 0.15)
