@@ -167,7 +167,7 @@ def mos(name, x, y, row):
     kind, drain, gate, source, width, length, fingers = MOS[name]
     cell = pcell(kind, w=width, l=length, ng=fingers)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    strips = [box for box in shapes_of(cell, "Metal1", x, y)]
+    strips = shapes_of(cell, "Metal1", x, y)
     gates = [box for box in shapes_of(cell, "GatPoly", x, y)]
     active_top = max(box.top for box in shapes_of(cell, "Activ", x, y))
     strip_top = max(box.top for box in strips)
@@ -175,7 +175,7 @@ def mos(name, x, y, row):
     height = strip_top - active_bottom
     even, odd = (drain, source) if name in FLIPPED else (source, drain)
 
-    # source and drain bars on Metal2
+    # join sources and drains on Metal2 bars
     for parity, net in ((0, even), (1, odd)):
         chosen = strips[parity::2]
         level = active_bottom + (height / 2 if fingers == 1 else height * (0.75 if parity == 0 else 0.25))
@@ -190,7 +190,7 @@ def mos(name, x, y, row):
         via(2, chosen[0].center().x, level, upper=False)
         stubs.append((row, net, chosen[0].center().x, level, "Metal3"))
 
-    # gate bar in poly and Metal1 over the finger ends
+    # join the gates with a poly and Metal1 bar over the finger ends
     contact_bottom = max(gates[0].top + 0.02, active_top + 0.14, strip_top + 0.25)
     left = min(gates[0].left, gates[0].center().x - 0.15)
     right = max(gates[-1].right, gates[-1].center().x + 0.15)
@@ -229,7 +229,7 @@ def resistor(name, x, y, row):
     terminals.sort(key=lambda box: box.bottom)
     low, high = terminals[0].center(), terminals[-1].center()
 
-    # lower end jogs left on Metal2 so its stub clears the upper end
+    # jog the lower end left on Metal2 so that its stub clears the upper end
     via(1, low.x, low.y)
     rect("Metal2", low.x - 0.745, low.y - 0.15, low.x + 0.145, low.y + 0.15)
     via(2, low.x - 0.6, low.y, upper=False)
@@ -246,10 +246,10 @@ def capacitor(name, x, y, row):
     plate_top = y + side + 0.6
     middle = x + side / 2
 
-    # bottom plate rises on Metal5 from its left part
+    # raise the bottom plate on Metal5 from its left part
     stubs.append((row, lower, x + 0.4, plate_top - 0.3, "Metal5"))
 
-    # top plate leaves on TopMetal1 and drops to a Metal5 landing above the bottom plate
+    # lead the top plate out on TopMetal1 and drop it to a Metal5 landing above the bottom plate
     landing = plate_top + 0.61
     rect("TopMetal1", middle - 0.82, y + side - 1.2, middle + 0.82, landing + 0.63)
     centred("TopVia1", middle, landing, 0.42, 0.42)
@@ -266,13 +266,14 @@ def extent(item):
         return -0.75, 0.7
     if item in CAPS:
         side = CAPS[item][2]
-        return body(pcell("cmim", w=f"{side}u", l=f"{side}u")).left, body(pcell("cmim", w=f"{side}u", l=f"{side}u")).right
+        box = body(pcell("cmim", w=f"{side}u", l=f"{side}u"))
+        return box.left, box.right
     kind, drain, gate, source, width, length, fingers = MOS[item]
     box = body(pcell(kind, w=width, l=length, ng=fingers))
     return box.left, box.right + (0.69 if length.startswith("0.13") else 0.0)
 
 
-# place the rows
+# place the rows from the bottom up
 y = 0.6
 for row, (well, items) in enumerate(ROWS):
     spans = [extent(item) for item in items]
@@ -296,7 +297,7 @@ for row, (well, items) in enumerate(ROWS):
         box = db.DBox((CORE_WIDTH - width) / 2 - 1.0, y - 1.0, (CORE_WIDTH + width) / 2 + 1.0, row_top + 0.2)
         well_boxes.setdefault(well, []).append(box)
 
-    # channel tracks above the row, one Metal4 line per net
+    # stack the row's channel tracks above it, one Metal4 line per net
     nets = sorted({net for stub_row, net, *_ in stubs if stub_row == row}, key=TRACK_ORDER.index)
     track = row_top + 0.8
     for net in nets:
@@ -307,21 +308,21 @@ for row, (well, items) in enumerate(ROWS):
     if row + 1 < len(ROWS) and ROWS[row + 1][0] == "caps":
         y += 0.6
 
-# n-wells, one for the pair and one for everything at vdd
+# draw the n-wells, one for the pair and one for everything at vdd
 for boxes in well_boxes.values():
     merged = boxes[0]
     for box in boxes[1:]:
         merged += box
     rect("NWell", merged.left, merged.bottom, merged.right, merged.top)
 
-# stubs up to their tracks
+# run the stubs up to their tracks
 for row, net, x, y, layer in stubs:
     track = tracks[(row, net)]
     rect(layer, x - 0.1 if layer == "Metal3" else x - 0.15, y - 0.145, x + 0.1 if layer == "Metal3" else x + 0.15,
          track + 0.145)
     centred("Via3" if layer == "Metal3" else "Via4", x, track, CUT, CUT)
 
-# trunks: every net that spans rows or is a port gets a Metal3 column
+# give a Metal3 trunk to every net that spans rows or is a port
 rows_of = {}
 for row, net, x, y, layer in stubs:
     rows_of.setdefault(net, set()).add(row)
@@ -332,7 +333,7 @@ core_right = max(x for *_, x, y, layer in stubs) + 1.5
 trunk_x = {net: core_left - index * TRUNK_PITCH for index, net in enumerate(LEFT)}
 trunk_x |= {net: core_right + index * TRUNK_PITCH for index, net in enumerate(RIGHT)}
 
-# tracks run from their stubs to the trunk
+# draw the tracks from their stubs to the trunk
 for (row, net), track in tracks.items():
     xs = [x for stub_row, n, x, *_ in stubs if stub_row == row and n == net]
     if net in trunk_x:
@@ -340,7 +341,7 @@ for (row, net), track in tracks.items():
         centred("Via3", trunk_x[net], track, CUT, CUT)
     rect("Metal4", min(xs) - 0.2, track - 0.15, max(xs) + 0.2, track + 0.15)
 
-# ports: a Metal4 jog from each trunk to a Metal2 pin on the top edge, mirrored pairs level with each other
+# pin every port on the top edge, through a Metal4 jog from its trunk, with mirrored pairs level with each other
 jog_base = row_tops[-1] + 1.5
 sides = [[net for net in side if net in PORTS] for side in (LEFT, RIGHT)]
 pin_top = jog_base + JOG_PITCH * max(map(len, sides)) + 1.0
@@ -359,7 +360,7 @@ for sign, ports in zip((-1, 1), sides):
         rect("Metal2.pin", pin_x - 0.5, jog - 0.3, pin_x + 0.5, pin_top)
         label(net, pin_x, (jog + pin_top) / 2)
 
-# trunks of inner nets span their own tracks
+# span the inner trunks over their own tracks
 for net in trunk_nets:
     if net not in PORTS:
         tracks_y = [track for (row, n), track in tracks.items() if n == net]
