@@ -99,11 +99,12 @@ MOS = {
     "xm5b": ("pmos", "outn", "vbp", "vdd", "64u", "1u", 16),
 }
 
-# input pair, six units a side in ABBA order along the row
+# input pair, six units a side in ABBA order, and shorted dummy units beside the taps that split the row
 PAIR = "ABBAABBAABBA"
 for index, side in enumerate(PAIR):
     MOS[f"xm1{side.lower()}{index}"] = ("pmos", "x1" if side == "A" else "x2", "inp" if side == "A" else "inn",
                                         "tail", "8u", "0.5u", 2)
+MOS["dummy"] = ("pmos", "tail", "tail", "tail", "8u", "0.5u", 2)
 
 # CMFB switches: set, capacitor side, far end and the NMOS and PMOS gates
 SWITCHES = [
@@ -128,6 +129,7 @@ CAPS = {
 # rows from the bottom up, a side's switches mirrored about the middle
 switches_n = {name: f"x{name}n" for name, *_ in SWITCHES}
 switches_p = {name: f"x{name}p" for name, *_ in SWITCHES}
+pair_units = [f"xm1{side.lower()}{index}" for index, side in enumerate(PAIR)]
 SWITCH_ORDER = ["sapo", "sapr", "sbpo", "sbpr", "saco", "sacr", "tap", "sbcr", "sbco", "sbnr", "sbno", "sanr", "sano"]
 ROWS = [
     ("caps", ["xcc1", "xcc2"]),
@@ -138,7 +140,7 @@ ROWS = [
     ("vdd", ["ntap", *[switches_p.get(name, "ntap") for name in SWITCH_ORDER], "ntap"]),
     ("vdd", ["ntap", "xm5a", "ntap", "xm7", "ntap", "xm5b", "ntap"]),
     ("vdd", ["ntap", "xm8a", "xmt", "xm8b", "ntap"]),
-    ("tail", ["ntap", *[f"xm1{side.lower()}{index}" for index, side in enumerate(PAIR)], "ntap"]),
+    ("tail", ["ntap", "dummy", *pair_units[:6], "dummy", "ntap", "dummy", *pair_units[6:], "dummy", "ntap"]),
 ]
 FLIPPED = {"xmrb", "xmccb"}
 PORTS = "inp inn outp outn cmo cmi vbp vbn vcm p1 p1b p2 p2b vdd vss".split()
