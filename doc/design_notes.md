@@ -75,3 +75,43 @@ The layout fault `tests/faults/unit_b_2pct.patch` draws the path B unit bbp0 8.2
 You can redraw the picture below with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py` after `make layout`.
 
 ![integrator1 with ota1](integrator1_layout.png)
+
+### ota1
+
+ota1 is drawn by `layout/ota1.py` as rows of the kit's PCells, each row with a channel of Metal4 tracks above it. From the bottom up:
+
+| Row | Devices |
+|---|---|
+| 1 | Miller capacitors xcc1 and xcc2 |
+| 2 | CMFB capacitors, the sense pair xcfa and xcfb in the middle |
+| 3 | NMOS CMFB switches, the p side mirrored onto the n side |
+| 4 | nulling resistors, common-mode sense devices and cross-coupled pair |
+| 5 | second stage, first-stage current sources, common-mode loads and xm6 |
+| 6 | PMOS CMFB switches |
+| 7 | second-stage sources with xm7 between them |
+| 8 | tail between the CMFB injection devices |
+| 9 | input pair, in its own n-well tied to the tail |
+
+The input pair is twelve units of two fingers (8 um each) in the order `ABBAAB BAABBA`, so both halves have their centroid at the middle of the row. An n-well tap splits the row in the middle and ends it on both sides, with a shorted dummy unit beside each tap. LVS merges the units back into xm1a and xm1b, so the schematic keeps one device a side. Every other pair is mirrored about the vertical centre line. Every transistor row has taps (ntap1 1 um wide) at both ends and between its groups, so no device is more than 20 um from a tie (LU.a, LU.b).
+
+Each terminal rises on a Metal3 stub (Metal5 for a capacitor plate) to its net's track above the row. The tracks of a net meet on a Metal3 trunk to the left or right of the rows, and each port's trunk jogs on Metal4 to a 1 um Metal2 pin on the top edge. The pin is labelled with text on Metal2 pin (10/2), the layer that Magic's extraction reads as a port. Two orders in the script matter electrically, so keep them when you change it:
+
+- At the pins, a supply jog runs between each input and the output on its side, because inp to outp is a non-inverting path (see the loop1 note below).
+- The clock trunks and tracks come last, away from cmo, cmi, vcm and the bias lines. The first order put 12 fF of clock coupling onto cmo and as much onto vcm. With the clocks moved out and a wider pitch at the pin jogs, the common-mode phase margin at ss_cold rose from 66.4 to 68.4 degrees (loop1, extracted, layouts of commits 4469a64 and c18f7c2).
+
+Results on the extracted ota1 (layout script at commit d0f7a94, loop1 with the extracted netlist in the run folder's deck):
+
+| Check or row | Result | Run |
+|---|---|---|
+| DRC, kit deck | 0 errors | `signoff run signoff/int1.toml --only drc,lvs,pex`, build/work/A/final_checks |
+| LVS | 53 devices and 15 ports match | the same run |
+| Wiring capacitance | 634.7 fF (inp 30.2 fF, inn 27.5 fF) | the same run |
+| ota1_gain | 57.59 dB at ss_hot, 59.57 at tt, 59.56 at ss_cold, 61.54 at ff_cold (schematic 57.6 dB worst) | loop1, build/work/A/final_loop1_CORNER |
+| ota1_pm | 68.4 deg at ss_cold, 70.65 at tt, 69.66 at ss_hot, 70.23 at ff_cold (schematic 71.6 deg worst) | the same runs |
+
+The worst phase margin is the common-mode loop's at every corner. The differential loop keeps 77.4 to 84.9 degrees.
+
+- **Sources shorted to drains in every PMOS switch.** The kit's pmos PCell draws each Metal1 strip twice, so taking every other Metal1 shape as a source gave both strips to both nets. The script now merges a PCell's shapes before it counts the strips.
+- **Metal1 and Metal2 area errors (M1.d, M2.d).** The via landing on a 0.3 um switch strip and the drain bar of a two-finger unit, which has one drain strip, were under 0.09 and 0.144 um². Both landings are now longer.
+- **loop1 refused the differential loop ("phase leads by 257 degrees").** The pin jogs of outp and inp ran side by side, and so did those of outn and inn (5 to 6 fF each). That capacitance closed a positive loop from each output to the OTA's own non-inverting input, which the bench keeps when it breaks the loop at the output. The voltage-injection ratio then gained 180 degrees between 100 Hz and 100 kHz instead of dipping by 35, the mark of an open-loop pole in the right half plane, and the phase at crossover read a full circle ahead. vss and vdd now run between each input and its output, and the coupling is 0.01 fF.
+- **LU.a at the middle of the input pair row.** With a dummy unit at each end, the middle of the row was more than 20 um from an n-well tie. A tap now splits the row, with dummies beside it.
