@@ -106,7 +106,7 @@ for index, side in enumerate(PAIR):
                                         "tail", "8u", "0.5u", 2)
 MOS["dummy"] = ("pmos", "tail", "tail", "tail", "8u", "0.5u", 2)
 
-# CMFB switches: set, capacitor side, far end and the NMOS and PMOS gates
+# CMFB switches: name, capacitor side, far end and the NMOS and PMOS gates
 SWITCHES = [
     ("sapo", "sap", "outp", "p1", "p1b"), ("sano", "san", "outn", "p1", "p1b"), ("saco", "sac", "cmo", "p1", "p1b"),
     ("sapr", "sap", "vcm", "p2", "p2b"), ("sanr", "san", "vcm", "p2", "p2b"), ("sacr", "sac", "vbn", "p2", "p2b"),
