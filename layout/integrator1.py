@@ -15,7 +15,7 @@ ROW_PITCH = 11.0
 COLUMNS = 12
 
 # strip between the two active rows, as depth from the nearer plate edge
-STRIP = 29.4
+STRIP = 34.8
 ACTIVE_TOP = 2.6
 BLINE = 2.2
 TRANSISTOR_PITCH = 2.0
@@ -74,11 +74,17 @@ def mim_origin(column, row):
 
 
 # buses in the strip, top to bottom; M2 carries switch nets, M4 plate nets
-BUSES = [(2, "vdd"), (2, "vrefp"), (2, "inp"), (2, "p1db"), (2, "p2db"), (2, "rstb"), (2, "p1"),
-         (4, "tap"), (4, "tbp"), (4, "tan"), (4, "tbn"), (4, "vgn"), (4, "vgp"), (4, "outp"), (4, "outn"),
-         (2, "p2"), (2, "rst"), (2, "p1d"), (2, "p2d"), (2, "inn"), (2, "vcmlo"), (2, "vrefn"), (2, "vss")]
+# Every plate bus runs between two grounded Metal4 shields. Side by side over 150 um, the plate buses
+# coupled by 40 to 60 fF, and the virtual grounds then settled with a 1 mV tail at ff_cold.
+PLATE_BUSES = ["tap", "tbp", "tan", "tbn", "vgn", "vgp", "outp", "outn"]
+BUSES = [(2, "vdd"), (2, "vrefp"), (2, "inp"), (2, "p1db"), (2, "p2db"), (2, "rstb"), (2, "p1"), (4, "shield0")]
+for number, name in enumerate(PLATE_BUSES):
+    BUSES += [(4, name), (4, f"shield{number + 1}")]
+BUSES += [(2, "p2"), (2, "rst"), (2, "p1d"), (2, "p2d"), (2, "inn"), (2, "vcmlo"), (2, "vrefn"), (2, "vss")]
 BUS_TOP = STRIP - 8.1
 BUS = {name: (level, BUS_TOP - 0.6 * index) for index, (level, name) in enumerate(BUSES)}
+SHIELDS = [name for name in BUS if name.startswith("shield")]
+TAPS = {name: [] for name in BUS}
 PORT_BUSES = ["vdd", "vrefp", "inp", "p1db", "p2db", "rstb", "p1", "p2", "rst", "p1d", "p2d", "inn",
               "vcmlo", "vrefn", "vss", "outp", "outn"]
 
@@ -89,6 +95,7 @@ def riser(row, x, depth, net):
     via(2, x, y)
     if net in BUS:
         level, bus_y = BUS[net]
+        TAPS[net].append(x)
         end = bus_y + ROW_SIGN[row] * 0.145
         box(METAL[3], x - 0.1, y - ROW_SIGN[row] * 0.145, x + 0.1, end)
         via(2 if level == 2 else 3, x, bus_y)
@@ -166,6 +173,7 @@ def plate_tabs(column, row, top_net, bottom_net):
     strip_box(METAL[6], row, island - 0.82, -0.875, island + 0.82, 1.65)
     via(5, island, depth_y(row, 0.96))
     level, bus_y = BUS[top_net]
+    TAPS[top_net].append(island)
     box(METAL[5], island - 0.5, depth_y(row, 0.6), island + 0.5, bus_y + ROW_SIGN[row] * 0.3)
     via(4, island, bus_y)
     box(METAL[4], island - 0.3, bus_y - 0.15, island + 0.3, bus_y + 0.15)
@@ -173,6 +181,7 @@ def plate_tabs(column, row, top_net, bottom_net):
     # bottom plate: Metal5 tab, then down to the switches or straight to its bus
     if bottom_net in BUS:
         level, bus_y = BUS[bottom_net]
+        TAPS[bottom_net].append(bottom)
         box(METAL[5], bottom - 0.4, depth_y(row, -0.3), bottom + 0.4, bus_y + ROW_SIGN[row] * 0.3)
         via(4, bottom, bus_y)
         box(METAL[4], bottom - 0.3, bus_y - 0.15, bottom + 0.3, bus_y + 0.15)
@@ -296,6 +305,8 @@ square(METAL[4], tie_x, tie_y, 0.5)
 via(3, tie_x, tie_y)
 square(METAL[3], tie_x, tie_y, 0.5)
 via(2, tie_x, tie_y)
+for name in SHIELDS:
+    via(4, tie_x, BUS[name][1])
 
 # OTA beside the strip, its top edge below the buses; its Metal2 pins are found from their labels
 OTA_NET = {"inp": "vgp", "inn": "vgn", "cmo": "cm", "cmi": "cm"}
@@ -345,6 +356,7 @@ for name, pin in sorted(pins.items()):
     box(METAL[2], pin.left, OTA_TOP - 0.5, pin.right, OTA_TOP + stub)
     if net in BUS:
         level, bus_y = BUS[net]
+        TAPS[net].append(x)
         via(2, x, OTA_TOP + 0.7)
         box(METAL[3], x - 0.2, OTA_TOP + 0.45, x + 0.2, bus_y + 0.2)
         via(2 if level == 2 else 3, x, bus_y)
@@ -357,12 +369,17 @@ for name, pin in sorted(pins.items()):
 common = sorted(pins[name].center().x for name in ("cmo", "cmi"))
 box(METAL[4], common[0] - 0.25, CM_Y - 0.25, common[1] + 0.25, CM_Y + 0.25)
 
-# buses and their port labels at the left end
+# buses, each as long as its taps, and their port labels at the left end
 left_end = -COLUMN_PITCH - 1.5
-right_end = max(pin.right for pin in pins.values()) + 1.0
+plate_end = max(max(TAPS[name]) for name in PLATE_BUSES) + 1.0
 for name, (level, y) in BUS.items():
-    start = left_end if level == 2 else -1.0
-    box(METAL[level], start, y - 0.15, right_end, y + 0.15)
+    if name in SHIELDS:
+        start, end = tie_x - 0.5, plate_end + 0.5
+    elif level == 2:
+        start, end = left_end, max(TAPS[name]) + 1.0
+    else:
+        start, end = min(TAPS[name]) - 1.0, max(TAPS[name]) + 1.0
+    box(METAL[level], start, y - 0.15, end, y + 0.15)
     if name in PORT_BUSES:
         label(level, name, start + 0.3, y)
 
