@@ -3,12 +3,17 @@
 .PHONY: all test sine signoff crossings
 all: logic layout
 
-# Main job: the modulator with a -3 dBFS sine at the typical corner
-sine: logic
-	signoff sim signoff/dsmod.toml sine --corner tt -j 1
+# Main job: the modulator with a -3 dBFS sine at the typical corner, with its progress shown from the run log
+SINE_RUN := build/sine
+sine: logic layout
+	@rm -rf $(SINE_RUN)
+	@signoff sim signoff/dsmod.toml sine --corner tt -j 1 --out $(SINE_RUN) & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && [ ! -f $(SINE_RUN)/spec/sine/tt/run.log ]; do sleep 5; done; \
+	tail --pid=$$sim -n +1 -f $(SINE_RUN)/spec/sine/tt/run.log 2>/dev/null | grep --line-buffered '^progress:' & \
+	wait $$sim
 
 # Whole sign-off, as CI runs it
-signoff: logic
+signoff: logic layout
 	signoff run signoff/dsmod.toml
 
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges

@@ -1,6 +1,5 @@
-"""DC bench: the modulator at two DC inputs, mean code over 200 clock cycles."""
+"""DC bench: the modulator at one DC input, mean code over 200 clock cycles."""
 
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -13,8 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import codes, wave  # noqa: E402
 
-INPUTS = {"low": -0.45, "high": 0.3}
 FIRST_RISE, HALF_PERIOD, START_UP_SAMPLES, SAMPLES = 50e-9, 50e-9, 32, 400
+FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", re.I)
+PROGRESS = re.compile(r"\s*progress:")
 
 
 def inline(path):
@@ -29,59 +29,63 @@ def inline(path):
     return lines
 
 
-FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", re.I)
+def input_fs():
+    """The DC input in share of full scale, which signoff sets for each run."""
+    text = os.environ.get("SIGNOFF_INPUT_FS")
+    if text is None:
+        raise KeyError("SIGNOFF_INPUT_FS is not set; the dc rows give the input of each run")
+    value = float(text)
+    if not -1 < value < 1:
+        raise RuntimeError(f"input {value} FS lies outside the converter's range")
+    return value
 
 
 def simulate(folder, deck):
-    """Run one deck; return (failure lines, CPU seconds)."""
+    """Run one deck, echo its progress lines, and return (failure lines, CPU seconds)."""
     (folder / "dc.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    errors = [line for line in text.splitlines() if FAILED.match(line)]
-    if done.returncode and not errors:
-        errors = [f"exit code {done.returncode}"]
-    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
+    text = []
+    # Line-buffer ngspice, which holds a pipe's output in blocks until it ends
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "dc.sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            text.append(line)
+            if PROGRESS.match(line):
+                print(f"dc: {line.strip()}", file=sys.stderr, flush=True)
+    (folder / "run.log").write_text("".join(text))
+    errors = [line.strip() for line in text if FAILED.match(line)]
+    if process.returncode and not errors:
+        errors = [f"exit code {process.returncode}"]
+    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", "".join(text))
     return errors, float(cpu[-1]) if cpu else float("nan")
-
-
-def run(name, input_fs, folder):
-    folder = folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    body = inline(ROOT / "benches" / "dc_run.sp")
-    deck = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", *body[1:],
-            f".param input_fs={input_fs}", ".end"]
-    started = time.monotonic()
-    errors, cpu = simulate(folder, deck)
-    if errors:
-        raise RuntimeError(f"ngspice failed at input {input_fs} FS: {errors[:2]}; see {folder}/run.log")
-    return folder / "dc.txt", cpu, time.monotonic() - started
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    # Run both inputs at once, one thread each, to keep this bench off the critical path of a whole sign-off
-    print(f"dc: inputs {', '.join(f'{value:+.2f}' for value in INPUTS.values())} FS at {os.environ.get('SIGNOFF_CORNER', '?')}",
-          file=sys.stderr)
-    with concurrent.futures.ThreadPoolExecutor(len(INPUTS)) as pool:
-        runs = {name: pool.submit(run, name, value, folder) for name, value in INPUTS.items()}
-        results = {name: future.result() for name, future in runs.items()}
-    errors = []
-    for name, (path, cpu, wall) in results.items():
-        columns = wave.read(path, ["time", *codes.BITS])
-        times = codes.instants(FIRST_RISE, HALF_PERIOD, SAMPLES, skip=START_UP_SAMPLES)
-        found = codes.sample(columns, times, vdd)
-        error = codes.mean_error_pct(found, INPUTS[name])
-        errors.append(abs(error))
-        wave.report(f"error_{name}_pct", error)
-        wave.report(f"cpu_{name}_s", cpu)
-        wave.report(f"wall_{name}_s", wall)
-    wave.report("error_pct", max(errors))
+    value = input_fs()
+    print(f"dc: input {value:+.2f} FS at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr, flush=True)
+
+    # Build the deck with the corner's header and netlist
+    body = inline(ROOT / "benches" / "dc_run.sp")
+    deck = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+            *body[1:], f".param input_fs={value}", ".end"]
+    started = time.monotonic()
+    errors, cpu = simulate(folder, deck)
+    if errors:
+        raise RuntimeError(f"ngspice failed at input {value} FS: {errors[:2]}; see {folder}/run.log")
+
+    # Mean code over the record after start-up
+    columns = wave.read(folder / "dc.txt", ["time", *codes.BITS])
+    times = codes.instants(FIRST_RISE, HALF_PERIOD, SAMPLES, skip=START_UP_SAMPLES)
+    found = codes.sample(columns, times, vdd)
+    wave.report("error_pct", abs(codes.mean_error_pct(found, value)))
+    wave.report("signed_error_pct", codes.mean_error_pct(found, value))
+    wave.report("cpu_s", cpu)
+    wave.report("wall_s", time.monotonic() - started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (wave.WaveError, RuntimeError, KeyError) as error:
+    except (wave.WaveError, RuntimeError, KeyError, ValueError) as error:
         sys.exit(f"dc: {error}")

@@ -14,7 +14,23 @@ rinn inn_source inn 100
 .control
 set wr_singlescale
 set wr_vecnames
+* Run in tenths of the record and report each one
+let record = 21.7u
+let tenth = 1
+let mark = record/10
+stop when time > $&mark
 run
+while tenth < 10
+  echo progress: $&tenth of 10 tenths of the record simulated
+  delete all
+  let tenth = tenth + 1
+  let mark = tenth*record/10
+  if tenth < 10
+    stop when time > $&mark
+  end
+  resume
+end
+echo progress: record done
 rusage time
 wrdata dc.txt v(t0) v(t1) v(t2) v(t3)
 quit

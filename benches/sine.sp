@@ -11,17 +11,37 @@ rinn inn_source inn 100
 .save v(t0) v(t1) v(t2) v(t3) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n)
 .tran 0.1n 52.9u 0 5n uic
 
-* Power over the record, all pins that draw from the bench
-.meas tran supply_current avg i(vdd) from=1.65u to=52.85u
-.meas tran refp_current avg i(vrp) from=1.65u to=52.85u
-.meas tran refn_current avg i(vrn) from=1.65u to=52.85u
-.meas tran cm_current avg i(vcm) from=1.65u to=52.85u
-.meas tran power_mw param='-1e3*(vdd*supply_current + vrefp*refp_current + vrefn*refn_current + vcm*cm_current)'
+* Pin voltages for the power sum in the control block
+.csparam supply={vdd} refp={vrefp} refn={vrefn} common={vcm}
 
 .control
 set wr_singlescale
 set wr_vecnames
+* Run in tenths of the record and report each one
+let record = 52.9u
+let tenth = 1
+let mark = record/10
+stop when time > $&mark
 run
+while tenth < 10
+  echo progress: $&tenth of 10 tenths of the record simulated
+  delete all
+  let tenth = tenth + 1
+  let mark = tenth*record/10
+  if tenth < 10
+    stop when time > $&mark
+  end
+  resume
+end
+echo progress: record done
+
+* Power over the record, all pins that draw from the bench
+meas tran supply_current avg i(vdd) from=1.65u to=52.85u
+meas tran refp_current avg i(vrp) from=1.65u to=52.85u
+meas tran refn_current avg i(vrn) from=1.65u to=52.85u
+meas tran cm_current avg i(vcm) from=1.65u to=52.85u
+let power_mw = -1e3*(supply*supply_current + refp*refp_current + refn*refn_current + common*cm_current)
+print power_mw
 rusage time
 wrdata sine.txt v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
 quit
