@@ -47,9 +47,9 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 
 integrator1 is drawn by `layout/integrator1.py` around the ota1 cell of `layout/ota1.py`, and `make layout` writes both into `build/layout/`. The 16 sampling units and the 8 CI1 units form two rows of twelve, and a ring of 32 dummy units surrounds them. The upper row reads `ap bp cp cn bn an ap bp cp cn bn an` (a for path A, b for path B, c for CI1, then the side), and the lower row is its point reflection. Every group of four units therefore has its centroid at the centre of the array, so linear gradients cancel between the paths and between the sides, and the array is its own mirror image with p and n exchanged.
 
-The strip between the two rows holds the four switches of each sampling unit beside that unit, and the top-plate and reset switches under the CI1 columns. Its buses run the length of the array, on Metal2 for the switch nets and on Metal4 for the plate nets. The MIM sits between Metal5 and TopMetal1, so each top plate leaves through a TopMetal1 tab and a TopVia1 onto Metal5, and each bottom plate through a Via4. The switch wiring stays on Metal1 to Metal4. The dummy plates are bridged in Metal5 and tied to vss at the left end of the strip, so LVS drops them as shorted devices.
+The strip between the two rows holds the four switches of each sampling unit beside that unit, and the top-plate and reset switches under the CI1 columns. Its buses run along the strip, on Metal2 for the switch nets and on Metal4 for the plate nets, each plate bus between two grounded Metal4 shields. The MIM sits between Metal5 and TopMetal1, so each top plate leaves through a TopMetal1 tab and a TopVia1 onto Metal5, and each bottom plate through a Via4. The switch wiring stays on Metal1 to Metal4. The dummy plates are bridged in Metal5 and tied to vss at the left end of the strip, so LVS drops them as shorted devices.
 
-ota1 is placed to the right of the array with its top edge 3 um below the lowest bus. Its Metal2 pins are found from their labels each time the layout is drawn, so the script follows ota1 as it changes.
+ota1 is placed to the right of the array with its top edge 5 um below the lowest bus. Its Metal2 pins are found from their labels each time the layout is drawn, so the script follows ota1 as it changes.
 
 | Port | Where it is labelled |
 |---|---|
@@ -58,15 +58,14 @@ ota1 is placed to the right of the array with its top edge 3 um below the lowest
 | ahi0 to blob3 (the 32 DAC controls) | Metal3 stubs at the gates of their switches |
 | vbp, vbn, vcm, p1b, p2b | Metal2 stubs above ota1's pins |
 
-Extracted results, uncommitted tree on commit 9cee7c6 (ota1 drawn from its script as it stood then):
+Extracted results of the layout at commit b1a5d91, with ota1 drawn from its script in the working tree of the same time:
 
 | Check | Result | Run |
 |---|---|---|
 | DRC, kit deck | 0 errors on integrator1 and ota1 | `signoff run signoff/int1.toml --only drc,lvs,pex`, build/work/B/layout_checks |
 | LVS | both cells match | the same run |
-| Path A against path B | 806.4438 fF and 806.4408 fF, error 0.00018% | `python3 -m measure.capratio build/extracted/integrator1.spice` |
-| int1_settle at tt | 21.76 ns (schematic 22.2 ns) | settle1, build/work/B/settle1_tt |
-| int1_settle at ss_hot | 30.54 ns (schematic 29.0 ns) | settle1, build/work/B/settle1_ss_hot |
+| Path A against path B | 806.4411 fF and 806.4410 fF, error 0.00001% | `python3 -m measure.capratio build/extracted/integrator1.spice` |
+| int1_settle | 30.68 ns at ss_hot, 29.39 at ss_cold, 21.59 at tt, 17.18 at ff_cold (schematic 29.0, 26.0, 22.2, 17.9) | settle1, build/work/B/settle1_CORNER |
 
 The capacitance of a path is the sum over its eight units of each cap_cmim (area and fringe terms of the kit's model at nominal values) and of the extracted wiring capacitance between that unit's top and bottom plate nets. Couplings to other nets are left out.
 
@@ -75,6 +74,9 @@ The layout fault `tests/faults/unit_b_2pct.patch` draws the path B unit bbp0 8.2
 You can redraw the picture below with `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py` after `make layout`.
 
 ![integrator1 with ota1](integrator1_layout.png)
+
+- **Slow settling tail at ff_cold.** With the eight plate buses side by side on Metal4 over the whole array, vgp and vgn coupled by 58 fF, outp and vgp by 38 fF and tbn and vgn by 39 fF. The coupling from outp to vgp works against CI1, and int1_settle at ff_cold read 28.4 ns (schematic 17.9 ns) because the output kept a tail of about 1.1 mV for 20 ns. The same deck with those couplings deleted read 17.4 ns. Each plate bus now runs between grounded Metal4 shields and only as far as its taps, which brings these couplings under 5 fF, and the row reads 17.2 ns.
+- **settle1 stopped once at ss_cold.** On the unshielded layout (commit 3e30581) ngspice stopped at 21.7 ns with time step too small at node vrefp, during the supply ramp, the same stop that the dc deck shows at the slow corners. The run on the shielded layout finished. One finish is weak evidence, so watch for this stop when the layout changes.
 
 ### ota1
 
