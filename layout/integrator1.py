@@ -2,7 +2,7 @@
 import pya
 
 # layers (GDS number, datatype)
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 LABEL = 25
@@ -18,7 +18,6 @@ COLUMNS = 12
 STRIP = 34.8
 ACTIVE_TOP = 2.6
 BLINE = 2.2
-TRANSISTOR_PITCH = 2.0
 ROW0_SHIFT = 0.45
 
 layout = pya.Layout()
@@ -28,8 +27,8 @@ top = layout.create_cell("integrator1")
 
 
 # drawing helpers
-def box(layer, x1, y1, x2, y2, cell=top):
-    cell.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(layer, x, y, size):
@@ -50,7 +49,8 @@ def place(name, params, x, y):
     return cell
 
 
-# rows: 1 above the strip, 0 below it; depth runs into the strip
+# rows 1 and 0 hold the active units above and below the strip, 2 and -1 the outer dummies
+# Depth runs from a row's plate edge into the strip.
 ROW_EDGE = {1: STRIP, 0: 0.0}
 ROW_SIGN = {1: -1.0, 0: 1.0}
 
@@ -237,7 +237,8 @@ def sampling_switches(column, row, group, index):
     nwell(row, x0 + 5.0, x0 + 10.8, ACTIVE_TOP + 4.0)
 
     # bottom-plate line over the drains
-    strip_box(METAL[2], row, x0 + 1.6 + 0.515 if row == 1 else x0 + 1.6 - 0.2, BLINE - 0.15, x0 + 7.6 + 0.805, BLINE + 0.15)
+    start = x0 + 2.115 if row == 1 else x0 + 1.4
+    strip_box(METAL[2], row, start, BLINE - 0.15, x0 + 8.405, BLINE + 0.15)
 
 
 def top_plate_switches(column, group):
