@@ -50,12 +50,29 @@ xwlatch latch 0 cparasitic c=60f
 xwrst rst 0 cparasitic c=100f
 xwrstb rstb 0 cparasitic c=100f
 
-* DAC switch gates, 20 fF on every driver output
+* estimated wiring of the modulator's top level, on top of the gates above
+xwirep1 p1 0 cparasitic c=100f
+xwirep1b p1b 0 cparasitic c=100f
+xwirep2 p2 0 cparasitic c=100f
+xwirep2b p2b 0 cparasitic c=100f
+xwirep1d p1d 0 cparasitic c=100f
+xwirep1db p1db 0 cparasitic c=100f
+xwirep2d p2d 0 cparasitic c=100f
+xwirep2db p2db 0 cparasitic c=100f
+xwirelatch latch 0 cparasitic c=100f
+xwirerst rst 0 cparasitic c=50f
+xwirerstb rstb 0 cparasitic c=50f
+
+* DAC switch gates, 20 fF on every driver output, and 20 fF of wiring
 .subckt dacload n0 n1 n2 n3
 xw0 n0 0 cparasitic c=20f
 xw1 n1 0 cparasitic c=20f
 xw2 n2 0 cparasitic c=20f
 xw3 n3 0 cparasitic c=20f
+xwire0 n0 0 cparasitic c=20f
+xwire1 n1 0 cparasitic c=20f
+xwire2 n2 0 cparasitic c=20f
+xwire3 n3 0 cparasitic c=20f
 .ends dacload
 xlahi ahi0 ahi1 ahi2 ahi3 dacload
 xlahib ahib0 ahib1 ahib2 ahib3 dacload
@@ -95,6 +112,11 @@ let bpd2_ns = 1e9*bpd2
 meas tran pdm1 trig v(p1d) val=$&half fall=1 td=250n targ v(p2) val=$&half rise=1 td=250n
 meas tran pdm2 trig v(p2d) val=$&half fall=1 td=300n targ v(p1) val=$&half rise=1 td=300n
 let bottom_margin_ns = 1e9*min(vecmin(pdm1), vecmin(pdm2))
+
+* integration window, each delayed phase rising to its phase falling
+meas tran int2 trig v(p2d) val=$&half rise=1 td=250n targ v(p2) val=$&half fall=1 td=250n
+meas tran int1 trig v(p1d) val=$&half rise=1 td=200n targ v(p1) val=$&half fall=1 td=200n
+let integration_ns = 1e9*min(int1, int2)
 
 * latch window in both gaps
 meas tran latch12 trig v(latch) val=$&half rise=1 td=250n targ v(latch) val=$&half fall=1 td=250n
@@ -204,7 +226,7 @@ let dac_ua = -1e6*idac
 let supply_ua = clock_ua + dac_ua
 let power_uw = supply*supply_ua
 
-print gap_ns gap_max_ns bpd_ns bpd2_ns bottom_margin_ns
+print gap_ns gap_max_ns bpd_ns bpd2_ns bottom_margin_ns integration_ns
 print latch_ns latch_after_ns latch_before_ns
 print skew_ps edge_phase_ns edge_bottom_ns edge_latch_ns edge_reset_ns
 print phase_overlap_v

@@ -29,23 +29,86 @@ rlatch latch_s latch 100
 * go to set A and even ones to set B. Samples 1 to 8 (X of +-0.5 V and 0) give
 * gain and memory, 9 to 12 put X on either side of each threshold, 13 to 16
 * check the sign of x1, x2 and w3 in both sets, and 17 and 18 add all four.
+* From sample 19 on only x moves, driven by the threshold search below.
 vincm incm 0 {vcm}
-vxp xp_s incm pwl(0 0 51n 0 51.15n 0.25 101n 0.25 101.15n 0 151n 0 151.15n -0.25 201n -0.25 201.15n 0 301n 0 301.15n 0.25 351n 0.25 351.15n 0 401n 0 401.15n -0.25 451n -0.25 451.15n 0.35 501n 0.35 501.15n -0.35 551n -0.35 551.15n -0.05 601n -0.05 601.15n 0.05 651n 0.05 651.15n 0 851n 0 851.15n 0.2)
-rxp xp_s xp 1k
-vxn xn_s incm pwl(0 0 51n 0 51.15n -0.25 101n -0.25 101.15n 0 151n 0 151.15n 0.25 201n 0.25 201.15n 0 301n 0 301.15n -0.25 351n -0.25 351.15n 0 401n 0 401.15n 0.25 451n 0.25 451.15n -0.35 501n -0.35 501.15n 0.35 551n 0.35 551.15n 0.05 601n 0.05 601.15n -0.05 651n -0.05 651.15n 0 851n 0 851.15n -0.2)
-rxn xn_s xn 1k
-vx1p x1p_s incm pwl(0 0 651n 0 651.15n 0.15 701n 0.15 701.15n 0 851n 0 851.15n 0.1)
+vxp xp_s incm pwl(0 0 51n 0 51.15n 0.25 101n 0.25 101.15n 0 151n 0 151.15n -0.25 201n -0.25 201.15n 0 301n 0 301.15n 0.25 351n 0.25 351.15n 0 401n 0 401.15n -0.25 451n -0.25 451.15n 0.35 501n 0.35 501.15n -0.35 551n -0.35 551.15n -0.05 601n -0.05 601.15n 0.05 651n 0.05 651.15n 0 851n 0 851.15n 0.2 951n 0.2 951.15n 0)
+bsearchp xp_t xp_s v=0.5*v(search)
+rxp xp_t xp 1k
+vxn xn_s incm pwl(0 0 51n 0 51.15n -0.25 101n -0.25 101.15n 0 151n 0 151.15n 0.25 201n 0.25 201.15n 0 301n 0 301.15n -0.25 351n -0.25 351.15n 0 401n 0 401.15n 0.25 451n 0.25 451.15n -0.35 501n -0.35 501.15n 0.35 551n 0.35 551.15n 0.05 601n 0.05 601.15n -0.05 651n -0.05 651.15n 0 851n 0 851.15n -0.2 951n -0.2 951.15n 0)
+bsearchn xn_t xn_s v=-0.5*v(search)
+rxn xn_t xn 1k
+vx1p x1p_s incm pwl(0 0 651n 0 651.15n 0.15 701n 0.15 701.15n 0 851n 0 851.15n 0.1 951n 0.1 951.15n 0)
 rx1p x1p_s x1p 1k
-vx1n x1n_s incm pwl(0 0 651n 0 651.15n -0.15 701n -0.15 701.15n 0 851n 0 851.15n -0.1)
+vx1n x1n_s incm pwl(0 0 651n 0 651.15n -0.15 701n -0.15 701.15n 0 851n 0 851.15n -0.1 951n -0.1 951.15n 0)
 rx1n x1n_s x1n 1k
-vx2p x2p_s incm pwl(0 0 701n 0 701.15n -0.15 751n -0.15 751.15n 0 851n 0 851.15n 0.1)
+vx2p x2p_s incm pwl(0 0 701n 0 701.15n -0.15 751n -0.15 751.15n 0 851n 0 851.15n 0.1 951n 0.1 951.15n 0)
 rx2p x2p_s x2p 1k
-vx2n x2n_s incm pwl(0 0 701n 0 701.15n 0.15 751n 0.15 751.15n 0 851n 0 851.15n -0.1)
+vx2n x2n_s incm pwl(0 0 701n 0 701.15n 0.15 751n 0.15 751.15n 0 851n 0 851.15n -0.1 951n -0.1 951.15n 0)
 rx2n x2n_s x2n 1k
-vw3p w3p_s incm pwl(0 0 751n 0 751.15n 0.15 851n 0.15 851.15n -0.05 901n -0.05 901.15n 0.15)
+vw3p w3p_s incm pwl(0 0 751n 0 751.15n 0.15 851n 0.15 851.15n -0.05 901n -0.05 901.15n 0.15 951n 0.15 951.15n 0)
 rw3p w3p_s w3p 1k
-vw3n w3n_s incm pwl(0 0 751n 0 751.15n -0.15 851n -0.15 851.15n 0.05 901n 0.05 901.15n -0.15)
+vw3n w3n_s incm pwl(0 0 751n 0 751.15n -0.15 851n -0.15 851.15n 0.05 901n 0.05 901.15n -0.15 951n -0.15 951.15n 0)
 rw3n w3n_s w3n 1k
+
+* Search each comparator's threshold referred to V, from sample 19 on
+* Comparator c is searched in round c (800 ns from 951 ns + 800 ns c), set A
+* and set B side by side on alternate samples. Each set starts at the ideal
+* threshold (-0.6, -0.2, 0.2, 0.6 V) and takes eight successive-approximation
+* steps of 128 mV down to 1 mV, each applied after a decision in a 10 ns
+* window while the other set tracks. The last step leaves the accumulator at
+* the threshold error within 1 mV, over a range of 255 mV either way.
+* The sources and accumulators are bench stimulus, outside the quantizer.
+vselect select 0 pulse(0 1 951n 150p 150p 49.7n 100n)
+vwindowa windowa 0 pulse(0 1 1005n 100p 100p 10n 100n)
+vwindowb windowb 0 pulse(0 1 1055n 100p 100p 10n 100n)
+venable0a enable0a 0 pwl(0 0 951n 0 951.1n 1 1751n 1 1751.1n 0)
+venable0b enable0b 0 pwl(0 0 1001n 0 1001.1n 1 1801n 1 1801.1n 0)
+venable1a enable1a 0 pwl(0 0 1751n 0 1751.1n 1 2551n 1 2551.1n 0)
+venable1b enable1b 0 pwl(0 0 1801n 0 1801.1n 1 2601n 1 2601.1n 0)
+venable2a enable2a 0 pwl(0 0 2551n 0 2551.1n 1 3351n 1 3351.1n 0)
+venable2b enable2b 0 pwl(0 0 2601n 0 2601.1n 1 3401n 1 3401.1n 0)
+venable3a enable3a 0 pwl(0 0 3351n 0 3351.1n 1 4151n 1 4151.1n 0)
+venable3b enable3b 0 pwl(0 0 3401n 0 3401.1n 1 4201n 1 4201.1n 0)
+
+* Accumulate the steps in an ideal 1 nF integrator per comparator and set
+bstep0a 0 acc0a i=0.01325 * v(windowa) * v(enable0a) * exp(-0.693147 * (time - 1005e-9) / 100e-9)
++ * (v(t0) > {vdd / 2} ? -1 : 1)
+cacc0a acc0a 0 1n
+racc0a acc0a 0 1e12
+bstep0b 0 acc0b i=0.01325 * v(windowb) * v(enable0b) * exp(-0.693147 * (time - 1055e-9) / 100e-9)
++ * (v(t0) > {vdd / 2} ? -1 : 1)
+cacc0b acc0b 0 1n
+racc0b acc0b 0 1e12
+bstep1a 0 acc1a i=0.01325 * v(windowa) * v(enable1a) * exp(-0.693147 * (time - 1805e-9) / 100e-9)
++ * (v(t1) > {vdd / 2} ? -1 : 1)
+cacc1a acc1a 0 1n
+racc1a acc1a 0 1e12
+bstep1b 0 acc1b i=0.01325 * v(windowb) * v(enable1b) * exp(-0.693147 * (time - 1855e-9) / 100e-9)
++ * (v(t1) > {vdd / 2} ? -1 : 1)
+cacc1b acc1b 0 1n
+racc1b acc1b 0 1e12
+bstep2a 0 acc2a i=0.01325 * v(windowa) * v(enable2a) * exp(-0.693147 * (time - 2605e-9) / 100e-9)
++ * (v(t2) > {vdd / 2} ? -1 : 1)
+cacc2a acc2a 0 1n
+racc2a acc2a 0 1e12
+bstep2b 0 acc2b i=0.01325 * v(windowb) * v(enable2b) * exp(-0.693147 * (time - 2655e-9) / 100e-9)
++ * (v(t2) > {vdd / 2} ? -1 : 1)
+cacc2b acc2b 0 1n
+racc2b acc2b 0 1e12
+bstep3a 0 acc3a i=0.01325 * v(windowa) * v(enable3a) * exp(-0.693147 * (time - 3405e-9) / 100e-9)
++ * (v(t3) > {vdd / 2} ? -1 : 1)
+cacc3a acc3a 0 1n
+racc3a acc3a 0 1e12
+bstep3b 0 acc3b i=0.01325 * v(windowb) * v(enable3b) * exp(-0.693147 * (time - 3455e-9) / 100e-9)
++ * (v(t3) > {vdd / 2} ? -1 : 1)
+cacc3b acc3b 0 1n
+racc3b acc3b 0 1e12
+
+* Drive x from the accumulator of the set that tracks
+bsearch search 0 v=v(select) * (v(enable0a) * (-0.6 + v(acc0a)) + v(enable1a) * (-0.2 + v(acc1a))
++ + v(enable2a) * (0.2 + v(acc2a)) + v(enable3a) * (0.6 + v(acc3a)))
++ + (1 - v(select)) * (v(enable0b) * (-0.6 + v(acc0b)) + v(enable1b) * (-0.2 + v(acc1b))
++ + v(enable2b) * (0.2 + v(acc2b)) + v(enable3b) * (0.6 + v(acc3b)))
 
 * Quantizer
 xsummer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd 0 summer
@@ -79,17 +142,25 @@ cpoutb poutb 0 30f
 
 .control
 save v(vdd) i(vdd) v(latch) v(sp) v(sn) v(t0) v(t1) v(t2) v(t3) v(pout) v(rh2) v(rh1) v(rl1) v(rl2) i(vrefp)
-tran 20p 1000n 0 50p
++ v(search) v(acc0a) v(acc0b) v(acc1a) v(acc1b) v(acc2a) v(acc2b) v(acc3a) v(acc3b)
+tran 20p 4200n 0 50p
 
 * Set the logic threshold
 let half = v(vdd)[0] / 2
 
 * Measure the probe delay on two rising and two falling decisions
+* A mismatch sample can give the probe more than 5 mV of offset, so that it
+* never toggles. Its measures then keep -1 and no delay is printed.
+let dr1 = -1
+let df1 = -1
+let dr2 = -1
+let df2 = -1
 meas tran dr1 trig v(latch) val=$&half rise=2 targ v(pout) val=$&half rise=1 td=95n
 meas tran df1 trig v(latch) val=$&half rise=3 targ v(pout) val=$&half fall=1 td=145n
 meas tran dr2 trig v(latch) val=$&half rise=4 targ v(pout) val=$&half rise=1 td=195n
 meas tran df2 trig v(latch) val=$&half rise=5 targ v(pout) val=$&half fall=1 td=245n
 compose delays values $&dr1 $&df1 $&dr2 $&df2
+let toggled = vecmin(delays) gt 0
 let delay_ns = vecmax(delays) * 1e9
 
 * Read the held sum just before each latch edge
@@ -136,9 +207,29 @@ echo "memory = $&memory"
 echo "ladder_gain = $&ladder_gain"
 echo "ladder_gain_outer = $&ladder_gain_outer"
 echo "gain_error_pct = $&gain_error_pct"
-echo "delay_ns = $&delay_ns"
+if toggled
+  echo "delay_ns = $&delay_ns"
+else
+  echo "probe comparator did not toggle on 5 mV, no delay"
+end
 echo "ladder_ua = $&ladder_ua"
 echo "supply_uw = $&supply_uw"
+
+* Read the threshold errors after the last step of each search
+* This comes before linearize, which leaves only the code bits in the plot.
+let worst = 0
+foreach c 0 1 2 3
+  meas tran error_a find v(acc{$c}a) at=4190n
+  meas tran error_b find v(acc{$c}b) at=4190n
+  let error_a_mv = error_a * 1e3
+  let error_b_mv = error_b * 1e3
+  let larger_mv = error_a_mv * (abs(error_a_mv) ge abs(error_b_mv)) + error_b_mv * (abs(error_a_mv) lt abs(error_b_mv))
+  echo "threshold{$c}_a_mv = $&error_a_mv"
+  echo "threshold{$c}_b_mv = $&error_b_mv"
+  echo "threshold{$c}_mv = $&larger_mv"
+  let worst = max(worst, abs(larger_mv))
+end
+echo "threshold_worst_mv = $&worst"
 
 * Sample the code 20 ns after each decision on a 20 ps grid
 set threshold = "$&half"
@@ -156,6 +247,7 @@ while k <= 18
 end
 let errors = 18 - correct
 echo "code_errors = $&errors"
+
 .endc
 
 .end

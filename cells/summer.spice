@@ -1,310 +1,191 @@
 * Quantizer summer, two sets
 .subckt summer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd vss
 
-* The designed gain is g = 50 fF / (200 fF + 10 fF load + about 28 fF of
-* parasitics) = 4/19 = 0.2105, the ratio the ladder taps are cut to. Most of
-* the parasitic part is the four comparator signal gates on sp and sn. The
-* held value also carries the charge that the input switches release as the
-* phase ends. The load is trimmed so that the held gain comes out at 0.2098
-* (quantizer testbench at tt, schematic).
+* The gain is g = 50 fF / (200 fF + 10 fF load + about 28 fF of parasitics)
+* = 4/19 = 0.2105, the ratio the ladder taps are cut to. Most of the
+* parasitic part is the four comparator signal gates on sp and sn, about
+* 25 fF against the 10 fF load, so the gates and not capacitor ratios alone
+* set the gain. Over the corners the held gain sits 0.1% (tt), 0.5% (ff_cold)
+* and 2.4% (ss_cold) under the ladder's ratio, which moves the outer
+* thresholds outwards by up to 15 mV referred to V (quantizer testbench,
+* schematic). The ideal loop loses about 0.5 dB only when the outer thresholds
+* move by 30 mV in that pattern, and a larger load would lower g and so raise
+* every comparator offset referred to V, so the load stays small.
+* The held value also carries the charge that the input switches release as
+* the phase ends. The load is trimmed so that the held gain comes out at
+* 0.2098 (quantizer testbench at tt, schematic).
 
-* Switch sizing
 * At ss_cold (1.08 V, -40 C) both devices of a transmission gate are near
 * threshold around 0.6 V. NMOS switches use l=0.45u and PMOS l=0.3u, because
 * minimum-length devices have a higher threshold in this kit (reverse
 * short-channel effect), so the longer ones conduct several times better there.
-* The input switches are only 0.3 um wide. The charge they release as the
-* phase ends stays on the floating plate and scales the held sum, and at
-* 0.3 um they still track the 40 fF they see with a time constant of about 3 ns
-* at ss_cold.
 
 **** Set A: tracks while p1 is high, reset while p2 is high
 
 * Sampling capacitors, p side
-* 5.72 um square is 50 fF, the unit of the sum
-xc_axp sumap baxp cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
+xc_axp sumap baxp cap_cmim w=5.72u l=5.72u $ 5.72 um square is 50 fF, the unit of the sum
 xc_ax1p sumap bax1p cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_ax2p sumap bax2p cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_aw3p sumap baw3p cap_cmim w=5.72u l=5.72u
-* Load that sets the gain
-xc_aloadp sumap vss cap_cmim w=2.53u l=2.53u
-* Wiring of the summing node
-xw_asump sumap vss cparasitic c=3f
+xc_aloadp sumap vss cap_cmim w=2.53u l=2.53u $ load, trimmed so that the held gain comes out at 0.2098 at tt
+xw_asump sumap vss cparasitic c=3f $ wiring of the summing node
 
 * Sampling capacitors, n side
-* 5.72 um square is 50 fF, the unit of the sum
 xc_axn suman baxn cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_ax1n suman bax1n cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_ax2n suman bax2n cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_aw3n suman baw3n cap_cmim w=5.72u l=5.72u
-* Load that sets the gain
 xc_aloadn suman vss cap_cmim w=2.53u l=2.53u
-* Wiring of the summing node
 xw_asumn suman vss cparasitic c=3f
 
 * Input x into set A
-* NMOS half, 0.3 um to keep its released charge small
-xm_axpn baxp p1 xp vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
-xm_axpp baxp p1b xp vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
+xm_axpn baxp p1 xp vss sg13_lv_nmos w=0.3u l=0.45u ng=1 $ 0.3 um keeps the released charge small and still tracks the 40 fF with about 3 ns at ss_cold
+xm_axpp baxp p1b xp vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 $ PMOS half of the same conductance near 0.6 V
 xm_axnn baxn p1 xn vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_axnp baxn p1b xn vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of x
-xw_axp baxp vss cparasitic c=2f
-* Same for the n side
+xw_axp baxp vss cparasitic c=2f $ bottom-plate wiring
 xw_axn baxn vss cparasitic c=2f
 * Reset the x bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
-xm_axrpn baxp p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
+xm_axrpn baxp p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1 $ 0.5 um settles the plate in a few ns at ss_cold
 xm_axrpp baxp p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_axrnn baxn p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_axrnp baxn p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Input x1 into set A
-* NMOS half, 0.3 um to keep its released charge small
 xm_ax1pn bax1p p1 x1p vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_ax1pp bax1p p1b x1p vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
 xm_ax1nn bax1n p1 x1n vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_ax1np bax1n p1b x1n vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of x1
 xw_ax1p bax1p vss cparasitic c=2f
-* Same for the n side
 xw_ax1n bax1n vss cparasitic c=2f
 * Reset the x1 bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_ax1rpn bax1p p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_ax1rpp bax1p p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_ax1rnn bax1n p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_ax1rnp bax1n p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Input x2 into set A
-* NMOS half, 0.3 um to keep its released charge small
 xm_ax2pn bax2p p1 x2p vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_ax2pp bax2p p1b x2p vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
 xm_ax2nn bax2n p1 x2n vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_ax2np bax2n p1b x2n vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of x2
 xw_ax2p bax2p vss cparasitic c=2f
-* Same for the n side
 xw_ax2n bax2n vss cparasitic c=2f
 * Reset the x2 bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_ax2rpn bax2p p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_ax2rpp bax2p p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_ax2rnn bax2n p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_ax2rnp bax2n p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Input w3 into set A, straight (this is -x3)
-* NMOS half, 0.3 um to keep its released charge small
 xm_aw3pn baw3p p1 w3p vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_aw3pp baw3p p1b w3p vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
 xm_aw3nn baw3n p1 w3n vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_aw3np baw3n p1b w3n vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of w3
 xw_aw3p baw3p vss cparasitic c=2f
-* Same for the n side
 xw_aw3n baw3n vss cparasitic c=2f
 * Reset the w3 bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_aw3rpn baw3p p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_aw3rpp baw3p p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_aw3rnn baw3n p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_aw3rnp baw3n p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Reset the set A summing nodes to vcm
-* NMOS half, 1 um gives a 5 ns reset of the 240 fF node at ss_cold
-xm_aresetpn sumap p2 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
-* PMOS half of the summing-node reset
+xm_aresetpn sumap p2 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1 $ 1 um gives a 5 ns reset of the 240 fF node at ss_cold
 xm_aresetpp sumap p2b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
-* NMOS half, 1 um gives a 5 ns reset of the 240 fF node at ss_cold
 xm_aresetnn suman p2 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
-* PMOS half of the summing-node reset
 xm_aresetnp suman p2b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
 * Connect set A to the comparators
-* NMOS half of the sp mux, 0.5 um lets sp follow the summing node within 2 ns
-xm_amuxpn sp selecta sumap vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the sp mux
+xm_amuxpn sp selecta sumap vss sg13_lv_nmos w=0.5u l=0.45u ng=1 $ 0.5 um lets sp and sn follow the summing node within 2 ns
 xm_amuxpp sp selectab sumap vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half of the sn mux, 0.5 um lets sn follow the summing node within 2 ns
 xm_amuxnn sn selecta suman vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the sn mux
 xm_amuxnp sn selectab suman vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 **** Set B: tracks while p2 is high, reset while p1 is high
 
 * Sampling capacitors, p side
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bxp sumbp bbxp cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bx1p sumbp bbx1p cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bx2p sumbp bbx2p cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bw3p sumbp bbw3p cap_cmim w=5.72u l=5.72u
-* Load that sets the gain
 xc_bloadp sumbp vss cap_cmim w=2.53u l=2.53u
-* Wiring of the summing node
 xw_bsump sumbp vss cparasitic c=3f
 
 * Sampling capacitors, n side
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bxn sumbn bbxn cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bx1n sumbn bbx1n cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bx2n sumbn bbx2n cap_cmim w=5.72u l=5.72u
-* 5.72 um square is 50 fF, the unit of the sum
 xc_bw3n sumbn bbw3n cap_cmim w=5.72u l=5.72u
-* Load that sets the gain
 xc_bloadn sumbn vss cap_cmim w=2.53u l=2.53u
-* Wiring of the summing node
 xw_bsumn sumbn vss cparasitic c=3f
 
 * Input x into set B
-* NMOS half, 0.3 um to keep its released charge small
 xm_bxpn bbxp p2 xp vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bxpp bbxp p2b xp vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
 xm_bxnn bbxn p2 xn vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bxnp bbxn p2b xn vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of x
 xw_bxp bbxp vss cparasitic c=2f
-* Same for the n side
 xw_bxn bbxn vss cparasitic c=2f
 * Reset the x bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bxrpn bbxp p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bxrpp bbxp p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bxrnn bbxn p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bxrnp bbxn p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Input x1 into set B
-* NMOS half, 0.3 um to keep its released charge small
 xm_bx1pn bbx1p p2 x1p vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bx1pp bbx1p p2b x1p vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
 xm_bx1nn bbx1n p2 x1n vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bx1np bbx1n p2b x1n vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of x1
 xw_bx1p bbx1p vss cparasitic c=2f
-* Same for the n side
 xw_bx1n bbx1n vss cparasitic c=2f
 * Reset the x1 bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bx1rpn bbx1p p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bx1rpp bbx1p p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bx1rnn bbx1n p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bx1rnp bbx1n p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Input x2 into set B
-* NMOS half, 0.3 um to keep its released charge small
 xm_bx2pn bbx2p p2 x2p vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bx2pp bbx2p p2b x2p vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
 xm_bx2nn bbx2n p2 x2n vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bx2np bbx2n p2b x2n vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of x2
 xw_bx2p bbx2p vss cparasitic c=2f
-* Same for the n side
 xw_bx2n bbx2n vss cparasitic c=2f
 * Reset the x2 bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bx2rpn bbx2p p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bx2rpp bbx2p p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bx2rnn bbx2n p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bx2rnp bbx2n p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Input w3 into set B, crossed
-* NMOS half, 0.3 um to keep its released charge small
 xm_bw3pn bbw3p p2 w3n vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bw3pp bbw3p p2b w3n vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* NMOS half, 0.3 um to keep its released charge small
 xm_bw3nn bbw3n p2 w3p vss sg13_lv_nmos w=0.3u l=0.45u ng=1
-* PMOS half, same conductance near 0.6 V as the NMOS half
 xm_bw3np bbw3n p2b w3p vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-* Bottom-plate wiring of w3
 xw_bw3p bbw3p vss cparasitic c=2f
-* Same for the n side
 xw_bw3n bbw3n vss cparasitic c=2f
 * Reset the w3 bottom plates to vcm
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bw3rpn bbw3p p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bw3rpp bbw3p p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half, 0.5 um settles the plate in a few ns at ss_cold
 xm_bw3rnn bbw3n p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the plate reset
 xm_bw3rnp bbw3n p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Reset the set B summing nodes to vcm
-* NMOS half, 1 um gives a 5 ns reset of the 240 fF node at ss_cold
 xm_bresetpn sumbp p1 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
-* PMOS half of the summing-node reset
 xm_bresetpp sumbp p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
-* NMOS half, 1 um gives a 5 ns reset of the 240 fF node at ss_cold
 xm_bresetnn sumbn p1 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
-* PMOS half of the summing-node reset
 xm_bresetnp sumbn p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
 * Connect set B to the comparators
-* NMOS half of the sp mux, 0.5 um lets sp follow the summing node within 2 ns
 xm_bmuxpn sp selectb sumbp vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the sp mux
 xm_bmuxpp sp selectbb sumbp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-* NMOS half of the sn mux, 0.5 um lets sn follow the summing node within 2 ns
 xm_bmuxnn sn selectb sumbn vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-* PMOS half of the sn mux
 xm_bmuxnp sn selectbb sumbn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Wiring of the comparator signal nodes
 xw_sp sp vss cparasitic c=5f
-* Same for sn
 xw_sn sn vss cparasitic c=5f
 
 **** Mux timing
@@ -318,95 +199,55 @@ xw_sn sn vss cparasitic c=5f
 * sample.
 
 * Delay p1 by 1 to 2 ns for the set input of its latch
-* Long NMOS of delay stage 1, l=1u sets the delay
-xm_p1dly1n p1dly1 p1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 1
+xm_p1dly1n p1dly1 p1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ l=1u sets the delay
 xm_p1dly1p p1dly1 p1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-* Long NMOS of delay stage 2, l=1u sets the delay
 xm_p1dly2n p1dly2 p1dly1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 2
 xm_p1dly2p p1dly2 p1dly1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-* Long NMOS of delay stage 3, l=1u sets the delay
 xm_p1dly3n p1dly3 p1dly2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 3
 xm_p1dly3p p1dly3 p1dly2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-* Long NMOS of delay stage 4, l=1u sets the delay
 xm_p1dly4n p1d p1dly3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 4
 xm_p1dly4p p1d p1dly3 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
 
 * Delay p2 by 1 to 2 ns for the set input of its latch
-* Long NMOS of delay stage 1, l=1u sets the delay
 xm_p2dly1n p2dly1 p2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 1
 xm_p2dly1p p2dly1 p2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-* Long NMOS of delay stage 2, l=1u sets the delay
 xm_p2dly2n p2dly2 p2dly1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 2
 xm_p2dly2p p2dly2 p2dly1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-* Long NMOS of delay stage 3, l=1u sets the delay
 xm_p2dly3n p2dly3 p2dly2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 3
 xm_p2dly3p p2dly3 p2dly2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-* Long NMOS of delay stage 4, l=1u sets the delay
 xm_p2dly4n p2d p2dly3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-* Long PMOS of delay stage 4
 xm_p2dly4p p2d p2dly3 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
 
 * Latch for set A: set by p1d, cleared by p2
 * selectab is the complement and drives the PMOS halves of the set A mux
-* Series pull-up on p2, 0.6 um for a 0.1 ns edge into the mux gates
-xm_selap1 selam1 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Series pull-up on selectab
+xm_selap1 selam1 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ pull-ups of 0.6 um for a 0.1 ns edge into the mux gates
 xm_selap2 selecta selectab selam1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Pull-down on p2, minimum logic size
-xm_selan1 selecta p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Pull-down on selectab
+xm_selan1 selecta p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ pull-downs at minimum logic size
 xm_selan2 selecta selectab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Series pull-up on p1d
 xm_selap3 selam2 p1d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Series pull-up on selecta
 xm_selap4 selectab selecta selam2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Pull-down on p1d
 xm_selan3 selectab p1d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Pull-down on selecta
 xm_selan4 selectab selecta vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Latch for set B: set by p2d, cleared by p1
 * selectbb is the complement and drives the PMOS halves of the set B mux
-* Series pull-up on p1, 0.6 um for a 0.1 ns edge into the mux gates
 xm_selbp1 selbm1 p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Series pull-up on selectbb
 xm_selbp2 selectb selectbb selbm1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Pull-down on p1, minimum logic size
 xm_selbn1 selectb p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Pull-down on selectbb
 xm_selbn2 selectb selectbb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Series pull-up on p2d
 xm_selbp3 selbm2 p2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Series pull-up on selectb
 xm_selbp4 selectbb selectb selbm2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Pull-down on p2d
 xm_selbn3 selectbb p2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Pull-down on selectb
 xm_selbn4 selectbb selectb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Clear sp against sn while neither set is on
-* Series pull-up of the NOR on selecta, minimum logic size
-xm_clearp1 clearm selecta vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Series pull-up on selectb
+xm_clearp1 clearm selecta vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ NOR of selecta and selectb at minimum logic size
 xm_clearp2 clear selectb clearm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* Pull-down on selecta
 xm_clearn1 clear selecta vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Pull-down on selectb
 xm_clearn2 clear selectb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Inverter NMOS for the complement
-xm_clearbn clearb clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Inverter PMOS for the complement
+xm_clearbn clearb clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ complement
 xm_clearbp clearb clear vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* NMOS half of the sp-sn short, 1 um clears 30 fF well inside the delay
-xm_clearsn sp clear sn vss sg13_lv_nmos w=1u l=0.45u ng=1
-* PMOS half of the sp-sn short
+xm_clearsn sp clear sn vss sg13_lv_nmos w=1u l=0.45u ng=1 $ 1 um clears 30 fF well inside the delay
 xm_clearsp sp clearb sn vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
 .ends summer
