@@ -9,7 +9,8 @@ rinn inn_source inn 100
 
 .save v(t0) v(t1) v(t2) v(t3) v(rst_n) v(xdut.vcmlo)
 + v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vgp) v(xdut.xint2.vgn) v(xdut.xnyq.xint.vgp) v(xdut.xnyq.xint.vgn)
-.tran 0.1n 1.35u 0 5n uic
+* Run to 900 ns after release, which the reset row moves to each of its release times
+.tran 0.1n {trelease + 900n} 0 5n uic
 
 .control
 set wr_singlescale

@@ -19,6 +19,16 @@ def release_time(time, level, vdd):
     return time[rising[0] + 1]
 
 
+def fourth_sample(released):
+    """Index of the fourth decision after release, as codes.instants counts samples.
+
+    Decision k is taken at the clock edge FIRST_RISE + k HALF_PERIOD. An edge within half a nanosecond of the
+    release counts as the release itself, because the fixture's clock and reset edges cross mid-supply together.
+    """
+    at_release = int(np.floor((released - FIRST_RISE) / HALF_PERIOD + 0.01))
+    return at_release + VALID_AFTER
+
+
 def worst_common_mode_mv(columns, at):
     """Largest distance of a virtual-ground pair's common mode from vcmlo at one instant, in mV."""
     time = columns["time"]
@@ -42,7 +52,9 @@ def main():
     wave.report("vg_cm_mv", worst_common_mode_mv(columns, released + HALF_PERIOD))
 
     # Read every sample from the fourth after release; each must be a clean thermometer code
-    first = int(np.ceil((released - FIRST_RISE) / HALF_PERIOD - 0.01)) + VALID_AFTER
+    first = fourth_sample(released)
+    wave.report("release_ns", released * 1e9)
+    wave.report("first_valid_ns", (FIRST_RISE + first * HALF_PERIOD) * 1e9)
     times = codes.instants(FIRST_RISE, HALF_PERIOD, CHECKED, skip=first)
     found = codes.sample(columns, times, vdd)
     wave.report("first_codes_mean_fs", float(codes.to_full_scale(found).mean()))

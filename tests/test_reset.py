@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import reset, wave
+from measure import codes, reset, wave
 
 
 def test_release_time_and_single_edge():
@@ -27,3 +27,20 @@ def test_missing_node_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(KeyError):
         reset.worst_common_mode_mv({"time": time, "v(xdut.vcmlo)": time}, 5e-7)
+
+
+def test_fourth_sample_after_release_at_an_edge_and_in_each_phase():
+    # Edges at 450, 500, 550, 600, 650 and 700 ns; the fixture's reset edge crosses mid-supply 0.1 ns late
+    cases = {450.1e-9: 650e-9, 449.9e-9: 650e-9, 475.1e-9: 650e-9, 499.0e-9: 650e-9, 525.1e-9: 700e-9, 550.1e-9: 750e-9}
+    for released, edge in cases.items():
+        first = reset.fourth_sample(released)
+        assert reset.FIRST_RISE + first * reset.HALF_PERIOD == pytest.approx(edge)
+        # The read time lies half a sample after that edge
+        assert codes.instants(reset.FIRST_RISE, reset.HALF_PERIOD, 1, skip=first)[0] == pytest.approx(edge + 25e-9)
+
+
+def test_release_time_in_the_middle_of_each_phase():
+    time = np.linspace(0, 1e-6, 10001)
+    for release in (475e-9, 525e-9):
+        level = np.clip((time - release) / 200e-12, 0, 1) * 1.08
+        assert reset.release_time(time, level, 1.08) == pytest.approx(release + 100e-12, abs=0.11e-9)
