@@ -54,9 +54,10 @@ rw3n w3n_s w3n 1k
 * Comparator c is searched in round c (800 ns from 951 ns + 800 ns c), set A
 * and set B side by side on alternate samples. Each set starts at the ideal
 * threshold (-0.6, -0.2, 0.2, 0.6 V) and takes eight successive-approximation
-* steps of 128 mV down to 1 mV, each applied after a decision in a 10 ns
+* steps of 256 mV down to 2 mV, each applied after a decision in a 10 ns
 * window while the other set tracks. The last step leaves the accumulator at
-* the threshold error within 1 mV, over a range of 255 mV either way.
+* the threshold error within 2 mV, over a range of 510 mV either way, which
+* mismatch samples need.
 * The sources and accumulators are bench stimulus, outside the quantizer.
 vselect select 0 pulse(0 1 951n 150p 150p 49.7n 100n)
 vwindowa windowa 0 pulse(0 1 1005n 100p 100p 10n 100n)
@@ -71,35 +72,35 @@ venable3a enable3a 0 pwl(0 0 3351n 0 3351.1n 1 4151n 1 4151.1n 0)
 venable3b enable3b 0 pwl(0 0 3401n 0 3401.1n 1 4201n 1 4201.1n 0)
 
 * Accumulate the steps in an ideal 1 nF integrator per comparator and set
-bstep0a 0 acc0a i=0.01325 * v(windowa) * v(enable0a) * exp(-0.693147 * (time - 1005e-9) / 100e-9)
+bstep0a 0 acc0a i=0.0265 * v(windowa) * v(enable0a) * exp(-0.693147 * (time - 1005e-9) / 100e-9)
 + * (v(t0) > {vdd / 2} ? -1 : 1)
 cacc0a acc0a 0 1n
 racc0a acc0a 0 1e12
-bstep0b 0 acc0b i=0.01325 * v(windowb) * v(enable0b) * exp(-0.693147 * (time - 1055e-9) / 100e-9)
+bstep0b 0 acc0b i=0.0265 * v(windowb) * v(enable0b) * exp(-0.693147 * (time - 1055e-9) / 100e-9)
 + * (v(t0) > {vdd / 2} ? -1 : 1)
 cacc0b acc0b 0 1n
 racc0b acc0b 0 1e12
-bstep1a 0 acc1a i=0.01325 * v(windowa) * v(enable1a) * exp(-0.693147 * (time - 1805e-9) / 100e-9)
+bstep1a 0 acc1a i=0.0265 * v(windowa) * v(enable1a) * exp(-0.693147 * (time - 1805e-9) / 100e-9)
 + * (v(t1) > {vdd / 2} ? -1 : 1)
 cacc1a acc1a 0 1n
 racc1a acc1a 0 1e12
-bstep1b 0 acc1b i=0.01325 * v(windowb) * v(enable1b) * exp(-0.693147 * (time - 1855e-9) / 100e-9)
+bstep1b 0 acc1b i=0.0265 * v(windowb) * v(enable1b) * exp(-0.693147 * (time - 1855e-9) / 100e-9)
 + * (v(t1) > {vdd / 2} ? -1 : 1)
 cacc1b acc1b 0 1n
 racc1b acc1b 0 1e12
-bstep2a 0 acc2a i=0.01325 * v(windowa) * v(enable2a) * exp(-0.693147 * (time - 2605e-9) / 100e-9)
+bstep2a 0 acc2a i=0.0265 * v(windowa) * v(enable2a) * exp(-0.693147 * (time - 2605e-9) / 100e-9)
 + * (v(t2) > {vdd / 2} ? -1 : 1)
 cacc2a acc2a 0 1n
 racc2a acc2a 0 1e12
-bstep2b 0 acc2b i=0.01325 * v(windowb) * v(enable2b) * exp(-0.693147 * (time - 2655e-9) / 100e-9)
+bstep2b 0 acc2b i=0.0265 * v(windowb) * v(enable2b) * exp(-0.693147 * (time - 2655e-9) / 100e-9)
 + * (v(t2) > {vdd / 2} ? -1 : 1)
 cacc2b acc2b 0 1n
 racc2b acc2b 0 1e12
-bstep3a 0 acc3a i=0.01325 * v(windowa) * v(enable3a) * exp(-0.693147 * (time - 3405e-9) / 100e-9)
+bstep3a 0 acc3a i=0.0265 * v(windowa) * v(enable3a) * exp(-0.693147 * (time - 3405e-9) / 100e-9)
 + * (v(t3) > {vdd / 2} ? -1 : 1)
 cacc3a acc3a 0 1n
 racc3a acc3a 0 1e12
-bstep3b 0 acc3b i=0.01325 * v(windowb) * v(enable3b) * exp(-0.693147 * (time - 3455e-9) / 100e-9)
+bstep3b 0 acc3b i=0.0265 * v(windowb) * v(enable3b) * exp(-0.693147 * (time - 3455e-9) / 100e-9)
 + * (v(t3) > {vdd / 2} ? -1 : 1)
 cacc3b acc3b 0 1n
 racc3b acc3b 0 1e12
