@@ -9,7 +9,7 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 
 .save v(t0) v(t1) v(t2) v(t3)
-.tran 0.1n 21.7u 0 5n uic
+.tran 0.1n 21.7u 0 2.5n uic
 
 .control
 set wr_singlescale
