@@ -18,7 +18,7 @@ LENGTH, SIGNAL_BIN = 65536, 320
 def patterns(error, draws, seed):
     """Threshold errors in volts: fixed shapes whose largest error is error, then random draws of that sigma.
 
-    "gain low" is a summer gain below the ladder's, which moves the outer thresholds three times as far.
+    "gain low" and "gain high" are a summer gain off the ladder's, which moves the outer thresholds three times as far.
     """
     shapes = {
         "all up": [1, 1, 1, 1],
@@ -27,6 +27,7 @@ def patterns(error, draws, seed):
         "inner out": [0, -1, 1, 0],
         "outer out": [-1, 0, 0, 1],
         "gain low": [-1, -1 / 3, 1 / 3, 1],
+        "gain high": [1, 1 / 3, -1 / 3, -1],
         "alternate": [1, -1, 1, -1],
     }
     rows = {name: error * np.array(shape, dtype=float) for name, shape in shapes.items()}
