@@ -18,10 +18,10 @@ rrst rst_source rst_n 50
 xbias ibias vbp vbn vcmlo vdd 0 bias
 xclock clk rst_n p1 p1b p2 p2b p1d p1db p2d p2db latch rst rstb vdd 0 clockgen
 
-* x2: +0.2 V differential for the path A sample at 600 ns and the path B sample at 950 ns
-vx2p x2p_source 0 pwl(0 {vcm} 575n {vcm} 575.2n {vcm+pulse} 625n {vcm+pulse} 625.2n {vcm}
+* x2: ramped with the supply, then +0.2 V differential for the path A sample at 600 ns and the path B sample at 950 ns
+vx2p x2p_source 0 pwl(0 0 {tramp} {vcm} 575n {vcm} 575.2n {vcm+pulse} 625n {vcm+pulse} 625.2n {vcm}
 + 925n {vcm} 925.2n {vcm+pulse} 975n {vcm+pulse} 975.2n {vcm})
-vx2n x2n_source 0 pwl(0 {vcm} 575n {vcm} 575.2n {vcm-pulse} 625n {vcm-pulse} 625.2n {vcm}
+vx2n x2n_source 0 pwl(0 0 {tramp} {vcm} 575n {vcm} 575.2n {vcm-pulse} 625n {vcm-pulse} 625.2n {vcm}
 + 925n {vcm} 925.2n {vcm-pulse} 975n {vcm-pulse} 975.2n {vcm})
 rx2p x2p_source x2p 100
 rx2n x2n_source x2n 100

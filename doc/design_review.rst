@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan
 alone. Each case below was worked through with numbers. The table gives what the plan does about it and the test
-or run that covers it. Reviews of limits, errors, mode changes and budgets report on the first cut and are added
-here when held.
+or run that covers it. The first cut was then reviewed for operation, for limits, errors and mode changes, and
+against the budgets, and the plan for the drawn integrator and the model once more. Their cases are in the second
+table.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +66,84 @@ here when held.
      - clockgen and dac_driver go through the flow too, with their delay and feedback cells kept, and the routed
        netlist with its wire loads is what the decks simulate. Not built yet.
      - Pending: the flow script and a gap check on the routed netlist.
+
+First cut and the plan for the drawn integrator and the model
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - The SNDR estimator filled the DC bins and the three signal bins with the mean of the counted bins, which the
+       f^4 rise of the noise puts near the band edge, so it read about 1.5 dB low.
+     - serious
+     - Each empty bin takes the interpolation between its nearest counted neighbours. The figure is printed with
+       its spread, and the SNDR margin is taken from long records of the model, never from a 1024-sample draw.
+     - ``tests/test_spectrum.py``: a coherent sine with noise shaped like the NTF, of exactly known in-band power,
+       read within 0.5 dB. The spread and the short-record bias against long ideal-loop records are recorded by
+       ``tools/estimator_spread.py`` and given in the README, not held as a test bound.
+   * - CI took 88 minutes on 8 cores with one configuration, and the drawn integrator, a second configuration and
+       the model's runs would pass the 120-minute limit.
+     - serious
+     - The configurations run side by side, and every ngspice process is one that signoff schedules: the dc bench
+       runs the one input that signoff gives it. No tolerance is loosened. A new option is kept only where a run
+       outside CI shows x1 within 0.2 mV at the sample instants and the same codes over 2 us at tt and ss_cold.
+     - ``.ci/run`` prints its CPU and wall time; the README gives the CPU of every bench and of the whole CI.
+       The option checks are in the design notes.
+   * - dc_function had no figure at ss_cold and ss_hot, because ngspice stopped with "timestep too small" at
+       vrefp.
+     - serious
+     - Every simulation ties each node to ground through 1 TOhm (``rshunt``), and the dc deck takes a 2.5 ns
+       maximum step. The cause and the evidence are in the design notes.
+     - ``dc`` at every corner and both inputs in CI. ``benches/refnet.sp`` (the reference network alone) and the
+       60 ns cut of the dc deck, outside CI.
+   * - The nets that cross the top level carried no estimated wire load.
+     - minor
+     - 100 fF on each phase line and on latch, 50 fF on rst and rstb, and 20 fF on each code, DAC control and bias
+       line, until a layout replaces them.
+     - ``clockgen`` bench with the same loads at every corner (gap, bottom-plate delay, DAC drive delay).
+   * - The summer's gain-setting load (10 fF) is smaller than the comparator gates it was meant to dominate
+       (about 25 fF), so the claim that capacitor ratios set the gain was false.
+     - minor
+     - The claim is corrected: the gates set part of the gain. The threshold error that follows lies well inside the
+       loop's tolerance, so the circuit is unchanged.
+     - ``quantizer`` bench at every corner, and row ``quantizer_thresholds`` over 8 mismatch samples, whose bound
+       comes from ``tools/threshold_tolerance.py``.
+   * - The loop is stable only to about -1 dBFS at 1.08 V, and reset was released only at a clock edge.
+     - minor
+     - The maximum stable input is stated in the README. Reset is also released in the middle of p1 and of p2.
+     - Row ``reset_release_cm`` at ss_cold, released at 450, 475 and 525 ns. ``tools/stable_input.py`` (ideal loop
+       with the states clipped). The model's SNDR against input level is not built yet.
+   * - The output logic on transistors inside the sine and dc records would push the sine past the CI limit.
+     - serious
+     - dsmod is the core loop plus the output logic, and the long records simulate the core. Not built yet.
+     - Pending (``output_logic``).
+   * - The locked dc rows read one figure per corner, and benches share no results, so two inputs as separate runs
+       had no mechanism.
+     - serious
+     - The rows carry ``at = {input_fs = [-0.45, 0.3]}``, so signoff runs the dc bench once per input.
+     - ``dc`` at every corner, once per input.
+   * - A test that the estimator's median lies within 0.5 dB of a long record fails at every seed, because a long
+       record is itself a draw.
+     - serious
+     - The estimator is tested on a synthetic record of exactly known in-band power. The short-record bias is
+       recorded, not held as a bound.
+     - ``tests/test_spectrum.py``; ``tools/estimator_spread.py``.
+   * - Nothing checks y_a and y_b in ngspice, where the register taking the A decision races the B decision.
+     - serious
+     - A short whole-dsmod bench at every corner compares y_a and y_b with the t codes of their samples. Not built
+       yet.
+     - Pending (``output_logic``).
+   * - The drawn integrator's configuration needs the undrawn cells of settle1, command benches can silently keep
+       a schematic, the layout fault needs a build step, the model must give a figure for an unstable loop, and the
+       new measurement code had no tests.
+     - minor
+     - signoff/int1.toml lists bias, ota2, summer, clockgen and dac_driver with no layout. The dc and capratio
+       benches list integrator1. The layout fault rebuilds the layout with ``make layout``. The model is not built
+       yet.
+     - lvs on the planted unit (``unit_b_2pct``); ``tests/test_capratio.py``; the run folders' netlists hold the
+       extracted ota1 and integrator1.
