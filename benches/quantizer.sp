@@ -144,7 +144,10 @@ cpoutb poutb 0 30f
 .control
 save v(vdd) i(vdd) v(latch) v(sp) v(sn) v(t0) v(t1) v(t2) v(t3) v(pout) v(rh2) v(rh1) v(rl1) v(rl2) i(vrefp)
 + v(search) v(acc0a) v(acc0b) v(acc1a) v(acc1b) v(acc2a) v(acc2b) v(acc3a) v(acc3b)
-tran 20p 4200n 0 50p
+* Start from zero. With mismatch the latches can have no operating point that
+* ngspice finds, even by its transient fallback, and the first half period
+* (p2) is not judged anyway.
+tran 20p 4200n 0 50p uic
 
 * Set the logic threshold
 let half = v(vdd)[0] / 2
