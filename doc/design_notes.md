@@ -50,7 +50,7 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 
 - **Summer gain set partly by the comparator gates.** The 10 fF load that was meant to set the gain sits beside about 25 fF of comparator signal gates, so the gain follows the gates: it is 0.1% (tt), 0.5% (ff_cold) and 2.4% (ss_cold) under the ladder's 4/19 (quantizer bench, schematic, commit 2314fe9). That moves the outer thresholds outwards by up to 15 mV referred to V. The ideal loop loses 0.16 dB from that shape at 15 mV and 0.48 dB at 30 mV (`tools/threshold_tolerance.py`, 16 start states, seed 1, model), and a larger load would lower the gain and so raise every comparator offset referred to V. The load was kept, and the claim that capacitor ratios set the gain was corrected.
 - **Thresholds inside the ideal ones at ss_cold (open).** The threshold search of the quantizer bench finds the outer and inner thresholds 29.3 and 9.1 mV inside ±0.6 and ±0.2 V at ss_cold, 5.0 and 3.0 mV inside at tt, and 5.0 and 1.0 mV outside at ff_cold (schematic, no mismatch, commit 2314fe9), while the held gain alone would move them outwards. The comparator's own threshold gain is therefore about 7% low at ss_cold. The ideal loop loses about 0.1 dB from that shape at 30 mV, so it is recorded and not mended. Kickback onto the floating sp and sn, against the stiff ladder taps, is the first suspect.
-- **Comparator offsets far beyond the loop's tolerance (open).** Over the mismatch samples at tt the threshold errors referred to V reach 357 mV, and the worst of each sample lies between 147 and 357 mV (quantizer bench, schematic, commit 1ad5a93), against a bound of 15 mV, where the ideal loop loses at most 0.42 dB in the worst fixed pattern. Set A and set B agree within 4 mV, so the offsets are the comparators' own. The clocked switches, the latch pair and the precharge devices are near minimum area, with a threshold-voltage σ of 7 to 13 mV each in the kit's mismatch model. Their offset reaches the decision through the small transconductance of the triode input pair, and the summer's gain of 0.21 multiplies whatever is left at sp and sn by 4.8. A preamplifier, or much larger devices in the comparator, is needed, and the model's budget must carry what remains. This is not done.
+- **Comparator offsets far beyond the loop's tolerance (open).** Over the mismatch samples at tt the threshold errors referred to V reach 357 mV, and the worst of each of the 8 samples lies between 147 and 357 mV (quantizer bench, schematic, commit b2356d4), against a bound of 15 mV, where the ideal loop loses at most 0.42 dB in the worst fixed pattern. Set A and set B agree within 4 mV, so the offsets are the comparators' own. The clocked switches, the latch pair and the precharge devices are near minimum area, with a threshold-voltage σ of 7 to 13 mV each in the kit's mismatch model. Their offset reaches the decision through the small transconductance of the triode input pair, and the summer's gain of 0.21 multiplies whatever is left at sp and sn by 4.8. A preamplifier, or much larger devices in the comparator, is needed, and the model's budget must carry what remains. This is not done.
 - **A mismatch sample of the quantizer bench had no operating point.** With mismatch the latches gave ngspice no operating point, and in one of eight samples its transient fallback stopped with time step too small. The bench now starts from zero (`uic`), since its first half period is not judged.
 - **The delay probe never toggled under mismatch.** Its 5 mV drive is smaller than a sample's offset, so the delay measures failed and other lines used them. The bench now prints the delay only when all four edges are found.
 
