@@ -44,8 +44,9 @@ def simulate(folder, deck):
     """Run one deck, echo its progress lines, and return (failure lines, CPU seconds)."""
     (folder / "dc.sp").write_text("\n".join(deck) + "\n")
     text = []
-    # Line-buffer ngspice, which holds a pipe's output in blocks until it ends
-    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "dc.sp"], cwd=folder, stdout=subprocess.PIPE,
+    # Line-buffer ngspice, which holds a pipe's output in blocks until it ends. Run it at a lower priority, so that
+    # the sine record, the longest run of a sign-off, keeps a whole core while the eight dc records share the rest.
+    with subprocess.Popen(["nice", "-n", "10", "stdbuf", "-oL", "ngspice", "-b", "dc.sp"], cwd=folder, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True) as process:
         for line in process.stdout:
             text.append(line)
