@@ -12,9 +12,10 @@ sine: logic layout
 	tail --pid=$$sim -n +1 -f $(SINE_RUN)/spec/sine/tt/run.log 2>/dev/null | grep --line-buffered '^progress:' & \
 	wait $$sim
 
-# Whole sign-off, as CI runs it
+# Whole sign-off of both configurations, one after the other (CI runs them side by side)
 signoff: logic layout
 	signoff run signoff/dsmod.toml
+	signoff run signoff/int1.toml
 
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,tt_low,tt_high,ss_cold_bcs,ff_cold_wcs

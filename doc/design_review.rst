@@ -98,14 +98,16 @@ First cut and the plan for the drawn integrator and the model
        vrefp.
      - serious
      - Every simulation ties each node to ground through 1 TOhm (``rshunt``), and the dc deck takes a 2.5 ns
-       maximum step. The cause and the evidence are in the design notes.
+       maximum step. Seven of the eight sign-off records now run through; ss_cold at +0.3 FS still stops, so the
+       row stays open. The cause, the attempts and the evidence are in the design notes.
      - ``dc`` at every corner and both inputs in CI. ``benches/refnet.sp`` (the reference network alone) and the
        60 ns cut of the dc deck, outside CI.
    * - The nets that cross the top level carried no estimated wire load.
      - minor
      - 100 fF on each phase line and on latch, 50 fF on rst and rstb, and 20 fF on each code, DAC control and bias
        line, until a layout replaces them.
-     - ``clockgen`` bench with the same loads at every corner (gap, bottom-plate delay, DAC drive delay).
+     - ``clockgen`` bench with the same loads at ss_cold and ff_cold, outside CI (gap, bottom-plate delay, DAC
+       drive delay), and at the corner crossings (``make crossings``). signoff runs no bench that no row uses.
    * - The summer's gain-setting load (10 fF) is smaller than the comparator gates it was meant to dominate
        (about 25 fF), so the claim that capacitor ratios set the gain was false.
      - minor

@@ -35,6 +35,9 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **No wire load on the nets that cross the top level.** The phase lines, latch, reset, codes, DAC controls and bias lines carried only their gates. Each now has an estimated load at the top of its range: 100 fF on every phase line and on latch, 50 fF on rst and rstb, and 20 fF on each code, DAC control and bias line. With the same loads added to the clockgen bench the gap at ss_cold went from 2.52 to 2.53 ns, the bottom-plate delay from 0.44 to 0.41 ns and the DAC drive delay after p2d from 1.04 to 1.67 ns, all inside the timing budget (clockgen bench, schematic, commit 2314fe9 against the deck of 75f6b83).
 - **The first valid code after a mid-phase release was read one sample late.** The reset measurement counted four decisions from the first clock edge after release, which is right only when reset is released at an edge. It now counts from the last edge at or before the release, so that releases at 450, 475 and 525 ns read the decisions at 650, 650 and 700 ns.
 - **Second-integrator virtual ground 60 mV above vcmlo with the extracted first integrator (open).** With integrator1 simulated from its extraction (capacitance only, the rest schematic, uncommitted tree), the reset bench at ss_cold read 65.1, 66.2 and 59.6 mV for releases at 450, 475 and 525 ns against the 50 mV limit. All of it came from integrator2, whose virtual-ground common mode stayed 55 to 67 mV above vcmlo through the whole run, before and after release. The same bench with the schematic integrator1 and the same wire loads read 9.7, 9.2 and 11.1 mV (schematic, commit b6b6b49). The cause is not found. A common-mode shift of x1 in the extracted cell, which integrator2 samples and then returns to vcm, is the first suspect.
+- **x1 common mode 60 to 75 mV under vcm in the extracted first integrator (open).** The suspect above holds. In the reset bench at ss_cold (release at 450 ns) x1's common mode is 0.545 V at 400 ns and falls to 0.526 V by 1.3 us with the extraction, against 0.593 V with the schematic, and integrator2's virtual grounds sit 55 to 67 mV above vcmlo as a result. With the extraction's 909 capacitors removed, x1 is at 0.593 V again, and so it is with only the 292 capacitors to the clock, phase and reset lines removed, while removing the 32 of them on ota1's common-mode nodes (cm, the CMFB set capacitors and vcm) changes nothing. So the clock wiring couples into the signal side of the first integrator (the largest are 27 fF from p1db to inp and from p2d to inn, 1.2 to 1.8 fF from p2 to each output and virtual ground, and 4.2 fF from p2 to vcmlo), and the switched-capacitor common-mode loop settles off vcm. The layout must route the phase lines as balanced complementary pairs, or shielded, away from the inputs, the plates and vcmlo. The reset row is listed as open until then (scratch runs on commit 8f5d62a, the extracted netlist edited by hand).
+- **The sine record queued behind the dc records.** signoff starts runs in the order of the rows, and the locked rows put the eight dc runs before the sine. With seven cores for the modulator the sine waited for a dc run to end, and the whole CI would have passed 120 minutes. The modulator's configuration now gets nine runs at once, and the dc runs start ngspice at a lower priority, so that the sine keeps a whole core.
+- **Every run is about 1.6 times slower on a full machine.** The same 1.2 us cut of the dc deck took 146 s alone and 238 s while ten runs shared the eight cores (tt, +0.3 FS, commit 438628a's circuit). The wire loads of the top level cost 7% (136 s without them, 143 s at the lower end of their ranges) and the extraction of integrator1 another 7% (222 s against 238 s, both on the full machine). The CPU figures of the README come from a whole CI run, and so include that load.
 
 ## Quantizer
 
@@ -45,8 +48,10 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Held gain 20% high.** Charge from the input switches at the end of p1 added to the sum. The input switches are 0.3 um wide, the output switches stay closed through the latch, and the load capacitor is trimmed.
 - **Carry-over of 0.10 of the previous sum.** The comparator input nodes kept the other set's value. sp and sn are shorted for 1 to 2 ns after each phase rises, then connected to the new set until the other phase rises.
 - **Every transient bench with a `.meas` line ran twice.** In batch mode ngspice runs the netlist's analysis again after the `.control` block when the deck holds measurements, so the sine record took two full runs. Each transient deck now ends its control block with `quit`.
-- **Time step too small at vrefp in the dc runs at the slow corners (mended, see below).** Newton stopped converging and the step fell to 6e-21 s, always naming node vrefp. Under trtol = 30 it happened at ss_cold (-0.45 FS at 23 ns, during the supply ramp; +0.3 FS at 20.65 us) and at ss_hot (+0.3 FS at 21.65 us); under trtol = 7 at ss_hot +0.3 FS at 6.15 us. Every stop after power-up whose time was read exactly fell on a rising edge of the bench clock (50 ns + k 100 ns), on the first step after the source's breakpoint, from a quiet circuit. What was tried, each on the same decks: a clock without breakpoints (tanh of a sine) stopped earlier, near clock edges at 0.2 to 0.3 us, so the breakpoint is not the cause. With that clock, ss_cold +0.3 FS stopped at 21.8 ns during the supply ramp; there an ideal 2 pF decoupling capacitor or ideal tap capacitors still stopped, while ideal resistors for any part of the ladder, no tap capacitors, or rshunt = 1e10 got past it. The 23 ns stop of ss_cold -0.45 FS with the bench clock is more fragile: an ideal decoupling capacitor, ideal ladder resistors, typical resistors or typical capacitors each got past it. While the step collapsed at 6.15 us, the ladder's r3_cmc units warned that |V(i1,c)| exceeded 9.9e9 V, so Newton's iterates diverged there. rshunt = 1e10 got both +0.3 FS runs through but stopped ss_cold -0.45 FS at 17.85 us, alone and with abstol. A Newton current tolerance of 100 pA (abstol = 1e-10, default 1 pA) took all four slow-corner runs to the end of the record, with errors of 0 to -0.125% FS, but in the next sign-off run on the same setting (commit 7cacf5d) tt +0.3 FS stopped at 5.45 us and ff_cold -0.45 FS at 17 ns during the supply ramp, where the default finishes. Each setting so far stops about one run in four at a point that moves with the setting, so no setting was kept: the dc deck runs at the default, and dc_function stays open at the slow corners. The root cause inside the models is not found; the likely part is the ladder's rppd (r3_cmc) next to the stiff vrefp node, and the next step is a ladder bench at the slow corners with the tap loads switched as in the modulator.
+- **Time step too small at vrefp in the dc runs at the slow corners (see below).** Newton stopped converging and the step fell to 6e-21 s, always naming node vrefp. Under trtol = 30 it happened at ss_cold (-0.45 FS at 23 ns, during the supply ramp; +0.3 FS at 20.65 us) and at ss_hot (+0.3 FS at 21.65 us); under trtol = 7 at ss_hot +0.3 FS at 6.15 us. Every stop after power-up whose time was read exactly fell on a rising edge of the bench clock (50 ns + k 100 ns), on the first step after the source's breakpoint, from a quiet circuit. What was tried, each on the same decks: a clock without breakpoints (tanh of a sine) stopped earlier, near clock edges at 0.2 to 0.3 us, so the breakpoint is not the cause. With that clock, ss_cold +0.3 FS stopped at 21.8 ns during the supply ramp; there an ideal 2 pF decoupling capacitor or ideal tap capacitors still stopped, while ideal resistors for any part of the ladder, no tap capacitors, or rshunt = 1e10 got past it. The 23 ns stop of ss_cold -0.45 FS with the bench clock is more fragile: an ideal decoupling capacitor, ideal ladder resistors, typical resistors or typical capacitors each got past it. While the step collapsed at 6.15 us, the ladder's r3_cmc units warned that |V(i1,c)| exceeded 9.9e9 V, so Newton's iterates diverged there. rshunt = 1e10 got both +0.3 FS runs through but stopped ss_cold -0.45 FS at 17.85 us, alone and with abstol. A Newton current tolerance of 100 pA (abstol = 1e-10, default 1 pA) took all four slow-corner runs to the end of the record, with errors of 0 to -0.125% FS, but in the next sign-off run on the same setting (commit 7cacf5d) tt +0.3 FS stopped at 5.45 us and ff_cold -0.45 FS at 17 ns during the supply ramp, where the default finishes. Each setting so far stops about one run in four at a point that moves with the setting, so no setting was kept: the dc deck runs at the default, and dc_function stays open at the slow corners. The root cause inside the models is not found; the likely part is the ladder's rppd (r3_cmc) next to the stiff vrefp node, and the next step is a ladder bench at the slow corners with the tap loads switched as in the modulator.
 - **Time step too small at vrefp: cause and mend.** The 22.77 ns stop of ss_cold at -0.45 FS reproduces in 6 s with the dc deck cut to 60 ns. On that cut the stop needs the slow process, the low supply and the cold together: ss at 1.2 V, tt at 1.08 V and ss at 27 C all run through, and so does the same deck with `rshunt` of 1e12 or 1e9 (1e15 still stops). Ramping the input with the supply still stops, at 24.57 ns. The reference network alone (`benches/refnet.sp`: pins, decoupling, ladder, the 32 DAC units with their switches, dac_driver and clockgen) runs 5.05 us at ss_cold with no stop, and vrefp droops by 2.8 mV there, so the stop is not in the reference network. vrefp is named because it is the node with the largest charge: once the step has fallen below about 1e-18 s, the round-off of its 2 pF charge divided by the step exceeds any current tolerance, and Newton can no longer converge there whatever started the collapse. The start is a Newton failure at an ordinary step. ngspice gives the OSDI PSP devices no gmin, and at -40 C the nodes held only by leakage (stack nodes inside the dac_driver cells, seen at -0.2 V, and the plates of every switched capacitor in the non-overlap gap) have conductances near 1e-20 S, so an update on them is set by current noise and diverges; the ladder's r3_cmc units then report iterates near 1e10 V. `rshunt` puts a floor of conductance on every node. Checked on 2.5 us records against the deck at the default options, x1 at 40 sample instants and the codes from reset release: rshunt 1e9 moved x1 by 0.29 mV at ss_cold, over the 0.2 mV bound, because 1 nS loads the plates; rshunt 1e12 moved it by 0.016 mV with the same codes; the progress reports by 0.023 mV; a 2.5 ns maximum step by 0.10 mV; the three together by 0.073 mV at ss_cold and 0.003 mV at tt, with the same codes. On the extracted integrator, rshunt 1e12 moved settle1 by 0.001 ns (21.595 ns at tt, 29.392 to 29.393 ns at ss_cold) and the sixteen paths samples at tt and ss_cold by at most 0.0006 percentage points. Four whole ss_cold records with rshunt 1e12 ran to their end, at -0.45 and +0.3 FS with 5 ns and with 2.5 ns maximum steps (errors 0 and -0.125% FS, 1973 to 2032 s of CPU each). reltol 1e-3 stopped in the ramp at 22.2 ns, and trtol 50 changed the codes, so neither was kept. Every simulation now runs with `rshunt=1e12`, and the dc deck with a 2.5 ns maximum step. A finish of a chaotic record is weak evidence (rshunt 1e10 finished two records and stopped a third earlier), so the rows at every corner in CI are what shows the mend. All runs were on the schematic integrator at commit c747001 with the decks changed in scratch copies, except the settle1 and paths checks, which were on the extracted layout of commit b1a5d91.
+- **Time step too small at vrefp: the mend held in 7 of 8 sign-off records (open).** In the sign-off run on commit 438628a, with the extracted first integrator, the top level's wire loads, the 1 TOhm ties and the 2.5 ns step, seven dc records ran to their end (0 to 0.125% FS at tt, ss_hot and ff_cold, and at ss_cold for -0.45 FS), and ss_cold at +0.3 FS stopped at 2.45 us, again at vrefp. The recorded attempts are now: Newton current tolerance of 100 pA, rshunt 1e10 and a clock with no breakpoints (previous cut), rshunt 1e9 with a 2.5 ns step (ran through, but moved x1 by 0.29 mV), and rshunt 1e12 with a 2.5 ns step (four of four schematic records, seven of eight extracted ones). None removes the cause, which sits in the convergence of the OSDI PSP devices on nodes held only by leakage at -40 C. dc_function stays open with these figures. The next steps are a Newton-limiting option or a damped device model for the kit's PSP, and tying the stack nodes that the standard cells leave floating through the cells' own well and substrate leakage at a realistic value.
+
 
 - **Summer gain set partly by the comparator gates.** The 10 fF load that was meant to set the gain sits beside about 25 fF of comparator signal gates, so the gain follows the gates: it is 0.1% (tt), 0.5% (ff_cold) and 2.4% (ss_cold) under the ladder's 4/19 (quantizer bench, schematic, commit 2314fe9). That moves the outer thresholds outwards by up to 15 mV referred to V. The ideal loop loses 0.16 dB from that shape at 15 mV and 0.48 dB at 30 mV (`tools/threshold_tolerance.py`, 16 start states, seed 1, model), and a larger load would lower the gain and so raise every comparator offset referred to V. The load was kept, and the claim that capacitor ratios set the gain was corrected.
 - **Thresholds inside the ideal ones at ss_cold (open).** The threshold search of the quantizer bench finds the outer and inner thresholds 29.3 and 9.1 mV inside ±0.6 and ±0.2 V at ss_cold, 5.0 and 3.0 mV inside at tt, and 5.0 and 1.0 mV outside at ff_cold (schematic, no mismatch, commit 2314fe9), while the held gain alone would move them outwards. The comparator's own threshold gain is therefore about 7% low at ss_cold. The ideal loop loses about 0.1 dB from that shape at 30 mV, so it is recorded and not mended. Kickback onto the floating sp and sn, against the stiff ladder taps, is the first suspect.
