@@ -7,7 +7,7 @@ and it is meant to reach 62 dB SNDR over a 312.5 kHz band (OSR 32). The noise tr
 the two sampling paths has little to fold into the band. The input is fed forward to the quantizer, so the signal
 transfer function is 1. The circuit uses sg13_lv devices only, and the kit's cap_cmim and rppd.
 
-The whole modulator is on transistors and is signed off at four corners. Its first integrator (ota1, both
+The whole modulator is on transistors and runs at four corners, with the rows not met yet listed as open. Its first integrator (ota1, both
 sampling paths, CI1 and the switches) is drawn with the kit's PCells and extracted, and every bench of the modulator
 simulates that extraction. The behavioural model, the output registers (y_a, y_b) and the logic flow are not built
 yet, and every open item is listed in `signoff/pending`.
@@ -78,7 +78,8 @@ TopMetal1, and the switch wiring stays on Metal1 to Metal4.
 | ota1 | 87.1 x 133.3 um | 11,618 um2 |
 | integrator1, ota1 included | | 50,959 um2 |
 
-Magic extracts capacitance only, and signoff simulates that netlist wherever the cells are used. The design notes
+The areas are those of the sign-off run on commit 438628a (extracted layout). Magic extracts capacitance only, and
+signoff simulates that netlist wherever the cells are used. The design notes
 give the wiring figures, the checks made while drawing, and the failures met on the way.
 
 ## Results

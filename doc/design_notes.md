@@ -52,7 +52,6 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 - **Time step too small at vrefp: cause and mend.** The 22.77 ns stop of ss_cold at -0.45 FS reproduces in 6 s with the dc deck cut to 60 ns. On that cut the stop needs the slow process, the low supply and the cold together: ss at 1.2 V, tt at 1.08 V and ss at 27 C all run through, and so does the same deck with `rshunt` of 1e12 or 1e9 (1e15 still stops). Ramping the input with the supply still stops, at 24.57 ns. The reference network alone (`benches/refnet.sp`: pins, decoupling, ladder, the 32 DAC units with their switches, dac_driver and clockgen) runs 5.05 us at ss_cold with no stop, and vrefp droops by 2.8 mV there, so the stop is not in the reference network. vrefp is named because it is the node with the largest charge: once the step has fallen below about 1e-18 s, the round-off of its 2 pF charge divided by the step exceeds any current tolerance, and Newton can no longer converge there whatever started the collapse. The start is a Newton failure at an ordinary step. ngspice gives the OSDI PSP devices no gmin, and at -40 C the nodes held only by leakage (stack nodes inside the dac_driver cells, seen at -0.2 V, and the plates of every switched capacitor in the non-overlap gap) have conductances near 1e-20 S, so an update on them is set by current noise and diverges; the ladder's r3_cmc units then report iterates near 1e10 V. `rshunt` puts a floor of conductance on every node. Checked on 2.5 us records against the deck at the default options, x1 at 40 sample instants and the codes from reset release: rshunt 1e9 moved x1 by 0.29 mV at ss_cold, over the 0.2 mV bound, because 1 nS loads the plates; rshunt 1e12 moved it by 0.016 mV with the same codes; the progress reports by 0.023 mV; a 2.5 ns maximum step by 0.10 mV; the three together by 0.073 mV at ss_cold and 0.003 mV at tt, with the same codes. On the extracted integrator, rshunt 1e12 moved settle1 by 0.001 ns (21.595 ns at tt, 29.392 to 29.393 ns at ss_cold) and the sixteen paths samples at tt and ss_cold by at most 0.0006 percentage points. Four whole ss_cold records with rshunt 1e12 ran to their end, at -0.45 and +0.3 FS with 5 ns and with 2.5 ns maximum steps (errors 0 and -0.125% FS, 1973 to 2032 s of CPU each). reltol 1e-3 stopped in the ramp at 22.2 ns, and trtol 50 changed the codes, so neither was kept. Every simulation now runs with `rshunt=1e12`, and the dc deck with a 2.5 ns maximum step. A finish of a chaotic record is weak evidence (rshunt 1e10 finished two records and stopped a third earlier), so the rows at every corner in CI are what shows the mend. All runs were on the schematic integrator at commit c747001 with the decks changed in scratch copies, except the settle1 and paths checks, which were on the extracted layout of commit b1a5d91.
 - **Time step too small at vrefp: the mend held in 7 of 8 sign-off records (open).** In the sign-off run on commit 438628a, with the extracted first integrator, the top level's wire loads, the 1 TOhm ties and the 2.5 ns step, seven dc records ran to their end (0 to 0.125% FS at tt, ss_hot and ff_cold, and at ss_cold for -0.45 FS), and ss_cold at +0.3 FS stopped at 2.45 us, again at vrefp. The recorded attempts are now: Newton current tolerance of 100 pA, rshunt 1e10 and a clock with no breakpoints (previous cut), rshunt 1e9 with a 2.5 ns step (ran through, but moved x1 by 0.29 mV), and rshunt 1e12 with a 2.5 ns step (four of four schematic records, seven of eight extracted ones). None removes the cause, which sits in the convergence of the OSDI PSP devices on nodes held only by leakage at -40 C. dc_function stays open with these figures. The next steps are a Newton-limiting option or a damped device model for the kit's PSP, and tying the stack nodes that the standard cells leave floating through the cells' own well and substrate leakage at a realistic value.
 
-
 - **Summer gain set partly by the comparator gates.** The 10 fF load that was meant to set the gain sits beside about 25 fF of comparator signal gates, so the gain follows the gates: it is 0.1% (tt), 0.5% (ff_cold) and 2.4% (ss_cold) under the ladder's 4/19 (quantizer bench, schematic, commit 2314fe9). That moves the outer thresholds outwards by up to 15 mV referred to V. The ideal loop loses 0.16 dB from that shape at 15 mV and 0.48 dB at 30 mV (`tools/threshold_tolerance.py`, 16 start states, seed 1, model), and a larger load would lower the gain and so raise every comparator offset referred to V. The load was kept, and the claim that capacitor ratios set the gain was corrected.
 - **Thresholds inside the ideal ones at ss_cold (open).** The threshold search of the quantizer bench finds the outer and inner thresholds 29.3 and 9.1 mV inside ±0.6 and ±0.2 V at ss_cold, 5.0 and 3.0 mV inside at tt, and 5.0 and 1.0 mV outside at ff_cold (schematic, no mismatch, commit 2314fe9), while the held gain alone would move them outwards. The comparator's own threshold gain is therefore about 7% low at ss_cold. The ideal loop loses about 0.1 dB from that shape at 30 mV, so it is recorded and not mended. Kickback onto the floating sp and sn, against the stiff ladder taps, is the first suspect.
 - **Comparator offsets far beyond the loop's tolerance (open).** Over the mismatch samples at tt the threshold errors referred to V reach 357 mV, and the worst of each of the 8 samples lies between 147 and 357 mV (quantizer bench, schematic, commit b2356d4), against a bound of 15 mV, where the ideal loop loses at most 0.42 dB in the worst fixed pattern. Set A and set B agree within 4 mV, so the offsets are the comparators' own. The clocked switches, the latch pair and the precharge devices are near minimum area, with a threshold-voltage σ of 7 to 13 mV each in the kit's mismatch model. Their offset reaches the decision through the small transconductance of the triode input pair, and the summer's gain of 0.21 multiplies whatever is left at sp and sn by 4.8. A preamplifier, or much larger devices in the comparator, is needed, and the model's budget must carry what remains. This is not done.
