@@ -1,32 +1,21 @@
 """DC bench: the modulator at one DC input, mean code over 200 clock cycles."""
 
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import codes, wave  # noqa: E402
+from model import blocks, circuit  # noqa: E402
 
 FIRST_RISE, HALF_PERIOD, START_UP_SAMPLES, SAMPLES = 50e-9, 50e-9, 32, 400
-FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", re.I)
-PROGRESS = re.compile(r"\s*progress:")
-
-
-def inline(path):
-    """The deck with its project includes read in, so that it runs from any folder."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match and not match[1].startswith("$"):
-            lines += inline(Path(path).parent / match[1])
-        elif not re.match(r"\s*\.end\s*$", line, re.I):
-            lines.append(line)
-    return lines
+# Reset is released at 450 ns, eight samples after the first clock edge, where the model starts
+RELEASE_SAMPLES = 8
 
 
 def input_fs():
@@ -40,24 +29,24 @@ def input_fs():
     return value
 
 
-def simulate(folder, deck):
-    """Run one deck, echo its progress lines, and return (failure lines, CPU seconds)."""
-    (folder / "dc.sp").write_text("\n".join(deck) + "\n")
-    text = []
-    # Line-buffer ngspice, which holds a pipe's output in blocks until it ends. Run it at a lower priority, so that
-    # the sine record, the longest run of a sign-off, keeps a whole core while the eight dc records share the rest.
-    with subprocess.Popen(["nice", "-n", "10", "stdbuf", "-oL", "ngspice", "-b", "dc.sp"], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True) as process:
-        for line in process.stdout:
-            text.append(line)
-            if PROGRESS.match(line):
-                print(f"dc: {line.strip()}", file=sys.stderr, flush=True)
-    (folder / "run.log").write_text("".join(text))
-    errors = [line.strip() for line in text if FAILED.match(line)]
-    if process.returncode and not errors:
-        errors = [f"exit code {process.returncode}"]
-    cpu = re.findall(r"Total analysis time \(seconds\) = (\S+)", "".join(text))
-    return errors, float(cpu[-1]) if cpu else float("nan")
+def model_mean_fs(parameters, value):
+    """Mean code of the model, as a share of full scale, over the record that the transistor run reads.
+
+    The transistor run carries no noise and no mismatch, so neither does the model here.
+    """
+    quiet = circuit.with_errors(parameters, noise1=0.0, noise2=0.0, noise3=0.0)
+    first = START_UP_SAMPLES - RELEASE_SAMPLES
+    x = np.full((1, first + SAMPLES), value * codes.FULL_SCALE)
+    y, _ = circuit.run(quiet, x)
+    return float(y[0, first:].mean() / codes.FULL_SCALE)
+
+
+def agree_pct(model_fs, transistor_fs):
+    """Model against transistors, mean code in % of full scale."""
+    for name, found in (("model", model_fs), ("transistor", transistor_fs)):
+        if not -1 <= found <= 1:
+            raise ValueError(f"{name} mean code {found} lies outside full scale")
+    return 100.0 * abs(model_fs - transistor_fs)
 
 
 def main():
@@ -66,14 +55,19 @@ def main():
     value = input_fs()
     print(f"dc: input {value:+.2f} FS at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr, flush=True)
 
+    # Run the model at the same corner and input, its parameters from the block benches
+    parameters = blocks.parameters(folder / "blocks", nice=10)
+    model_fs = model_mean_fs(parameters, value)
+    print(f"dc: model mean code {model_fs:+.5f} FS", file=sys.stderr, flush=True)
+
     # Build the deck with the corner's header and netlist
-    body = inline(ROOT / "benches" / "dc_run.sp")
+    body = blocks.inline(ROOT / "benches" / "dc_run.sp")
     deck = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
             *body[1:], f".param input_fs={value}", ".end"]
     started = time.monotonic()
-    errors, cpu = simulate(folder, deck)
-    if errors:
-        raise RuntimeError(f"ngspice failed at input {value} FS: {errors[:2]}; see {folder}/run.log")
+    # Run at a lower priority, so that the sine record, the longest run of a sign-off, keeps a whole core while
+    # the eight dc records share the rest
+    cpu = blocks.cpu_seconds(blocks.simulate(folder, "dc", deck, nice=10))
 
     # Mean code over the record after start-up
     columns = wave.read(folder / "dc.txt", ["time", *codes.BITS])
@@ -81,6 +75,8 @@ def main():
     found = codes.sample(columns, times, vdd)
     wave.report("error_pct", abs(codes.mean_error_pct(found, value)))
     wave.report("signed_error_pct", codes.mean_error_pct(found, value))
+    wave.report("agree_pct", agree_pct(model_fs, codes.to_full_scale(found).mean()))
+    wave.report("model_error_pct", 100.0 * (model_fs - value))
     wave.report("cpu_s", cpu)
     wave.report("wall_s", time.monotonic() - started)
 
@@ -88,5 +84,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (wave.WaveError, RuntimeError, KeyError, ValueError) as error:
+    except (wave.WaveError, blocks.BlockError, RuntimeError, KeyError, ValueError) as error:
         sys.exit(f"dc: {error}")

@@ -1,0 +1,124 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import impulse
+from model import blocks, circuit
+
+
+def test_section_branch_of_the_expected_wiring():
+    branch_b, read_a, read_b = blocks.section_branch(impulse.EXPECTED)
+    assert (branch_b, read_a, read_b) == pytest.approx((-1.0, 1.0, -1.0))
+
+
+def test_section_branch_of_an_uncrossed_path_b():
+    terms = impulse.EXPECTED.copy()
+    terms[10:] = [2.0, -2.0, 2.0]
+    branch_b, read_a, read_b = blocks.section_branch(terms)
+    assert branch_b == pytest.approx(1.0)
+    assert (read_a, read_b) == pytest.approx((1.0, -1.0))
+
+
+def test_section_branch_keeps_gain_and_sign_of_the_readings():
+    branch_b, read_a, read_b = blocks.section_branch(0.5 * impulse.EXPECTED)
+    assert (branch_b, read_a, read_b) == pytest.approx((-1.0, 0.5, -0.5))
+    branch_b, read_a, read_b = blocks.section_branch(-impulse.EXPECTED)
+    assert (branch_b, read_a, read_b) == pytest.approx((-1.0, -1.0, 1.0))
+
+
+def test_section_branch_refuses_garbled_terms():
+    with pytest.raises(blocks.BlockError):
+        blocks.section_branch(impulse.EXPECTED[:-1])
+    garbled = impulse.EXPECTED.copy()
+    garbled[5] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.section_branch(garbled)
+
+
+def test_time_constant_gives_back_the_settling_time():
+    step, slew, tau = 0.8, 100e6, 2e-9
+    settle_s = (step / slew - tau) + tau * math.log(slew * tau / (1e-3 * step))
+    assert blocks.time_constant(settle_s, slew, step) == pytest.approx(tau, rel=1e-6)
+    # Linear settling alone
+    assert blocks.time_constant(7 * math.log(1000) * 1e-9, 1e12, step) == pytest.approx(7e-9, rel=1e-6)
+
+
+def step_response(start, end, step, slew, tau, grid):
+    """A full-scale step that slews, then settles linearly, over one window."""
+    time = np.arange(start, end, grid)
+    elapsed = time - start
+    size = np.abs(step)
+    slewing = size / slew - tau
+    reached = np.where(elapsed < slewing, slew * elapsed, size - slew * tau * np.exp(-(elapsed - slewing) / tau))
+    return time, np.sign(step) * reached
+
+
+def record(slews, tau, step=0.8, grid=5e-12):
+    """Windows of 48 ns, one a slew rate, stepping alternately up and down."""
+    times, outputs, windows, level = [], [], [], 0.0
+    for index, slew in enumerate(slews):
+        start = 100e-9 * (index + 1)
+        sign = 1 if index % 2 == 0 else -1
+        time, moved = step_response(start, start + 48e-9, sign * step, slew, tau, grid)
+        times += [np.array([start - 10e-9]), time]
+        outputs += [np.array([level]), level + moved]
+        level += moved[-1]
+        windows.append((start, start + 48e-9 - grid))
+    return np.concatenate(times), np.concatenate(outputs), windows
+
+
+def test_settling_reads_slew_and_time_constant_of_the_slowest_step():
+    tau = 0.5e-9
+    for slews in ([100e6, 200e6, 200e6, 200e6], [200e6, 200e6, 200e6, 100e6]):
+        time, output, windows = record(slews, tau)
+        found_tau, found_slew = blocks.settling(time, output, windows)
+        assert found_slew == pytest.approx(100e6, rel=0.01)
+        assert found_tau == pytest.approx(tau, rel=0.05)
+
+
+def test_settling_needs_four_steps():
+    time, output, windows = record([100e6] * 3, 0.5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.settling(time, output, windows)
+
+
+def test_crossing_time_of_a_falling_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    error = np.linspace(1.0, 0.0, 11)
+    assert blocks.crossing_time(time, error, 0.25) == pytest.approx(7.5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.crossing_time(time, error + 2, 0.25)
+
+
+def test_onoise_total_is_read_and_squared():
+    assert blocks.onoise_total("No. of Data Rows : 1\nonoise_total = 4.0e-04\n") == pytest.approx(1.6e-7)
+    with pytest.raises(blocks.BlockError):
+        blocks.onoise_total("inoise_total = 1e-6\n")
+    with pytest.raises((blocks.BlockError, ValueError)):
+        blocks.onoise_total("onoise_total = garbled\n")
+
+
+def test_noise_deck_closes_the_loop_bench_without_its_dc_paths_noise():
+    body = ["title", "rdcp fbp vgp 100Meg", "vinjp bp ap dc 0 ac 0", ".control", "ac dec 20 10 10g", ".endc"]
+    deck = blocks.noise_deck(body)
+    assert "rdcp fbp vgp 100Meg noisy=0" in deck
+    assert not any(line.startswith("ac ") for line in deck)
+    assert any(line.startswith("noise v(ap,an) vinjp") for line in deck)
+
+
+def test_printed_figure_must_be_there():
+    assert blocks.printed("farad = 1.02e-13\n", "farad") == pytest.approx(1.02e-13)
+    with pytest.raises(blocks.BlockError):
+        blocks.printed("nothing here\n", "farad")
+
+
+def test_corner_environment_must_be_set(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.corner_environment()
+
+
+def test_model_parameters_default_to_the_ideal_loop():
+    assert circuit.Circuit() == circuit.ideal()
