@@ -1,7 +1,7 @@
 # Build and test targets
 
 .PHONY: all test sine signoff crossings
-all: logic layout
+all: logic layout flow
 
 # Main job: the modulator with a -3 dBFS sine at the typical corner, with its progress shown from the run log
 SINE_RUN := build/sine
@@ -76,3 +76,42 @@ $(LAYOUT_BUILD)/integrator1.gds: layout/integrator1.py $(LAYOUT_BUILD)/ota1.gds
 	$(KLAYOUT) -r layout/integrator1.py -rd ota1=$(LAYOUT_BUILD)/ota1.gds -rd output=$@
 
 # ---- end of layout --------------------------------------------------------
+
+# ---- flow: the logic placed and routed on ORFS ----------------------------
+
+FLOW_BUILD := build/flow
+FLOW_BLOCKS := clockgen dac_driver output_logic
+FLOW_SOURCES := flow/config.mk flow/keep.tcl flow/no_tree.tcl flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/summary.tcl
+
+# The blocks run side by side with make -j3, one core each
+.PHONY: flow flow-clean
+flow: $(FLOW_BLOCKS:%=$(FLOW_BUILD)/%.spice)
+
+flow-clean:
+	rm -rf $(FLOW_BUILD)
+
+$(FLOW_BUILD)/%.v: rtl/%.sv flow/netlist.tcl $(LOGIC_BUILD)/sg13g2_blackbox.v
+	@mkdir -p $(FLOW_BUILD)
+	$(YOSYS) -l $(FLOW_BUILD)/$*.yosys.log -p "tcl flow/netlist.tcl $* $< $(LOGIC_BUILD)/sg13g2_blackbox.v $(KIT_LIBERTY) $@"
+
+# Run ORFS from synthesis to the final report in a fresh work folder
+.PRECIOUS: $(FLOW_BUILD)/%.v $(FLOW_BUILD)/%/done
+$(FLOW_BUILD)/%/done: $(FLOW_BUILD)/%.v flow/%.sdc $(FLOW_SOURCES)
+	@rm -rf $(FLOW_BUILD)/$* && mkdir -p $(FLOW_BUILD)/$*
+	@echo "flow: $* started"
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk BLOCK=$* \
+		WORK_HOME=$(CURDIR)/$(FLOW_BUILD)/$* finish > $(FLOW_BUILD)/$*/flow.log 2>&1 \
+		|| { echo "flow: $* failed, see $(FLOW_BUILD)/$*/flow.log"; tail -20 $(FLOW_BUILD)/$*/flow.log; exit 1; }; \
+	echo "flow: $* routed in $$(( $$(date +%s) - start )) s"
+	@touch $@
+
+# Routed netlist with its extracted wire loads
+# The hand-built blocks must come back with exactly their synthesised cells.
+FLOW_RESULTS = $(FLOW_BUILD)/$*/results/ihp-sg13g2/$*/base
+FLOW_KEEP := clockgen dac_driver
+$(FLOW_BUILD)/%.spice: $(FLOW_BUILD)/%/done flow/routed_spice.py
+	python3 -m flow.routed_spice --verilog $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
+		--ports $(FLOW_BUILD)/$*.v --cells $(KIT_SPICE) $(if $(filter $*,$(FLOW_KEEP)),--same-cells) --output $@
+
+# ---- end of flow ----------------------------------------------------------
