@@ -95,12 +95,15 @@ $(FLOW_BUILD)/%.v: rtl/%.sv flow/netlist.tcl $(LOGIC_BUILD)/sg13g2_blackbox.v
 	$(YOSYS) -l $(FLOW_BUILD)/$*.yosys.log -p "tcl flow/netlist.tcl $* $< $(LOGIC_BUILD)/sg13g2_blackbox.v $(KIT_LIBERTY) $@"
 
 # Run ORFS from synthesis to the final report in a fresh work folder
+# ORFS runs one stage at a time on one core, out of this make's job server:
+# under -j its stage rules fail with a missing 2_1_floorplan.sdc.
+ORFS_MAKE := MAKEFLAGS= MAKELEVEL= make --no-print-directory -C $(FLOW_HOME)
 .PRECIOUS: $(FLOW_BUILD)/%.v $(FLOW_BUILD)/%/done
 $(FLOW_BUILD)/%/done: $(FLOW_BUILD)/%.v flow/%.sdc $(FLOW_SOURCES)
 	@rm -rf $(FLOW_BUILD)/$* && mkdir -p $(FLOW_BUILD)/$*
 	@echo "flow: $* started"
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk BLOCK=$* \
+	$(ORFS_MAKE) DESIGN_CONFIG=$(CURDIR)/flow/config.mk BLOCK=$* \
 		WORK_HOME=$(CURDIR)/$(FLOW_BUILD)/$* finish > $(FLOW_BUILD)/$*/flow.log 2>&1 \
 		|| { echo "flow: $* failed, see $(FLOW_BUILD)/$*/flow.log"; tail -20 $(FLOW_BUILD)/$*/flow.log; exit 1; }; \
 	echo "flow: $* routed in $$(( $$(date +%s) - start )) s"

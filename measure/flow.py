@@ -103,9 +103,9 @@ def main(argv=None):
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    print(f"flow.setup_slack_ns = {setup:.4f}")
-    print(f"flow.hold_slack_ns = {hold:.4f}")
-    print(f"flow.violations = {violations}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"violations = {violations}")
     return 0
 
 

@@ -15,7 +15,7 @@ def summary_of(block):
 def test_known_figures_of_the_three_blocks(capsys):
     assert flow.main([str(CASES)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["flow.setup_slack_ns = -0.1600", "flow.hold_slack_ns = 0.0500", "flow.violations = 3"]
+    assert lines == ["setup_slack_ns = -0.1600", "hold_slack_ns = 0.0500", "violations = 3"]
 
 
 def test_worst_is_picked_in_both_orders():
@@ -69,11 +69,11 @@ def test_missing_block_fails(tmp_path, capsys):
     shutil.copytree(CASES, tmp_path / "flow")
     shutil.rmtree(tmp_path / "flow" / "output_logic")
     assert flow.main([str(tmp_path / "flow")]) == 1
-    assert "flow." not in capsys.readouterr().out
+    assert capsys.readouterr().out == ""
 
 
 def test_missing_route_metrics_fail(tmp_path, capsys):
     shutil.copytree(CASES, tmp_path / "flow")
     (tmp_path / "flow" / "dac_driver" / "logs" / "ihp-sg13g2" / "dac_driver" / "base" / "5_2_route.json").unlink()
     assert flow.main([str(tmp_path / "flow")]) == 1
-    assert "flow." not in capsys.readouterr().out
+    assert capsys.readouterr().out == ""
