@@ -132,3 +132,22 @@ The worst phase margin is the common-mode loop's at every corner. The differenti
 - **Metal1 and Metal2 area errors (M1.d, M2.d).** The via landing on a 0.3 um switch strip and the drain bar of a two-finger unit, which has one drain strip, were under 0.09 and 0.144 um². Both landings are now longer.
 - **loop1 refused the differential loop ("phase leads by 257 degrees").** The pin jogs of outp and inp ran side by side, and so did those of outn and inn (5 to 6 fF each). That capacitance closed a positive loop from each output to the OTA's own non-inverting input, which the bench keeps when it breaks the loop at the output. The voltage-injection ratio then gained 180 degrees between 100 Hz and 100 kHz instead of dipping by 35, the mark of an open-loop pole in the right half plane, and the phase at crossover read a full circle ahead. vss and vdd now run between each input and its output, and the coupling is 0.01 fF.
 - **LU.a at the middle of the input pair row.** With a dummy unit at each end, the middle of the row was more than 20 um from an n-well tie. A tap now splits the row, with dummies beside it.
+
+## Routed logic
+
+`make flow` places and routes clockgen, dac_driver and output_logic on ORFS with the slow and fast Liberty corners, and writes each as a subcircuit with one grounded capacitor per net from OpenRCX. clockgen and dac_driver come back with exactly their synthesised cells (33 cells and 136 MOS, 34 cells and 132 MOS). output_logic grows from 24 cells and 452 MOS to 36 cells and 532 MOS, with four clock tree buffers and eight hold buffers on the code inputs, whose minimum input delay is 0.
+
+Routed figures (build/flow at commit dcc5f2a, extracted wire loads, clockgen bench on the routed netlists):
+
+| Figure | ss_cold | ff_cold | Schematic |
+|---|---|---|---|
+| Gap | 2.570 ns | 1.261 ns | 2.49 ns, 1.22 ns |
+| Bottom-plate delay | 0.423 ns | 0.181 ns | |
+| Integration window | 46.95 ns | 48.55 ns | |
+| DAC delay after p2d | 1.820 ns | 0.581 ns | |
+
+- **Supplies left open on the held cells.** global_connect skips cells marked dont_touch, so the supply grid had no pins to reach. The hold script now connects VDD and VSS before it marks the cells, and marks the signal nets before the supply nets exist.
+- **Clock tree builder cut the held clock net (ODB-0370).** clockgen's clock reaches no register, so its stage replaces clock_tree_synthesis with a message.
+- **Supply stripes wider than the core (PDN-0185).** The platform's TopMetal stripes need a core wider than these blocks. Their grid is the ring and the Metal1 rails.
+- **ORFS stages failed under make -j3 (missing 2_1_floorplan.sdc).** The flow target runs ORFS outside the job server, one stage at a time.
+- **dac_driver misses the 2 ns gap at the slow Liberty corner by 0.157 ns.** In each unit, a code or enable edge through u_hib, u_hi, u_lo and u_lob (nand3_1, inv_1, nor3_1, inv_1, each into 40 fF) takes 2.16 ns at 1.08 V and 125 C. The enable-falling path is masked by the interlock, but the late-decision path from t is real. Not fixed: the cells are held as drawn, and the fix is an inv_2 for u_hi and u_lob or a faster path for lo.
