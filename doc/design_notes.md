@@ -137,14 +137,14 @@ The worst phase margin is the common-mode loop's at every corner. The differenti
 
 `make flow` places and routes clockgen, dac_driver and output_logic on ORFS with the slow and fast Liberty corners, and writes each as a subcircuit with one grounded capacitor per net from OpenRCX. clockgen and dac_driver come back with exactly their synthesised cells (33 cells and 136 MOS, 34 cells and 132 MOS). output_logic grows from 24 cells and 452 MOS to 36 cells and 532 MOS, with four clock tree buffers and eight hold buffers on the code inputs, whose minimum input delay is 0.
 
-Routed figures (build/flow at commit dcc5f2a, extracted wire loads, clockgen bench on the routed netlists):
+Figures of the clockgen bench at commit dcc5f2a, on the routed netlists with their extracted wire loads (build/flow) and on the synthesised netlists without them (build/logic):
 
-| Figure | ss_cold | ff_cold | Schematic |
-|---|---|---|---|
-| Gap | 2.570 ns | 1.261 ns | 2.49 ns, 1.22 ns |
-| Bottom-plate delay | 0.423 ns | 0.181 ns | |
-| Integration window | 46.95 ns | 48.55 ns | |
-| DAC delay after p2d | 1.820 ns | 0.581 ns | |
+| Figure | ss_cold routed | ss_cold synthesised | ff_cold routed | ff_cold synthesised |
+|---|---|---|---|---|
+| Gap | 2.570 ns | 2.531 ns | 1.261 ns | 1.246 ns |
+| Bottom-plate delay | 0.423 ns | 0.411 ns | 0.181 ns | 0.176 ns |
+| Integration window | 46.95 ns | 47.04 ns | 48.55 ns | 48.58 ns |
+| DAC delay after p2d | 1.820 ns | 1.673 ns | 0.581 ns | 0.527 ns |
 
 - **Supplies left open on the held cells.** global_connect skips cells marked dont_touch, so the supply grid had no pins to reach. The hold script now connects VDD and VSS before it marks the cells, and marks the signal nets before the supply nets exist.
 - **Clock tree builder cut the held clock net (ODB-0370).** clockgen's clock reaches no register, so its stage replaces clock_tree_synthesis with a message.
