@@ -1,4 +1,4 @@
-# ORFS configuration of one logic block: make -C $FLOW_HOME DESIGN_CONFIG=.../config.mk BLOCK=...
+# ORFS configuration of one logic block, named by BLOCK
 
 FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)..)

@@ -1,6 +1,6 @@
 # Keep every cell and net of a hand-built block
 
-# Hold the signal nets before the supplies exist
+# Mark the signal nets before the supply nets exist
 set_dont_touch [get_nets *]
 
 # Connect the supplies, because global_connect skips held cells

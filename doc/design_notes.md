@@ -146,7 +146,7 @@ Figures of the clockgen bench at commit dcc5f2a, on the routed netlists with the
 | Integration window | 46.95 ns | 47.04 ns | 48.55 ns | 48.58 ns |
 | DAC delay after p2d | 1.820 ns | 1.673 ns | 0.581 ns | 0.527 ns |
 
-- **Supplies left open on the held cells.** global_connect skips cells marked dont_touch, so the supply grid had no pins to reach. The hold script now connects VDD and VSS before it marks the cells, and marks the signal nets before the supply nets exist.
+- **Supplies left open on the held cells.** global_connect skips cells marked dont_touch, so the supply grid had no pins to reach. The keep script now connects VDD and VSS before it marks the cells, and marks the signal nets before the supply nets exist.
 - **Clock tree builder cut the held clock net (ODB-0370).** clockgen's clock reaches no register, so its stage replaces clock_tree_synthesis with a message.
 - **Supply stripes wider than the core (PDN-0185).** The platform's TopMetal stripes need a core wider than these blocks. Their grid is the ring and the Metal1 rails.
 - **ORFS stages failed under make -j3 (missing 2_1_floorplan.sdc).** The flow target runs ORFS outside the job server, one stage at a time.
