@@ -10,7 +10,6 @@ export PLATFORM = ihp-sg13g2
 export NUM_CORES = 1
 export SYNTH_NETLIST_FILES = $(PROJECT_DIR)/build/flow/$(BLOCK).v
 export SDC_FILE = $(FLOW_DIR)$(BLOCK).sdc
-export FLOW_SDC = $(SDC_FILE)
 
 # Corners from the kit's own Liberty
 export CORNERS = slow fast
