@@ -97,11 +97,13 @@ module dac_unit (
 );
 
   // Enable hi only while lob is high
+  // The inverters of the interlock drive 40 fF of switch gates each and sit on the path of a late code edge
+  // through all four gates, so they are inv_2 (1.08 V, 125 C Liberty corner, routed).
   (* keep *) sg13g2_nand3_1 u_hib (.Y(hib), .A(enable), .B(t), .C(lob));
-  (* keep *) sg13g2_inv_1 u_hi (.Y(hi), .A(hib));
+  (* keep *) sg13g2_inv_2 u_hi (.Y(hi), .A(hib));
 
   // Enable lo only while hi is low
   (* keep *) sg13g2_nor3_1 u_lo (.Y(lo), .A(enable_n), .B(t), .C(hi));
-  (* keep *) sg13g2_inv_1 u_lob (.Y(lob), .A(lo));
+  (* keep *) sg13g2_inv_2 u_lob (.Y(lob), .A(lo));
 
 endmodule

@@ -151,3 +151,10 @@ Figures of the clockgen bench at commit dcc5f2a, on the routed netlists with the
 - **Supply stripes wider than the core (PDN-0185).** The platform's TopMetal stripes need a core wider than these blocks. Their grid is the ring and the Metal1 rails.
 - **ORFS stages failed under make -j3 (missing 2_1_floorplan.sdc).** The flow target runs ORFS outside the job server, one stage at a time.
 - **dac_driver misses the 2 ns gap at the slow Liberty corner by 0.157 ns.** In each unit, a code or enable edge through u_hib, u_hi, u_lo and u_lob (nand3_1, inv_1, nor3_1, inv_1, each into 40 fF) takes 2.16 ns at 1.08 V and 125 C. The enable-falling path is masked by the interlock, but the late-decision path from t is real. Not fixed: the cells are held as drawn, and the fix is an inv_2 for u_hi and u_lob or a faster path for lo.
+
+- **Setup missed in the DAC driver after routing.** The first routed dac_driver missed setup by 0.157 ns at the slow
+  Liberty corner (1.08 V, 125 C, 5% derate): a late code edge passes the four interlock gates of a unit (nand3_1,
+  inv_1, nor3_1, inv_1), each into about 40 fF of switch gates, in 2.16 ns against the 2 ns budget. The two
+  inverters of each unit are now inv_2, which gives a setup slack of +0.089 ns with the same transistor count
+  (`signoff sim signoff/dsmod.toml flow`, routed, this commit). At ss_cold the clockgen bench on the routed netlists
+  reads the DAC lo control 1.67 ns after p2d, against 1.82 ns before.
