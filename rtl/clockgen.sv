@@ -79,8 +79,8 @@ module clockgen (
   // Hold off the other phase
   // The feedback leaves after the bottom-plate tap, so a phase can rise only
   // once the other bottom-plate phase has fallen. Four dlygate4sd3 cells, the
-  // most delay per transistor in the kit, set the gap (2.49 ns at ss_cold,
-  // 1.22 ns at ff_cold in benches/clockgen.sp, schematic).
+  // most delay per transistor in the kit, set the gap (2.57 ns at ss_cold,
+  // 1.26 ns at ff_cold in benches/clockgen.sp, routed).
   (* keep *) sg13g2_dlygate4sd3_1 u_hold1_a (.X(hold1_a), .A(delayed1));
   (* keep *) sg13g2_dlygate4sd3_1 u_hold1_b (.X(hold1_b), .A(hold1_a));
   (* keep *) sg13g2_dlygate4sd3_1 u_hold1_c (.X(hold1_c), .A(hold1_b));
