@@ -30,14 +30,14 @@ test: logic
 	python3 -m pytest -q tests
 	$(MAKE) logic-test
 
-# ---- logic: clock generator and DAC driver -------------------------------
+# ---- logic: clock generator, DAC driver and output registers -------------------------------
 
 KIT_CELLS ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 KIT_VERILOG := $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 KIT_LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_BUILD := build/logic
-LOGIC_BLOCKS := clockgen dac_driver
+LOGIC_BLOCKS := clockgen dac_driver output_logic
 
 # abc hangs where TERM is unset or dumb and TMPDIR is long
 YOSYS := TMPDIR=/tmp TERM=xterm yosys -q
