@@ -2,7 +2,7 @@
 .include ../cells/integrator1.spice
 .include ../cells/integrator2.spice
 .include ../cells/nyquist_section.spice
-.include ../cells/dsmod.spice
+.include ../cells/dsmod_core.spice
 
 .param tclock=100n tedge=200p trelease=450n tramp=50n
 
@@ -23,7 +23,7 @@ vrst rst_source 0 pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})
 rrst rst_source rst_n 50
 
 * Device under test
-xdut inp inn vrefp vrefn vcm ibias clk rst_n t0 t1 t2 t3 vdd 0 dsmod
+xdut inp inn vrefp vrefn vcm ibias clk rst_n t0 t1 t2 t3 vdd 0 dsmod_core
 
 * Loads of the digital outputs
 ct0 t0 0 20f

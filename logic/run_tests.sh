@@ -21,7 +21,7 @@ total_failures=0
 total_unknown=0
 broken=0
 
-for bench in clockgen dac_driver; do
+for bench in clockgen dac_driver output_logic; do
   for models in timed kit; do
     if [ "$models" = timed ]; then
       cells="-DTIMED_CELLS logic/sg13g2_timed.v"
