@@ -50,7 +50,9 @@ cyb1 y_b1 0 20f
 cyb2 y_b2 0 20f
 
 .save v(clk) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(y_a0) v(y_a1) v(y_a2) v(y_b0) v(y_b1) v(y_b2) i(vddo)
-.tran 0.1n {trelease + trun} 0 2.5n uic
+* Take at most 1 ns a step. With 2.5 ns at ff_cold, the step onto the first rising clk edge after release
+* (550 ns) left ngspice with "timestep too small" there, with the output registers in and not without them.
+.tran 0.1n {trelease + trun} 0 1n uic
 
 .csparam supply={vdd} release={trelease} finish={trelease + trun}
 

@@ -132,3 +132,9 @@ The worst phase margin is the common-mode loop's at every corner. The differenti
 - **Metal1 and Metal2 area errors (M1.d, M2.d).** The via landing on a 0.3 um switch strip and the drain bar of a two-finger unit, which has one drain strip, were under 0.09 and 0.144 um². Both landings are now longer.
 - **loop1 refused the differential loop ("phase leads by 257 degrees").** The pin jogs of outp and inp ran side by side, and so did those of outn and inn (5 to 6 fF each). That capacitance closed a positive loop from each output to the OTA's own non-inverting input, which the bench keeps when it breaks the loop at the output. The voltage-injection ratio then gained 180 degrees between 100 Hz and 100 kHz instead of dipping by 35, the mark of an open-loop pole in the right half plane, and the phase at crossover read a full circle ahead. vss and vdd now run between each input and its output, and the coupling is 0.01 fF.
 - **LU.a at the middle of the input pair row.** With a dummy unit at each end, the middle of the row was more than 20 um from an n-well tie. A tap now splits the row, with dummies beside it.
+
+## Output registers in the whole modulator
+
+The outputs bench simulates dsmod whole, the output registers included (442 MOS more than the core), from a reset release in the middle of p1 for 2.2 us.
+
+- **Timestep too small at ff_cold.** With the 2.5 ns maximum step of the dc deck, the ff_cold run stopped at 550 ns, the first rising clk edge after release, naming vrefp (the same stop with the release at 450 ns). ngspice had stepped 2.5 ns up to 549.1 ns, landed on the clock breakpoint at 550 ns and could take no step after it. The same deck cut to 600 ns ran through with the core alone in place of dsmod, and with a 1 ns maximum step, so the outputs deck now takes at most 1 ns a step. It costs about a quarter more CPU over the first 600 ns (123 s against 98 s to the stop).
