@@ -19,6 +19,7 @@ yosys opt_clean -purge
 yosys check -assert
 yosys select -assert-none "$top/c:* $top/t:sg13g2_* %d"
 
-# Write plain Verilog
+# Write plain Verilog, bus bits as single ports (y_a_0), as logic/synth.tcl names them
+yosys splitnets -ports -format _
 yosys setattr -mod -unset top $top
 yosys write_verilog -noattr -noexpr $output

@@ -150,7 +150,6 @@ Figures of the clockgen bench at commit dcc5f2a, on the routed netlists with the
 - **Clock tree builder cut the held clock net (ODB-0370).** clockgen's clock reaches no register, so its stage replaces clock_tree_synthesis with a message.
 - **Supply stripes wider than the core (PDN-0185).** The platform's TopMetal stripes need a core wider than these blocks. Their grid is the ring and the Metal1 rails.
 - **ORFS stages failed under make -j3 (missing 2_1_floorplan.sdc).** The flow target runs ORFS outside the job server, one stage at a time.
-- **dac_driver misses the 2 ns gap at the slow Liberty corner by 0.157 ns.** In each unit, a code or enable edge through u_hib, u_hi, u_lo and u_lob (nand3_1, inv_1, nor3_1, inv_1, each into 40 fF) takes 2.16 ns at 1.08 V and 125 C. The enable-falling path is masked by the interlock, but the late-decision path from t is real. Not fixed: the cells are held as drawn, and the fix is an inv_2 for u_hi and u_lob or a faster path for lo.
 
 - **Setup missed in the DAC driver after routing.** The first routed dac_driver missed setup by 0.157 ns at the slow
   Liberty corner (1.08 V, 125 C, 5% derate): a late code edge passes the four interlock gates of a unit (nand3_1,
@@ -158,3 +157,9 @@ Figures of the clockgen bench at commit dcc5f2a, on the routed netlists with the
   inverters of each unit are now inv_2, which gives a setup slack of +0.089 ns with the same transistor count
   (`signoff sim signoff/dsmod.toml flow`, routed, this commit). At ss_cold the clockgen bench on the routed netlists
   reads the DAC lo control 1.67 ns after p2d, against 1.82 ns before.
+
+## Output registers in the whole modulator
+
+The outputs bench simulates dsmod whole, the output registers included (442 MOS more than the core), from a reset release in the middle of p1 for 2.2 us.
+
+- **Timestep too small at ff_cold.** With the 2.5 ns maximum step of the dc deck, the ff_cold run stopped at 550 ns, the first rising clk edge after release, naming vrefp (the same stop with the release at 450 ns). ngspice had stepped 2.5 ns up to 549.1 ns, landed on the clock breakpoint at 550 ns and could take no step after it. The same deck cut to 600 ns ran through with the core alone in place of dsmod, and with a 1 ns maximum step, so the outputs deck now takes at most 1 ns a step. It costs about a quarter more CPU over the first 600 ns (123 s against 98 s to the stop).
