@@ -77,10 +77,11 @@ def mim_origin(column, row):
 # Every plate bus runs between two grounded Metal4 shields. Side by side over 150 um, the plate buses
 # coupled by 40 to 60 fF, and the virtual grounds then settled with a 1 mV tail at ff_cold.
 PLATE_BUSES = ["tap", "tbp", "tan", "tbn", "vgn", "vgp", "outp", "outn"]
-BUSES = [(2, "vdd"), (2, "vrefp"), (2, "inp"), (2, "p1db"), (2, "p2db"), (2, "rstb"), (2, "p1"), (4, "shield0")]
+# Each input bus runs between two quiet buses, away from the phases; beside p1db and p2d it took 27 fF from one.
+BUSES = [(2, "vrefp"), (2, "inp"), (2, "vdd"), (2, "p1db"), (2, "p2db"), (2, "rstb"), (2, "p1"), (4, "shield0")]
 for number, name in enumerate(PLATE_BUSES):
     BUSES += [(4, name), (4, f"shield{number + 1}")]
-BUSES += [(2, "p2"), (2, "rst"), (2, "p1d"), (2, "p2d"), (2, "inn"), (2, "vcmlo"), (2, "vrefn"), (2, "vss")]
+BUSES += [(2, "p2"), (2, "rst"), (2, "p1d"), (2, "p2d"), (2, "vss"), (2, "inn"), (2, "vrefn"), (2, "vcmlo")]
 BUS_TOP = STRIP - 8.1
 BUS = {name: (level, BUS_TOP - 0.6 * index) for index, (level, name) in enumerate(BUSES)}
 SHIELDS = [name for name in BUS if name.startswith("shield")]

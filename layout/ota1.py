@@ -148,8 +148,12 @@ PORTS = "inp inn outp outn cmo cmi vbp vbn vcm p1 p1b p2 p2b vdd vss".split()
 # trunk columns from the core outward, the halves of each pair at the same distance and the clocks outermost; the
 # port order also sets the jogs to the pins, where a supply runs between each input and its output to keep positive
 # feedback out
-LEFT = ["x1", "inp", "vss", "outp", "za", "vbn", "cmi", "tail", "g", "sap", "sbp", "sac", "p1", "p1b"]
-RIGHT = ["x2", "inn", "vdd", "outn", "zb", "vbp", "cmo", "h", "vcm", "san", "sbn", "sbc", "p2", "p2b"]
+# A shield tied to vss runs between the CMFB nets and the clocks, as a trunk and as a jog. Unshielded, p1 and p2
+# coupled 2.8 and 3.3 fF onto sac and sbc, and the charge they left there each cycle moved the output common mode
+# down by 44 mV.
+SHIELD = "shield"
+LEFT = ["x1", "inp", "vss", "outp", "za", "vbn", "cmi", "tail", "g", "sap", "sbp", "sac", SHIELD, "p1", "p1b"]
+RIGHT = ["x2", "inn", "vdd", "outn", "zb", "vbp", "cmo", "h", "vcm", "san", "sbn", "sbc", SHIELD, "p2", "p2b"]
 
 # channel tracks from the bottom up: first-stage outputs and inputs apart, clocks last above a supply
 TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn", "cmo", "cmi", "vbn", "vbp", "vcm", "outp", "outn", "za", "zb", "h", "g",
@@ -329,28 +333,42 @@ rows_of = {}
 for row, net, x, y, layer in stubs:
     rows_of.setdefault(net, set()).add(row)
 trunk_nets = {net for net in rows_of if len(rows_of[net]) > 1 or net in PORTS}
-assert trunk_nets == set(LEFT) | set(RIGHT), trunk_nets ^ (set(LEFT) | set(RIGHT))
+assert trunk_nets == (set(LEFT) | set(RIGHT)) - {SHIELD}, trunk_nets ^ (set(LEFT) | set(RIGHT))
 core_left = min(x for *_, x, y, layer in stubs) - 1.5
 core_right = max(x for *_, x, y, layer in stubs) + 1.5
-trunk_x = {net: core_left - index * TRUNK_PITCH for index, net in enumerate(LEFT)}
-trunk_x |= {net: core_right + index * TRUNK_PITCH for index, net in enumerate(RIGHT)}
+trunk_x = {net: core_left - index * TRUNK_PITCH for index, net in enumerate(LEFT) if net != SHIELD}
+trunk_x |= {net: core_right + index * TRUNK_PITCH for index, net in enumerate(RIGHT) if net != SHIELD}
+shield_x = [core_left - LEFT.index(SHIELD) * TRUNK_PITCH, core_right + RIGHT.index(SHIELD) * TRUNK_PITCH]
 
-# draw the tracks from their stubs to the trunk
+# draw the tracks from their stubs to the trunk, the vss tracks on to both shields
 for (row, net), track in tracks.items():
     xs = [x for stub_row, n, x, *_ in stubs if stub_row == row and n == net]
     if net in trunk_x:
         xs.append(trunk_x[net])
         centred("Via3", trunk_x[net], track, CUT, CUT)
+    if net == "vss":
+        xs += shield_x
+        for x in shield_x:
+            centred("Via3", x, track, CUT, CUT)
     rect("Metal4", min(xs) - 0.2, track - 0.15, max(xs) + 0.2, track + 0.15)
 
 # pin every port on the top edge, through a Metal4 jog from its trunk, with mirrored pairs level with each other
 jog_base = row_tops[-1] + 1.5
-sides = [[net for net in side if net in PORTS] for side in (LEFT, RIGHT)]
+sides = [[net for net in side if net in PORTS or net == SHIELD] for side in (LEFT, RIGHT)]
 pin_top = jog_base + JOG_PITCH * max(map(len, sides)) + 1.0
-for sign, ports in zip((-1, 1), sides):
+for sign, ports, side, shield in zip((-1, 1), sides, (LEFT, RIGHT), shield_x):
     for rank, net in enumerate(ports):
         jog = jog_base + rank * JOG_PITCH
         pin_x = CORE_WIDTH / 2 + sign * PIN_PITCH * (rank + 0.5)
+
+        # carry the shield from below the lowest track of its neighbours up to a jog of its own, with no pin
+        if net == SHIELD:
+            neighbours = side[side.index(SHIELD) - 1:side.index(SHIELD) + 2]
+            low = min(track for (row, n), track in tracks.items() if n in neighbours)
+            rect("Metal3", shield - 0.15, low - 0.6, shield + 0.15, jog + 0.15)
+            centred("Via3", shield, jog, CUT, CUT)
+            rect("Metal4", min(pin_x, shield) - 0.2, jog - 0.15, max(pin_x, shield) + 0.2, jog + 0.15)
+            continue
         tracks_y = [track for (row, n), track in tracks.items() if n == net]
         rect("Metal3", trunk_x[net] - 0.15, min(tracks_y) - 0.15, trunk_x[net] + 0.15, jog + 0.15)
         centred("Via3", trunk_x[net], jog, CUT, CUT)
