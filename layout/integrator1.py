@@ -78,10 +78,10 @@ def mim_origin(column, row):
 # coupled by 40 to 60 fF, and the virtual grounds then settled with a 1 mV tail at ff_cold.
 PLATE_BUSES = ["tap", "tbp", "tan", "tbn", "vgn", "vgp", "outp", "outn"]
 # Each input bus runs between two quiet buses, away from the phases; beside p1db and p2d it took 27 fF from one.
-BUSES = [(2, "vrefp"), (2, "inp"), (2, "vdd"), (2, "p1db"), (2, "p2db"), (2, "rstb"), (2, "p1"), (4, "shield0")]
+BUSES = [(2, "vrefp"), (2, "inp"), (2, "vdd"), (2, "p1db"), (2, "p2db"), (2, "rstb"), (2, "p2"), (2, "p1"), (4, "shield0")]
 for number, name in enumerate(PLATE_BUSES):
     BUSES += [(4, name), (4, f"shield{number + 1}")]
-BUSES += [(2, "p2"), (2, "rst"), (2, "p1d"), (2, "p2d"), (2, "vss"), (2, "inn"), (2, "vrefn"), (2, "vcmlo")]
+BUSES += [(2, "rst"), (2, "p1d"), (2, "p2d"), (2, "vss"), (2, "inn"), (2, "vrefn"), (2, "vcmlo")]
 BUS_TOP = STRIP - 8.1
 BUS = {name: (level, BUS_TOP - 0.6 * index) for index, (level, name) in enumerate(BUSES)}
 SHIELDS = [name for name in BUS if name.startswith("shield")]
