@@ -111,10 +111,11 @@ ota1 is drawn by `layout/ota1.py` as rows of the kit's PCells, each row with a c
 
 The input pair is twelve units of two fingers (8 um each) in the order `ABBAAB BAABBA`, so both halves have their centroid at the middle of the row. An n-well tap splits the row in the middle and ends it on both sides, with a shorted dummy unit beside each tap. LVS merges the units back into xm1a and xm1b, so the schematic keeps one device a side. Every other pair is mirrored about the vertical centre line. Every transistor row has taps (ntap1 1 um wide) at both ends and between its groups, so no device is more than 20 um from a tie (LU.a, LU.b).
 
-Each terminal rises on a Metal3 stub (Metal5 for a capacitor plate) to its net's track above the row. The tracks of a net meet on a Metal3 trunk to the left or right of the rows, and each port's trunk jogs on Metal4 to a 1 um Metal2 pin on the top edge. The pin is labelled with text on Metal2 pin (10/2), the layer that Magic's extraction reads as a port. Two orders in the script matter electrically, so keep them when you change it:
+Each terminal rises on a Metal3 stub (Metal5 for a capacitor plate) to its net's track above the row. The tracks of a net meet on a Metal3 trunk to the left or right of the rows, and each port's trunk jogs on Metal4 to a 1 um Metal2 pin on the top edge. The pin is labelled with text on Metal2 pin (10/2), the layer that Magic's extraction reads as a port. Three things in the script matter electrically, so keep them when you change it:
 
 - At the pins, a supply jog runs between each input and the output on its side, because inp to outp is a non-inverting path (see the loop1 note below).
 - The clock trunks and tracks come last, away from cmo, cmi, vcm and the bias lines. The first order put 12 fF of clock coupling onto cmo and as much onto vcm. With the clocks moved out and a wider pitch at the pin jogs, the common-mode phase margin at ss_cold rose from 66.4 to 68.4 degrees (loop1, extracted, layouts of commits 4469a64 and c18f7c2).
+- A shield tied to vss runs between the CMFB trunks (sac, sbc) and the clock trunks, and between the jogs of cmi and p1 and of vcm and p2 (see the section on clock coupling below).
 
 Results on the extracted ota1 (layout script at commit d0f7a94, loop1 with the extracted netlist in the run folder's deck):
 
@@ -132,3 +133,67 @@ The worst phase margin is the common-mode loop's at every corner. The differenti
 - **Metal1 and Metal2 area errors (M1.d, M2.d).** The via landing on a 0.3 um switch strip and the drain bar of a two-finger unit, which has one drain strip, were under 0.09 and 0.144 um². Both landings are now longer.
 - **loop1 refused the differential loop ("phase leads by 257 degrees").** The pin jogs of outp and inp ran side by side, and so did those of outn and inn (5 to 6 fF each). That capacitance closed a positive loop from each output to the OTA's own non-inverting input, which the bench keeps when it breaks the loop at the output. The voltage-injection ratio then gained 180 degrees between 100 Hz and 100 kHz instead of dipping by 35, the mark of an open-loop pole in the right half plane, and the phase at crossover read a full circle ahead. vss and vdd now run between each input and its output, and the coupling is 0.01 fF.
 - **LU.a at the middle of the input pair row.** With a dummy unit at each end, the middle of the row was more than 20 um from an n-well tie. A tap now splits the row, with dummies beside it.
+
+## Clock coupling in the drawn first integrator
+
+With integrator1 and ota1 simulated from their extraction, the reset row read 65.1, 66.2 and 59.6 mV for releases at 450, 475 and 525 ns (reset bench, ss_cold, extracted layout of commit b13fa1c). The schematic integrator reads 9.7, 9.2 and 11.1 mV. This section closes the two open entries on the extracted first integrator above.
+
+### Finding the couplings
+
+Groups of couplings were deleted from a copy of the extracted integrator1 in the reset bench's run folder, and the deck was cut at 420 ns, while reset still holds. The table gives x1's common mode averaged over 300 to 400 ns (ss_cold, release at 450 ns, extracted layout of commit b13fa1c). Each run took 56 to 79 s of CPU.
+
+| Couplings from the clock, phase and reset lines deleted | Count | x1 common mode |
+|---|---|---|
+| none | 0 | 0.5486 V |
+| onto every other net | 263 | 0.5924 V |
+| onto inp and inn | 15 | 0.5486 V |
+| onto the virtual grounds, outputs and top plates | 66 | 0.5486 V |
+| onto vcmlo | 8 | 0.5486 V |
+| onto ota1's first stage, mirror, zero resistors, vbp and vbn | 22 | 0.5487 V |
+| onto the bottom plates, vrefp and vrefn | 48 | 0.5486 V |
+| onto cm, the six CMFB capacitor nets and vcm | 32 | 0.5923 V |
+| onto cm | 4 | 0.5483 V |
+| onto vcm | 4 | 0.5486 V |
+| onto sap, san, sbp and sbn | 16 | 0.5492 V |
+| onto sac and sbc | 8 | 0.5933 V |
+| from p1 and p2 onto sac and sbc | 4 | 0.5972 V |
+
+The whole shift comes from four couplings, mostly 2.75 fF from p1 onto sac and 3.30 fF from p2 onto sbc. Note that the entry above, which found no change when the couplings onto the common-mode nodes were removed, did not hold on this netlist. sac and sbc are the shared plates of the CMFB's switched capacitors. Each is connected to cm during one phase and to vbn during the other, so a phase edge that arrives while the plate floats is kept, and the next transfer hands that charge to cm. The CMFB balances it by moving the output common mode, here by 44 mV. In the layout, the Metal3 trunks of sac and sbc ran beside those of p1 and p2, 1 um apart, over most of the height of ota1.
+
+### Changes to the drawing
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | ota1: a shield tied to vss between the CMFB trunks and the clock trunks on each side, continued as a Metal4 jog between cmi and p1 and between vcm and p2 | x1 common mode 0.5922 V (short deck), DRC and LVS clean |
+| 2 | integrator1: inp runs between vrefp and vdd, inn between vss and vrefn, vcmlo at the edge of the buses | 0.5922 V (short deck), reset at 475 ns 20.8 mV, the rest of that run stopped for attempt 3 |
+| 3 | integrator1: the p2 bus moved up beside p1, so that the phase risers of the top-plate switches no longer cross the plate buses down to the lower group | the results below (commit e755206) |
+
+The largest couplings before (commit b13fa1c) and after (commit e755206), from the extraction of `signoff extract signoff/int1.toml`:
+
+| Coupling | Before | After |
+|---|---|---|
+| p1 to sac, p2 to sbc | 2.75, 3.30 fF | 0.73, 0.44 fF |
+| p1 to cm | 2.74 fF | 0.52 fF |
+| p1db to inp, p2d to inn | 27.3, 26.9 fF | 2.38, 4.08 fF |
+| p2 to vcmlo, p1 to vcmlo | 4.15, 1.65 fF | 1.63, 1.78 fF |
+| p2 to vgp and vgn | 1.84 and 1.74 fF | 0.69 and 0.69 fF |
+| p2 to outp and outn | 1.19 and 1.42 fF | 0.68 and 0.83 fF |
+| all clock, phase and reset lines to signal nets (supplies left out) | 151.6 fF | 87.7 fF |
+
+What remains onto sac, sbc and the other CMFB plates (0.1 to 0.8 fF) sits inside the switches, where the gate bar of a 0.13 um device passes its drain, and each phase there is nearly matched by its complement. The inputs still see 4.1 to 4.8 fF from p1d and p2d, mostly in the input switches themselves, and inp takes 1.6 fF more than inn from p1db and p2db. The reset lines couple more onto outn and vgn (0.93 fF) than onto outp and vgp (0.07 and 0.50 fF), because each reset switch is a single device between the two sides. They switch once, at release, and the kick is under 1 mV on the virtual grounds.
+
+### Results on the extracted layout of commit e755206
+
+| Check or row | Result | Command | CPU |
+|---|---|---|---|
+| DRC, LVS, extraction | both cells clean, matched and extracted | `signoff run signoff/int1.toml --only drc,lvs,pex -j 1` | |
+| unit_b_2pct | caught by LVS (xcbp0 area 67.11 against 65.772) | `signoff run signoff/int1.toml --only faults -j 1` | |
+| reset_release_cm | 25.4, 20.8 and 20.5 mV at 450, 475 and 525 ns (limit 50) | `signoff sim signoff/dsmod.toml reset --corner ss_cold -j 1` | 175, 177, 165 s |
+| ota1_gain, ota1_pm | 59.55 dB, 68.41 deg at ss_cold; 59.57 dB, 70.64 deg at tt | `signoff sim signoff/int1.toml loop1 --corner CORNER -j 1` | about 3 s each |
+| int1_settle | 31.04 ns at ss_hot (limit 40) | `signoff sim signoff/dsmod.toml settle1 --corner ss_hot -j 1` | 57 s |
+| int1_paths | 0.0022 to 0.0433% over 8 samples at tt (limit 0.5) | `signoff sim signoff/dsmod.toml paths --corner tt -j 1` | 61 to 76 s a sample |
+| cap_ratio | 0.00003% (path A 806.4418 fF, path B 806.4413 fF) | `signoff sim signoff/dsmod.toml capratio --corner tt -j 1` | |
+
+The shield adds two trunk pitches and one jog pitch to ota1, which is now 89.1 x 134.3 um (11,973 um², from 11,618), and integrator1 with ota1 covers 51,607 um² (from 50,959).
+
+The reset row still reads about 10 mV more than the schematic, from integrator2's virtual grounds. It is not clock coupling: on the 700 ns cut of the same deck, integrator2's virtual-ground common mode over 600 to 700 ns is 16.7 mV above vcmlo with the extraction of commit e755206, 17.9 mV with every remaining clock coupling deleted from it, and 8.5 mV with the schematic integrator1, while x1's common mode is 0.591, 0.589 and 0.592 V.
