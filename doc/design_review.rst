@@ -57,15 +57,15 @@ Plan
        turns into folded noise, which costs about 7 dB of SQNR while every row still passes on t[3:0].
      - serious
      - The port table states which clock level gives p1, that y_a is the earlier sample, and the registering edge.
-       The output logic is not built yet.
-     - Pending: the logic testbench will rebuild the 20 MS/s stream from y_a and y_b and compare it with successive
-       t codes.
+     - ``logic`` bench (``tb_output_logic`` rebuilds the 20 MS/s stream from y_a and y_b against successive t codes);
+       fault ``output_swap``.
    * - Only the output logic was planned through OpenROAD, so the routed clockgen and dac_driver could lose their
        delay chain or non-overlap while ngspice still simulates the synthesis netlist.
      - serious
      - clockgen and dac_driver go through the flow too, with their delay and feedback cells kept, and the routed
-       netlist with its wire loads is what the decks simulate. Not built yet.
-     - Pending: the flow script and a gap check on the routed netlist.
+       netlist with its wire loads is what the decks simulate.
+     - ``flow`` bench (rows logic_setup, logic_hold, logic_route); ``clockgen`` bench on the routed netlists at
+       every corner.
 
 First cut and the plan for the drawn integrator and the model
 -------------------------------------------------------------
@@ -119,11 +119,11 @@ First cut and the plan for the drawn integrator and the model
      - minor
      - The maximum stable input is stated in the README. Reset is also released in the middle of p1 and of p2.
      - Row ``reset_release_cm`` at ss_cold, released at 450, 475 and 525 ns. ``tools/stable_input.py`` (ideal loop
-       with the states clipped). The model's SNDR against input level is not built yet.
+       with the states clipped); the ``model`` bench's level sweep with the circuit's errors (``max_stable_dbfs``).
    * - The output logic on transistors inside the sine and dc records would push the sine past the CI limit.
      - serious
-     - dsmod is the core loop plus the output logic, and the long records simulate the core. Not built yet.
-     - Pending (``output_logic``).
+     - dsmod is the core loop plus the output logic, and the long records simulate the core.
+     - The ``outputs`` bench simulates dsmod whole; the sine and dc benches simulate dsmod_core.
    * - The locked dc rows read one figure per corner, and benches share no results, so two inputs as separate runs
        had no mechanism.
      - serious
@@ -137,15 +137,16 @@ First cut and the plan for the drawn integrator and the model
      - ``tests/test_spectrum.py``; ``tools/estimator_spread.py``.
    * - Nothing checks y_a and y_b in ngspice, where the register taking the A decision races the B decision.
      - serious
-     - A short whole-dsmod bench at every corner compares y_a and y_b with the t codes of their samples. Not built
-       yet.
-     - Pending (``output_logic``).
+     - A short whole-dsmod bench at every corner compares y_a and y_b with the t codes of their samples.
+     - ``outputs`` bench, row ``output_codes``.
    * - The drawn integrator's configuration needs the undrawn cells of settle1, command benches can silently keep
        a schematic, the layout fault needs a build step, the model must give a figure for an unstable loop, and the
        new measurement code had no tests.
      - minor
      - signoff/int1.toml lists bias, ota2, summer, clockgen and dac_driver with no layout. The dc and capratio
-       benches list integrator1. The layout fault rebuilds the layout with ``make layout``. The model is not built
-       yet.
+       benches list integrator1. The layout fault rebuilds the layout with ``make layout``. The model clips its
+       states, so it gives a figure for any sign pattern.
      - lvs on the planted unit (``unit_b_2pct``); ``tests/test_capratio.py``; the run folders' netlists hold the
-       extracted ota1 and integrator1.
+       extracted ota1 and integrator1; ``tests/test_model_circuit.py`` (an unstable sign pattern gives a figure),
+       ``tests/test_model_blocks.py``, ``tests/test_dc_agree.py``, ``tests/test_flow.py``,
+       ``tests/test_routed_spice.py`` and ``tests/test_outputs.py``.
