@@ -230,3 +230,21 @@ The shield adds two trunk pitches and one jog pitch to ota1, which is now 89.1 x
 The reset row still reads about 10 mV more than the schematic, from integrator2's virtual grounds. It is not clock coupling: on the 700 ns cut of the same deck, integrator2's virtual-ground common mode over 600 to 700 ns is 16.7 mV above vcmlo with the extraction of commit e755206, 17.9 mV with every remaining clock coupling deleted from it, and 8.5 mV with the schematic integrator1, while x1's common mode is 0.591, 0.589 and 0.592 V.
 
 The same cut locates the rest. Deleting the 148 couplings of the DAC control lines leaves integrator2's virtual-ground common mode at 16.7 mV, and deleting the 359 couplings between signal nets of the strip and the array gives 16.4 mV. Deleting the 128 couplings between signal nets that touch ota1's own nets (supplies and clocks left in) gives 7.7 mV, as low as the schematic. The largest of those are 19.9 fF from sbc to sbn, across xcsbn, and 18.8 fF from sac to sbp, between the two sets of the switched CMFB, 18.2 and 17.0 fF from vgp and vgn to the tail, and 13.9 fF from cm to vbn. x1's average common mode moves by only 1.4 mV between these runs, so the difference reaches integrator2 through x1's common mode at the sampling instants. Deleting only the two largest brings it to 11.8 mV, and deleting the tail, cm to vbn, cm to vcm and cm to vbp couplings instead gives 18.5 mV. The wiring around the CMFB capacitors is not balanced between the halves: sbn to sbc adds 19.9 fF across xcsbn, while sap to sac adds 5.1 fF across xcsap, san to sac 0.75 fF and sbp to sbc 0.96 fF, and the cross couplings are 18.8 fF from sac to sbp against 5.7 fF from san to sbn. A difference between the two halves of a set turns x1's differential swing into a common-mode error at the sampling instants. The row is met with this margin, so the CMFB capacitor row was left as drawn. Drawing that row as a mirror image about its centre, so that each half sees the same neighbours, is the next step if the margin is needed.
+
+## Model
+
+- **Comparator offsets left out of the model's rows.** The model bench uses the ideal quantizer thresholds, since
+  the quantizer bench's mismatch samples are not run at every corner by the model. `tools/comparator_offsets.py`
+  draws the four offsets from a normal distribution, referred to V, with the model's tt parameters of the extracted
+  first integrator, 8 draws of 16384 samples at -3 dBFS (model). The median SNDR is 65.5 dB with no offsets,
+  65.2 dB at 15 and at 30 mV sigma, 64.0 dB at 60 mV and 61.0 dB at 100 mV, where the lowest draw reads 48.1 dB.
+  The quantizer bench puts today's comparators near 100 mV sigma, so the comparator is the first circuit to mend.
+- **The settling tail is no single pole.** settle1's full-scale steps show a switch kick in the first 2 ns and a
+  small ring near 0.1%, so a straight-line fit of the log error found too few points. The model instead takes the
+  mean slope from 90% to 10% of the step as the slew rate and solves for the time constant that reaches 0.1% at the
+  measured settling time after slewing: 82 V/us and 2.58 ns at tt (model bench, extracted integrator1).
+- **The dc record at ss_cold and +0.3 FS runs through.** On the drawn integrator of the layout with the shielded
+  clock wiring, the record that stopped at 2.45 us now reaches its end: 0.125% FS, the model within 0.125% FS, 3397 s
+  of CPU (`signoff sim signoff/dsmod.toml dc --corner ss_cold`, commit 9ab96a0's modulator configuration). No
+  option was changed for it. A finish of this chaotic record is weak evidence, so the cause named above stays a
+  suspect.
