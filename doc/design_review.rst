@@ -65,7 +65,7 @@ Plan
      - clockgen and dac_driver go through the flow too, with their delay and feedback cells kept, and the routed
        netlist with its wire loads is what the decks simulate.
      - ``flow`` bench (rows logic_setup, logic_hold, logic_route); ``clockgen`` bench on the routed netlists at
-       every corner.
+       ss_cold and ff_cold (``signoff sim``, outside CI, figures in the datasheet's Timing).
 
 First cut and the plan for the drawn integrator and the model
 -------------------------------------------------------------

@@ -248,3 +248,7 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   of CPU (`signoff sim signoff/dsmod.toml dc --corner ss_cold`, commit 9ab96a0's modulator configuration). No
   option was changed for it. A finish of this chaotic record is weak evidence, so the cause named above stays a
   suspect.
+- **The dc stop moved to tt.** In the sign-off run of commit d2caf70 the record at tt and -0.45 FS stopped at
+  4.75 us with time step too small at vrefp (step 3e-21 s), while both ss_cold records, which stopped on the
+  earlier layout, ran through. The stop follows the circuit from one record to another, so it is a convergence
+  trouble of these long records and not a corner of the design. It stays open.

@@ -1,0 +1,181 @@
+# dsmod datasheet
+
+dsmod is a third-order, double-sampled, switched-capacitor delta-sigma modulator on IHP SG13G2 for the analog
+front end of a microcontroller. It takes a 10 MHz clock, samples on both phases and delivers 20 MS/s of 5-level
+codes, two per clock period. Over a 312.5 kHz band (OSR 32) it is designed for 62 dB SNDR at -3 dBFS. Its noise
+transfer function is (1 - z^-1)^2 (1 + z^-1). The zero at fs/2 leaves almost no quantization noise near fs/2, so a
+gain difference between the two sampling paths has little to fold into the band, and 0.5% of path mismatch costs a
+fraction of a dB. The input is fed forward to the quantizer, so the signal transfer function is 1 and the
+integrators carry only shaped quantization error.
+
+You supply the clock, the references (vrefp, vrefn, vcm) and a 10 uA bias current. A decimation filter, which is
+not part of this IP, turns the codes into samples at the band's rate.
+
+## Design
+
+| Block | Function |
+|---|---|
+| integrator1 | Two sampling paths of 4 + 4 cap_cmim units of 0.1 pF (0.4 pF a side a path), shared by the input and the 4-unit DAC; CI1 = 0.4 pF; two-stage Miller OTA (ota1) with a PMOS input pair at vcmlo and switched-capacitor CMFB. Drawn in common centroid and extracted |
+| integrator2 | 0.1 pF paths and CI2, ota2 at half ota1's current |
+| nyquist_section | integrator2 with path B crossed and read straight in summer set A and crossed in set B: the fs/2 zero |
+| summer | Two passive sets of 4 x 50 fF a side (set A samples at the end of p1, set B at the end of p2), gain 0.21 |
+| ladder, comparator | rppd ladder with taps cut to the summer gain; four latched comparators with a signal pair and a reference pair |
+| clockgen, dac_driver | sg13g2_stdcell gates: non-overlapping phases with bottom-plate copies, latch clock; DAC switch controls with a break-before-make interlock. Placed and routed with OpenROAD |
+| output logic | Thermometer to binary, y_a and y_b registered on rising clk, on its own supply pin vddo |
+| bias | Mirrors of the 10 uA input, vcmlo at 0.23 vdd |
+
+The decisions follow each other every half period. At the end of p1 (clk high), path A of every integrator has
+sampled and summer set A holds the quantizer input; the comparators latch in the gap after p1 falls, and path A
+integrates X - Y while p2 is high. Path B does the same half a period later.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, core |
+| vddo | supply | 1.08 to 1.32 V, output registers |
+| inp, inn | input | Common mode vcm, full scale 0.8 V differential peak (FS) |
+| vrefp, vrefn | input | 1.0 V and 0.2 V, each through at most 5 Ohm |
+| vcm | input | 0.6 V |
+| ibias | input | 10 uA into the pin |
+| clk | input | 10 MHz, 50% duty, edges of 0.2 ns. p1 is high while clk is high |
+| rst_n | input | Low clears the three integrators and the output registers while the phases run |
+| t[3:0] | output | Thermometer code of the last decision: set A's from just after clk falls until just after clk rises, set B's for the other half |
+| y_a[2:0], y_b[2:0] | output | Binary codes 0 to 4 of the two samples of one clock period, y_a the earlier, registered on rising clk |
+
+A code c stands for (c - 2) / 2 of full scale, so 0 to 4 read -1, -0.5, 0, +0.5 and +1 FS.
+
+## Timing
+
+| Interval | ss_cold | ff_cold | Source |
+|---|---|---|---|
+| p1 falling to p2 rising (gap) | 2.57 ns | 1.26 ns | clockgen bench, routed logic |
+| p1 falling to p1d falling (bottom-plate delay) | 0.42 ns | 0.18 ns | clockgen bench, routed logic |
+| Integration window (p2d rising to p2 falling) | 46.95 ns | 48.55 ns | clockgen bench, routed logic |
+| First integrator settling to 0.1% of a full-scale step | 28.93 ns | 17.08 ns | settle1, extracted (31.36 ns at ss_hot) |
+
+The clockgen figures come from `signoff sim signoff/dsmod.toml clockgen` outside CI on the routed netlists, at
+ss_cold on commit 267fc6c and at ff_cold on the routed logic before the DAC driver's inverters were enlarged, which
+touches no phase path. The settling figures are from the sign-off run named below. The A register's margin against
+the B decision, from the sampling edge to the next change of t, is 0.60 ns at ff_cold (outputs bench).
+
+The two samples of a clock period are set A's decision, taken in the gap after clk falls, and set B's, taken in the
+gap after clk rises at the end of the period. The output registers take set A's decision on that rising edge and
+set B's on the falling edge after it, and present both as y_a and y_b on the next rising edge, so they add one clock
+period of latency after the period ends. After rst_n rises, the code is valid 4 samples after release.
+
+## Electrical characteristics
+
+Every figure below is from the sign-off run (`.ci/run` on commit d2caf70, started at 20:36 on 2026-12-23). The source column says what was simulated: "extracted" means
+that the bench simulated the extracted ota1 and integrator1 with the other blocks as schematics with estimated wire
+loads, "routed" that the logic was the routed netlist with its extracted wire loads, and "model" that the figure is
+the model's, with parameters from block simulations at the same corner in the same run. The dc and sine records
+carry no mismatch. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V,
+-40 C), with the passives moved with the transistors.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| ota1_gain | at least 50 dB | 59.57 | 59.55 | 57.58 | 61.53 | extracted, loop1 |
+| ota1_pm | at least 60 deg | 70.64 | 68.41 | 69.67 | 70.22 | extracted, loop1 |
+| ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
+| ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
+| int1_settle | at most 40 ns | 22.74 | 28.93 | 31.36 | 17.08 | extracted, settle1 |
+| int1_paths | at most 0.5% | 0.0023 to 0.0435 over 8 samples | | | | extracted, paths |
+| dc_function, -0.45 FS | at most 1% FS | stopped at 4.75 us (open) | 0 | 0 | 0.125 | extracted, dc |
+| dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | extracted, dc |
+| model_agree, -0.45 FS | at most 1% FS | no transistor figure (open) | 0 | 0 | 0.125 | model against extracted, dc |
+| model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | model against extracted, dc |
+| tran_sndr | at least 62 dB | not read: the record was still running (65.76 on commit 438628a) | | | | extracted, sine |
+| power (core) | at most 2.2 mW | not read: the record was still running (0.846 on commit 438628a) | | | | extracted, sine |
+| sndr, median of 20 draws | at least 62 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
+| sndr, lowest of 20 draws | | 64.93 | 64.98 | 64.28 | 64.90 | model |
+| sndr_stretch (stretch) | at least 66 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
+| mismatch_loss | at most 3 dB | 0.10 | 0.17 | 0.13 | -0.20 | model |
+| maximum stable input, dBFS | | -1.0 | -1.0 | -0.5 | -0.5 | model |
+| cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio |
+| fs2_wiring (own) | at most 0.2 | 0.0085 | | | | schematic, impulse |
+| reset_release_cm (own) | at most 50 mV | | 25.3, 20.7, 18.4 (releases at 450, 475, 525 ns) | | | extracted, reset |
+| quantizer_thresholds (own) | at most 15 mV | 147 to 357 over 8 samples (open) | | | | schematic, quantizer |
+| output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
+| output race margin, ns | | 0.91 | 1.48 | 1.48 | 0.60 | extracted, routed logic, outputs |
+| output registers power, uW | | 7.35 | 5.55 | 6.37 | 9.15 | routed logic, outputs |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | | Icarus, logic |
+| logic_setup, logic_hold | at least 0 ns | +0.089, +0.066 (slow and fast Liberty, 5% derate) | | | | routed, flow |
+| logic_route | 0 | 0 violations | | | | routed, flow |
+
+## Power
+
+| Part | Power at tt, 1.2 V, 27 C | Source |
+|---|---|---|
+| Core: vdd, vrefp, vrefn, vcm and ibias, clock generator included | 0.846 mW | sine bench, -3 dBFS, extracted first integrator of the earlier drawing, commit 438628a |
+| Output registers (vddo) | 7.35 uW | outputs bench, extracted first integrator, routed logic |
+| Total | 0.853 mW | against 2.2 mW in the specification |
+
+The output registers draw 9.15 uW at ff_cold and 5.55 uW at ss_cold (outputs bench).
+
+## Maximum stable input
+
+![SNDR against input level](sndr_level.png)
+
+The model bench sweeps a -60 to +1 dBFS sine over four mismatch draws at every corner, with every state clipped at
+0.3 V a side. The SNDR peaks near -3 dBFS and stays within 6 dB of its peak up to -0.5 dBFS at the
+worst corner (ss_hot and ff_cold), which this datasheet takes as the maximum stable input; above it the loop
+overloads and the SNDR collapses. Keep the input at or under -1 dBFS (-3 dBFS is 0.57 V differential peak, -1 dBFS
+0.71 V). After an overload of up to +3 dBFS that drops to
+-6 dBFS, the ideal loop shows no quantizer overload after a few hundred samples (`tools/stable_input.py`, model).
+
+The DC transfer below is the model's mean code over 400 samples against a DC input, with the circuit's errors at
+ss_hot, and the eight transistor records of the dc bench.
+
+![DC transfer](dc_transfer.png)
+
+## Main curves
+
+![Output spectrum at -3 dBFS](sine_spectrum.png)
+
+The spectrum is the sine bench's 1024-sample record at tt on transistors, with the first integrator extracted, from
+the sign-off run of commit 438628a, before the clock wiring of the drawn integrator was shielded and the logic was
+routed; the record of the later run had not finished when this was written. Its SNDR (65.76 dB) is one draw of a short record: the model bench reads the same estimator over 200 start states of the model at
+tt with a median of 66.28 dB and a standard deviation of 2.11 dB, so read the transistor figure as
+about ±2 dB around the modulator's real figure. The margins of the SNDR rows come from the model's 65536-sample
+records.
+
+![ota1 loop gain](ota1_loop.png)
+
+ota1's differential loop gain in the integration-phase network of loop1, at tt, extracted.
+
+![First integrator settling](integrator1_settling.png)
+
+The first integrator's output during settle1's full-scale steps at ss_hot, the slowest corner, extracted and loaded
+by integrator2, the summer and the wiring.
+
+![integrator1 with ota1, drawn](integrator1_layout.png)
+
+The drawn first integrator: the 16 sampling units and 8 CI1 units in a common-centroid array inside a ring of
+dummies, the switches in the strip between the rows, and ota1 to the right (`make layout`, `tools/plot_layout.py`).
+
+## What was not simulated
+
+- ngspice has no periodic noise analysis and its devices are silent in transient. The OTA noise in the model is an
+  estimate: the closed-loop output noise of each OTA in its integration-phase network from `.noise`, integrated from
+  1 kHz to 10 GHz and added as white noise to each sample. kT/C is computed from the simulated unit capacitor.
+- A long spectrum on transistors. The transistor record is 1024 samples at the typical corner; the margins of the
+  SNDR rows come from the model's 65536-sample records.
+- Comparator offsets in the loop. The model uses the ideal thresholds, and the dc and sine records carry no
+  mismatch. The quantizer bench's mismatch samples put the comparator offsets far beyond the loop's tolerance (see
+  Open items).
+- Mismatch in the whole modulator. Mismatch is simulated in the first integrator's paths and in the quantizer.
+
+## Open items
+
+The IP is not signed off. These items are open, each with its reason in `signoff/pending`:
+
+- Comparator offsets. The quantizer bench's 8 mismatch samples at tt put the worst threshold error referred to V
+  at 147 to 357 mV, against the 15 mV that the loop tolerates with under 0.5 dB of loss. At 100 mV sigma the model
+  loses about 5 dB in the median and reaches 48 dB in its lowest draw (`tools/comparator_offsets.py`, model). The
+  comparator needs a preamplifier or offset cancellation. Until then, treat the SNDR figures above as those of a
+  modulator with ideal comparators.
+- One dc record (tt, -0.45 FS) stops with time step too small at vrefp, so it gives dc_function and model_agree no
+  figure there. The other seven records meet both rows.
+- ota1_gain and int1_settle are met with the drawn cells extracted, but their benches also simulate blocks that are
+  not drawn, so signoff holds them to the schematic.
