@@ -98,9 +98,9 @@ made while drawing, and the failures met on the way.
 The sign-off run is `.ci/run` on commit d2caf70, in a fresh clone with an empty HOME, started at 20:36 on
 2026-12-23. signoff/int1.toml ended SIGNOFF OPEN within ten minutes: DRC, LVS and extraction pass on both drawn cells,
 the planted 2% unit is caught by LVS, and its two rows are open only because their benches also simulate undrawn
-blocks. signoff/dsmod.toml had not ended when this was written, at 22:45: every bench except the sine record had
-run, and the sine record, alone on the machine since 21:50, was in its sixth tenth after 125 minutes, against 85 to
-89 minutes for the whole record in earlier runs. Its planted faults run after it. The run will end SIGNOFF FAIL,
+blocks. signoff/dsmod.toml had not ended when this was written, at 22:20: every bench except the sine record had
+run, and the sine record, alone on the machine since 21:50, had simulated six tenths of its record in 100 minutes,
+against 85 to 89 minutes for the whole record in earlier runs. Its planted faults run after it. The run will end SIGNOFF FAIL,
 because the dc record at tt and -0.45 FS stopped while the rows dc_function and model_agree were off the open list;
 `signoff/pending` lists them again in the commit after d2caf70. The whole CI is therefore over its 100-minute bound
 on eight cores, and that is listed as well.
@@ -244,15 +244,15 @@ run named under Results, in which nine to ten runs shared eight cores.
 | outputs | whole dsmod, output registers included | 2.7 us | 631 to 651 s |
 | model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, then the model | | 133 to 192 s of block runs, 159 to 218 s wall |
 | dc | the model's block runs, then dsmod_core, one run an input | 21.7 us | 2640 to 2899 s, and about 140 s of block runs |
-| sine | dsmod_core | 52.9 us | 5344 s on commit 438628a; over 7500 s and unfinished on d2caf70 |
+| sine | dsmod_core | 52.9 us | 5344 s on commit 438628a; about 6000 s for six tenths on d2caf70, unfinished |
 | flow | OpenROAD, three blocks side by side, in `make all` | | 32 to 41 s wall each |
 
 The sine record is the longest path and stays in CI, because no record is shortened to fit. signoff queues the runs
 in the order of the rows, which puts the eight dc records before the sine, so `.ci/run` gives the modulator nine
 runs at once, and the dc records, the model's block runs and the drawn integrator's configuration run at a lower
-priority. The whole run on commit 438628a took 92 minutes. The run on d2caf70 had taken over 130 minutes when this
-was written, because its sine record slowed from about 9 minutes a tenth to over 15 in its second half; the cause
-is not known, and the 100-minute bound is missed. A machine of two cores could not hold this CI.
+priority. The whole run on commit 438628a took 92 minutes. The run on d2caf70 had taken 104 minutes when this was
+written, with its sine record at six tenths, because that record slowed from about 9 minutes a tenth to 25 in its
+fifth and sixth tenths; the cause is not known, and the 100-minute bound is missed. A machine of two cores could not hold this CI.
 
 ## Using it
 
