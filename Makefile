@@ -48,7 +48,7 @@ logic: $(LOGIC_BLOCKS:%=$(LOGIC_BUILD)/%.spice)
 $(LOGIC_BUILD)/sg13g2_blackbox.v: logic/blackbox.py $(KIT_SPICE) $(KIT_VERILOG)
 	python3 logic/blackbox.py $(KIT_SPICE) $(KIT_VERILOG) $@
 
-$(LOGIC_BUILD)/%.spice: rtl/%.sv logic/synth.tcl $(LOGIC_BUILD)/sg13g2_blackbox.v
+$(LOGIC_BUILD)/%.spice: rtl/%.sv logic/synth.tcl logic/map.tcl $(LOGIC_BUILD)/sg13g2_blackbox.v
 	$(YOSYS) -l $(LOGIC_BUILD)/$*.log -p "tcl logic/synth.tcl $* $< $(LOGIC_BUILD)/sg13g2_blackbox.v $(KIT_LIBERTY) $@"
 	@echo "logic: $@ written, $$(grep -c ' sg13g2_' $@) cells"
 
@@ -90,7 +90,7 @@ flow: $(FLOW_BLOCKS:%=$(FLOW_BUILD)/%.spice)
 flow-clean:
 	rm -rf $(FLOW_BUILD)
 
-$(FLOW_BUILD)/%.v: rtl/%.sv flow/netlist.tcl $(LOGIC_BUILD)/sg13g2_blackbox.v
+$(FLOW_BUILD)/%.v: rtl/%.sv flow/netlist.tcl logic/map.tcl $(LOGIC_BUILD)/sg13g2_blackbox.v
 	@mkdir -p $(FLOW_BUILD)
 	$(YOSYS) -l $(FLOW_BUILD)/$*.yosys.log -p "tcl flow/netlist.tcl $* $< $(LOGIC_BUILD)/sg13g2_blackbox.v $(KIT_LIBERTY) $@"
 

@@ -6,20 +6,11 @@ if {$argc != 5} {
 }
 lassign $argv top rtl blackbox liberty output
 
-# Map as logic/synth.tcl does, registers included
+# Map with the steps of logic/synth.tcl, registers included
 # dfflibmap finds nothing to map in clockgen and dac_driver, so their cells
 # stay exactly those of build/logic.
-yosys read_verilog -lib $blackbox
-yosys read_slang $rtl --top $top -Wno-unconnected-inout-port
-yosys hierarchy -check -top $top
-yosys synth -flatten -top $top
-yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
-yosys opt_clean -purge
-yosys check -assert
-yosys select -assert-none "$top/c:* $top/t:sg13g2_* %d"
+source logic/map.tcl
 
-# Write plain Verilog, bus bits as single ports (y_a_0), as logic/synth.tcl names them
-yosys splitnets -ports -format _
+# Write plain Verilog
 yosys setattr -mod -unset top $top
 yosys write_verilog -noattr -noexpr $output
