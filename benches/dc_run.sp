@@ -16,19 +16,26 @@ set wr_singlescale
 set wr_vecnames
 * Run in tenths of the record and report each one
 let record = 21.7u
-let tenth = 1
-let mark = record/10
-stop when time > $&mark
-run
+let tenth = 0
 while tenth < 10
-  echo progress: $&tenth of 10 tenths of the record simulated
-  delete all
   let tenth = tenth + 1
   let mark = tenth*record/10
+  delete all
   if tenth < 10
     stop when time > $&mark
   end
-  resume
+  if tenth = 1
+    run
+  else
+    resume
+  end
+  * A stopped analysis would start again from zero on the next resume, so end here instead
+  let last = time[length(time)-1]
+  if last < mark*0.9999
+    echo progress: the simulation stopped at $&last s before the end of this tenth; no data is written
+    quit
+  end
+  echo progress: $&tenth of 10 tenths of the record simulated
 end
 echo progress: record done
 rusage time

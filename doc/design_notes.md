@@ -252,3 +252,11 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   4.75 us with time step too small at vrefp (step 3e-21 s), while both ss_cold records, which stopped on the
   earlier layout, ran through. The stop follows the circuit from one record to another, so it is a convergence
   trouble of these long records and not a corner of the design. It stays open.
+- **A stopped record started again from zero.** The transient decks run their record in tenths with `stop when`
+  and `resume`. When ngspice stops an analysis with time step too small, the next `resume` does not fail but starts
+  a new analysis from time zero, so a stopped record ran on for hours. In the sign-off run of commit d2caf70 the
+  sine record at tt stopped at 5.35 us, started again, and then stopped at 16.05 us three times in a row, which is
+  why it had reached only six of its ten tenths after 100 minutes. The dc record at tt and -0.45 FS stopped at
+  4.75 us and then ran a whole second record, so that run cost twice its CPU. The sine, dc and outputs decks now
+  check after every tenth that the analysis reached the end of that tenth, and otherwise print where it stopped and
+  quit without writing data, so the bench fails at once.
