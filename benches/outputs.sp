@@ -77,7 +77,7 @@ while tenth < 10
   * A stopped analysis would start again from zero on the next resume, so end here instead
   let last = time[length(time)-1]
   if last < mark*0.9999
-    echo progress: the simulation stopped at $&last s before the end of this tenth; no data is written
+    echo progress: the simulation stopped at $&last s before the end of this tenth and no data is written
     quit
   end
   echo progress: $&tenth of 10 tenths of the record simulated

@@ -9,7 +9,11 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 
 .save v(t0) v(t1) v(t2) v(t3) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n)
-.tran 0.1n 52.9u 0 5n uic
+
+* Take at most 4 ns a step
+* With 5 ns the record stopped at 5.35 us, where a device evaluation returned NaN on the first step after a clock
+* edge. The stop follows the step sequence, and 4 ns runs past it.
+.tran 0.1n 52.9u 0 4n uic
 
 * Pin voltages for the power sum in the control block
 .csparam supply={vdd} refp={vrefp} refn={vrefn} common={vcm}
@@ -35,7 +39,7 @@ while tenth < 10
   * A stopped analysis would start again from zero on the next resume, so end here instead
   let last = time[length(time)-1]
   if last < mark*0.9999
-    echo progress: the simulation stopped at $&last s before the end of this tenth; no data is written
+    echo progress: the simulation stopped at $&last s before the end of this tenth and no data is written
     quit
   end
   echo progress: $&tenth of 10 tenths of the record simulated

@@ -260,3 +260,26 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   4.75 us and then ran a whole second record, so that run cost twice its CPU. The sine, dc and outputs decks now
   check after every tenth that the analysis reached the end of that tenth, and otherwise print where it stopped and
   quit without writing data, so the bench fails at once.
+- **The sine stop at 5.35 us is a NaN in the Newton solution.** The sine deck at tt, cut into single runs of
+  commit e328694's netlist (extracted first integrator), stopped at exactly 5.35 us in every run with the
+  default settings, with the KLU solver, and with a Newton current tolerance of 100 pA. With `set ngdebug`, the
+  same kind of stop in the dc deck (tt, -0.45 FS, 4.75 us) reports node vrefp as NaN in the failed iterations,
+  and every device current reads NaN after the stop. The step therefore collapses because the solution has
+  turned NaN, which no smaller step mends, and vrefp is named only because it is the first node that the
+  convergence test reads. The resistors are not the source: with every rppd (ladder, bias, ota2 and ota1's zero
+  resistors) replaced by a linear resistor of the same nominal value, the record still stopped at 5.35 us. More
+  Newton iterations a step (`itl4`, 40 in the configuration) are no mend either: 300 stopped the dc record at
+  4.75 us and the sine record, run in tenths, at 5.35 us, and 100 in a single run got past 5.35 us but stopped at
+  16.05 us, the point where the record that had started again from zero stopped three times. What passes a stop
+  is a change of the step sequence before it. Tying the r3_cmc thermal node to the body, the breakpoint that a
+  stop command at 5.36 us sets, and running the dc record in one piece instead of tenths each got past the stop
+  they were tried on. The stop is rare, it moves with the step sequence, and its source inside the kit's
+  compiled models is not found.
+- **The sine deck takes at most 4 ns a step.** Five whole sine records at tt were started side by side on
+  commit e328694's netlist: 5 ns stored from 1.6 us and from 1.0 us, 4 ns, 4 ns stored from 1.6 us, and 2.5 ns.
+  Both 5 ns records stopped at 5.35 us, because storing from a later time changes nothing before it (0 mV on x1
+  and the same codes over 2.5 us at tt and ss_cold). The 2.5 ns and 4 ns records ran past 5.35 and 16.05 us.
+  Against 5 ns, a 4 ns maximum step moved x1 at 48 sample instants of a 2.5 us record by at most 0.009 mV at tt
+  and 0.099 mV at ss_cold, with the same 39 codes from reset release at both corners. The deck uses 4 ns. This
+  does not remove the cause. It is the setting that ran past every stop seen so far at tt, and a change of the
+  circuit can bring a stop back.
