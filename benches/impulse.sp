@@ -28,14 +28,14 @@ rx2n x2n_source x2n 100
 
 * Section under test and the summer, whose other inputs rest at vcm
 xnyq x2p x2n w3p w3n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db rst rstb vdd 0 nyquist_section
-xsum vcm vcm vcm vcm vcm vcm w3p w3n vcm sp sn p1 p1b p2 p2b vdd 0 summer
+xsum vcm vcm vcm vcm vcm vcm w3p w3n vcm sp sn p1 p1b p2 p2b zerob tapb senseb vdd 0 summer
 
 * Comparator loads on the summer output
 xladder vcm vcm rh2 rh1 rl1 rl2 0 ladder
-xcmp0 sp sn rl2 rh2 latch t0 tb0 vdd 0 comparator
-xcmp1 sp sn rl1 rh1 latch t1 tb1 vdd 0 comparator
-xcmp2 sp sn rh1 rl1 latch t2 tb2 vdd 0 comparator
-xcmp3 sp sn rh2 rl2 latch t3 tb3 vdd 0 comparator
+xcmp0 sp sn rl2 rh2 latch zerob tapb senseb t0 tb0 vdd 0 comparator
+xcmp1 sp sn rl1 rh1 latch zerob tapb senseb t1 tb1 vdd 0 comparator
+xcmp2 sp sn rh1 rl1 latch zerob tapb senseb t2 tb2 vdd 0 comparator
+xcmp3 sp sn rh2 rl2 latch zerob tapb senseb t3 tb3 vdd 0 comparator
 ct0 t0 0 20f
 ct1 t1 0 20f
 ct2 t2 0 20f

@@ -36,7 +36,7 @@ xint1 inp inn x1p x1n vrefp vrefn vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p
 
 * Load: second integrator, summer and wiring
 xint2 x1p x1n x1p x1n x2p x2n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db rst rstb vdd 0 integrator2
-xsum vcm vcm x1p x1n vcm vcm vcm vcm vcm sp sn p1 p1b p2 p2b vdd 0 summer
+xsum vcm vcm x1p x1n vcm vcm vcm vcm vcm sp sn p1 p1b p2 p2b zerob tapb senseb vdd 0 summer
 cwp x1p 0 30f
 cwn x1n 0 30f
 csp sp 0 10f

@@ -112,12 +112,12 @@ bsearch search 0 v=v(select) * (v(enable0a) * (-0.6 + v(acc0a)) + v(enable1a) * 
 + + v(enable2b) * (0.2 + v(acc2b)) + v(enable3b) * (0.6 + v(acc3b)))
 
 * Quantizer
-xsummer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd 0 summer
+xsummer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b zerob tapb senseb vdd 0 summer
 xladder vrefp vrefn rh2 rh1 rl1 rl2 0 ladder
-xcomp0 sp sn rl2 rh2 latch t0 tb0 vdd 0 comparator
-xcomp1 sp sn rl1 rh1 latch t1 tb1 vdd 0 comparator
-xcomp2 sp sn rh1 rl1 latch t2 tb2 vdd 0 comparator
-xcomp3 sp sn rh2 rl2 latch t3 tb3 vdd 0 comparator
+xcomp0 sp sn rl2 rh2 latch zerob tapb senseb t0 tb0 vdd 0 comparator
+xcomp1 sp sn rl1 rh1 latch zerob tapb senseb t1 tb1 vdd 0 comparator
+xcomp2 sp sn rh1 rl1 latch zerob tapb senseb t2 tb2 vdd 0 comparator
+xcomp3 sp sn rh2 rl2 latch zerob tapb senseb t3 tb3 vdd 0 comparator
 
 * Load every comparator output with the logic that follows
 ct0 t0 0 30f
@@ -135,7 +135,7 @@ vproben proben_s incm pwl(0 2.5m 51n 2.5m 51.15n -2.5m 101n -2.5m 101.15n 2.5m 1
 rprobep probep_s probep 1k
 rproben proben_s proben 1k
 rprober incm prober 1k
-xprobe probep proben prober prober latch pout poutb vdd 0 comparator
+xprobe probep proben prober prober latch zerob tapb senseb pout poutb vdd 0 comparator
 cpout pout 0 30f
 cpoutb poutb 0 30f
 

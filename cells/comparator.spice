@@ -1,43 +1,61 @@
 * Quantizer comparator
-.subckt comparator inp inn refp refn latch out outb vdd vss
+.subckt comparator inp inn refp refn latch zerob tapb senseb out outb vdd vss
 
-* The latch is a StrongARM whose clocked switches sit above the input devices
-* instead of in a shared tail. The input sources stay at ground and their
-* drains rest at ground while latch is low, so the input channels do not
-* change at the latch edge. This matters because on the time scale of a
-* decision sp and sn sit behind the mux resistance on about 30 fF of their
-* own. With a tail switch the forming channels pulled them down far enough
-* that the signal pair lost its gm against the reference pair on the stiff
-* ladder taps.
-* The inputs work in triode, where the current is linear in the gate voltage,
-* so the decision is the sign of (inp + refn) - (inn + refp) largely whatever
-* the common mode of each pair. They use l=0.5u, which has a lower threshold
-* than the minimum length in this kit (reverse short-channel effect) and keeps
-* them in strong inversion at 0.6 V and ss_cold.
+* Two preamplifier stages ahead of a StrongARM latch. While zerob is low
+* the input capacitors sit on the reference taps and both stages are closed
+* on themselves, so the capacitors store the taps and both offsets. The
+* plates then move from the taps to inp and inn, and the first stage sees
+* (inp - refp) - (inn - refn) whatever the common mode of either side.
+* A pair for the signal and one for the taps on shared loads was tried first,
+* and its threshold moved by about 1% per mV of common-mode difference
+* between sp and sn and the taps.
 
-* Signal pair
-xm_inp dp inp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ about 7 fF of gate (Cox W L) per input on the summer nodes
-xm_inn dn inn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* Plate switches
+xm_tapp plp tapb refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ near 0.55 V a PMOS of 0.5 um by 0.3 um left the plate 5 mV short of sp after 30 ns
+xm_tapn pln tapb refn vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm_sensep plp senseb inp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm_sensen pln senseb inn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* Reference pair, crossed so that the threshold is refp - refn
-xm_refn dp refn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ equal to the signal pair, so the threshold gain is one
-xm_refp dn refp vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* Input capacitors
+xc_inp gp plp cap_cmim w=2.53u l=2.53u $ 10 fF, four times the gate behind it
+xc_inn gn pln cap_cmim w=2.53u l=2.53u
 
-* Clocked switches
-xm_switchp sa latch dp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ weaker than the inputs, so dp and dn stay low and the inputs in triode
-xm_switchn sb latch dn vss sg13_lv_nmos w=1u l=0.13u ng=1
+* First stage, closed on itself while zerob is low
+xm_sigp pa gp cs1 vss sg13_lv_nmos w=0.4u l=0.4u ng=1 $ small gate behind the input capacitors, since the stored level removes the pair's offset
+xm_sign pb gn cs1 vss sg13_lv_nmos w=0.4u l=0.4u ng=1
+xr_tail1 cs1 vss vss rhigh w=0.5u l=4.2u $ 12.5 kOhm, about 16 uA at tt
+xr_loadpa vdd pa vss rhigh w=0.5u l=16.9u $ 50 kOhm with the 30 fF store is a 1.8 ns pole, so the 13 ns zeroing window settles to 1e-3
+xr_loadpb vdd pb vss rhigh w=0.5u l=16.9u
+xm_closepa gp zerob pa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, because its charge lands on the gate straight at the input
+xm_closepb gn zerob pb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* Cross-coupled latch
-xm_latchna xa xb sa vss sg13_lv_nmos w=0.7u l=0.3u ng=1 $ l=0.3u for the lower threshold near mid-rail at 1.08 V
-xm_latchnb xb xa sb vss sg13_lv_nmos w=0.7u l=0.3u ng=1
-xm_latchpa xa xb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 $ sized with the NMOS to keep xa and xb light
+* Offset storage
+xc_storea pa la cap_cmim w=4.5u l=4.5u $ 30 fF, five times the second stage input so that little gain is lost
+xc_storeb pb lb cap_cmim w=4.5u l=4.5u
+
+* Second stage, closed on itself while zerob is low
+xm_ampa ma la cs2 vss sg13_lv_nmos w=1u l=0.5u ng=1
+xm_ampb mb lb cs2 vss sg13_lv_nmos w=1u l=0.5u ng=1
+xr_tail2 cs2 vss vss rhigh w=0.5u l=33.8u $ 100 kOhm puts ma and mb near 0.8 V at every corner
+xr_loadma vdd ma vss rhigh w=0.5u l=67.6u
+xr_loadmb vdd mb vss rhigh w=0.5u l=67.6u
+xm_closea la zerob ma vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, because its charge lands on la when it opens
+xm_closeb lb zerob mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* StrongARM latch
+xm_ina da ma tail vss sg13_lv_nmos w=1u l=0.3u ng=1 $ the preamplifiers' gain of about 50 divides this pair's offset
+xm_inb db mb tail vss sg13_lv_nmos w=1u l=0.3u ng=1
+xm_tail tail latch vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm_latchna xa xb da vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xm_latchnb xb xa db vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xm_latchpa xa xb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
 xm_latchpb xb xa vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
 
 * Precharge while latch is low
-xm_resetxa xa latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 $ near minimum, because the reset lasts 47 ns
-xm_resetxb xb latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
-xm_resetsa sa latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 $ latch NMOS sources too, so both sides start alike
-xm_resetsb sb latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
+xm_resetxa xa latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm_resetxb xb latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm_resetda da latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm_resetdb db latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * Buffers between the latch and the set-reset latch
 * The load of a NAND input depends on the bit the latch stores. Driven

@@ -14,12 +14,12 @@ xint2 x1p x1n x1p x1n x2p x2n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db 
 xnyq x2p x2n w3p w3n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db rst rstb vdd vss nyquist_section
 
 * Quantizer
-xsum inp inn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd vss summer
+xsum inp inn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b zerob tapb senseb vdd vss summer
 xladder vrefp vrefn rh2 rh1 rl1 rl2 vss ladder
-xcmp0 sp sn rl2 rh2 latch t0 tb0 vdd vss comparator
-xcmp1 sp sn rl1 rh1 latch t1 tb1 vdd vss comparator
-xcmp2 sp sn rh1 rl1 latch t2 tb2 vdd vss comparator
-xcmp3 sp sn rh2 rl2 latch t3 tb3 vdd vss comparator
+xcmp0 sp sn rl2 rh2 latch zerob tapb senseb t0 tb0 vdd vss comparator
+xcmp1 sp sn rl1 rh1 latch zerob tapb senseb t1 tb1 vdd vss comparator
+xcmp2 sp sn rh1 rl1 latch zerob tapb senseb t2 tb2 vdd vss comparator
+xcmp3 sp sn rh2 rl2 latch zerob tapb senseb t3 tb3 vdd vss comparator
 
 * DAC switch drive
 xdac t0 t1 t2 t3 p1d p2d ahi0 ahi1 ahi2 ahi3 ahib0 ahib1 ahib2 ahib3 alo0 alo1 alo2 alo3 alob0 alob1 alob2 alob3

@@ -1,5 +1,5 @@
 * Quantizer summer, two sets
-.subckt summer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd vss
+.subckt summer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b zerob tapb senseb vdd vss
 
 * The gain is g = 50 fF / (200 fF + 10 fF load + about 28 fF of parasitics)
 * = 4/19 = 0.2105, the ratio the ladder taps are cut to. Most of the
@@ -27,7 +27,7 @@ xc_axp sumap baxp cap_cmim w=5.72u l=5.72u $ 5.72 um square is 50 fF, the unit o
 xc_ax1p sumap bax1p cap_cmim w=5.72u l=5.72u
 xc_ax2p sumap bax2p cap_cmim w=5.72u l=5.72u
 xc_aw3p sumap baw3p cap_cmim w=5.72u l=5.72u
-xc_aloadp sumap vss cap_cmim w=2.53u l=2.53u $ load, trimmed so that the held gain comes out at 0.2098 at tt
+xc_aloadp sumap vss cap_cmim w=3.62u l=3.62u $ load, trimmed so that the held gain comes out at 0.2098 at tt
 xw_asump sumap vss cparasitic c=3f $ wiring of the summing node
 
 * Sampling capacitors, n side
@@ -35,7 +35,7 @@ xc_axn suman baxn cap_cmim w=5.72u l=5.72u
 xc_ax1n suman bax1n cap_cmim w=5.72u l=5.72u
 xc_ax2n suman bax2n cap_cmim w=5.72u l=5.72u
 xc_aw3n suman baw3n cap_cmim w=5.72u l=5.72u
-xc_aloadn suman vss cap_cmim w=2.53u l=2.53u
+xc_aloadn suman vss cap_cmim w=3.62u l=3.62u
 xw_asumn suman vss cparasitic c=3f
 
 * Input x into set A
@@ -109,7 +109,7 @@ xc_bxp sumbp bbxp cap_cmim w=5.72u l=5.72u
 xc_bx1p sumbp bbx1p cap_cmim w=5.72u l=5.72u
 xc_bx2p sumbp bbx2p cap_cmim w=5.72u l=5.72u
 xc_bw3p sumbp bbw3p cap_cmim w=5.72u l=5.72u
-xc_bloadp sumbp vss cap_cmim w=2.53u l=2.53u
+xc_bloadp sumbp vss cap_cmim w=3.62u l=3.62u
 xw_bsump sumbp vss cparasitic c=3f
 
 * Sampling capacitors, n side
@@ -117,7 +117,7 @@ xc_bxn sumbn bbxn cap_cmim w=5.72u l=5.72u
 xc_bx1n sumbn bbx1n cap_cmim w=5.72u l=5.72u
 xc_bx2n sumbn bbx2n cap_cmim w=5.72u l=5.72u
 xc_bw3n sumbn bbw3n cap_cmim w=5.72u l=5.72u
-xc_bloadn sumbn vss cap_cmim w=2.53u l=2.53u
+xc_bloadn sumbn vss cap_cmim w=3.62u l=3.62u
 xw_bsumn sumbn vss cparasitic c=3f
 
 * Input x into set B
@@ -249,5 +249,64 @@ xm_clearbn clearb clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ complement
 xm_clearbp clearb clear vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm_clearsn sp clear sn vss sg13_lv_nmos w=1u l=0.45u ng=1 $ 1 um clears 30 fF well inside the delay
 xm_clearsp sp clearb sn vdd sg13_lv_pmos w=1u l=0.3u ng=1
+
+**** Comparator zeroing
+* The comparators store their offsets during the first part of each phase,
+* while zerob is low, and read sp and sn for the rest of it. The window ends
+* when a copy of the phase, slowed by an RC, crosses an inverter threshold.
+* The charge on the RC node left from the last phase shortens the window to
+* about 0.6 RC (14 ns at tt). At its end the stage feedback opens first (zerob
+* rises), then the gates leave the taps (tapb rises), then they join sp and sn
+* (senseb falls), one delay pair apart, so no tap is ever shorted to a summing
+* node.
+
+* Slow copies of p1 and p2
+xr_p1slow p1 p1slow vss rhigh w=0.5u l=74.4u $ 220 kOhm with 100 fF, a slow ramp that sets the window
+xc_p1slow p1slow vss cap_cmim w=8.08u l=8.08u
+xm_p1s1n p1s1 p1slow vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ long devices limit the crowbar current on the slow ramp
+xm_p1s1p p1s1 p1slow vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+xm_p1s2n p1s2 p1s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_p1s2p p1s2 p1s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_p1s3n p1early p1s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_p1s3p p1early p1s2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xr_p2slow p2 p2slow vss rhigh w=0.5u l=74.4u
+xc_p2slow p2slow vss cap_cmim w=8.08u l=8.08u
+xm_p2s1n p2s1 p2slow vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xm_p2s1p p2s1 p2slow vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+xm_p2s2n p2s2 p2s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_p2s2p p2s2 p2s1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_p2s3n p2early p2s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_p2s3p p2early p2s2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* Window: zerob = not (p1 and p1early, or p2 and p2early)
+xm_zn1 zerob p1 zn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 0.6 um stacks for a 0.2 ns edge into the eight feedback gates and wiring
+xm_zn2 zn1 p1early vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm_zn3 zerob p2 zn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm_zn4 zn2 p2early vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm_zp1 zp1 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm_zp2 zp1 p1early vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm_zp3 zerob p2 zp1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm_zp4 zerob p2early zp1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* Delay zerob into tapb
+xm_td1n td1 zerob vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ l=1u sets about 0.5 ns between the steps
+xm_td1p td1 zerob vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+xm_td2n tapb td1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives eight 1 um switch gates
+xm_td2p tapb td1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Delay tapb once more, then senseb = not (zerob and delayed tapb)
+xm_sd1n sd1 tapb vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xm_sd1p sd1 tapb vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
+xm_sd2n sd2 sd1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_sd2p sd2 sd1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_sn1 senseb zerob sn1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm_sn2 sn1 sd2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm_sp1 senseb zerob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm_sp2 senseb sd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Wiring of the zeroing lines to the four comparators
+xw_zerob zerob vss cparasitic c=20f
+xw_tapb tapb vss cparasitic c=20f
+xw_senseb senseb vss cparasitic c=20f
 
 .ends summer
