@@ -6,12 +6,9 @@
 * on themselves, so the capacitors store the taps and both offsets. The
 * plates then move from the taps to inp and inn, and the first stage sees
 * (inp - refp) - (inn - refn) whatever the common mode of either side.
-* A pair for the signal and one for the taps on shared loads was tried first,
-* and its threshold moved by about 1% per mV of common-mode difference
-* between sp and sn and the taps.
 
 * Plate switches
-xm_tapp plp tapb refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ near 0.55 V a PMOS of 0.5 um by 0.3 um left the plate 5 mV short of sp after 30 ns
+xm_tapp plp tapb refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ 0.5 um by 0.3 um left the plate on sp 8 mV high after 30 ns, since near 0.53 V a PMOS is in weak inversion
 xm_tapn pln tapb refn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm_sensep plp senseb inp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xm_sensen pln senseb inn vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -23,8 +20,8 @@ xc_inn gn pln cap_cmim w=2.53u l=2.53u
 * First stage, closed on itself while zerob is low
 xm_sigp pa gp cs1 vss sg13_lv_nmos w=0.4u l=0.4u ng=1 $ small gate behind the input capacitors, since the stored level removes the pair's offset
 xm_sign pb gn cs1 vss sg13_lv_nmos w=0.4u l=0.4u ng=1
-xr_tail1 cs1 vss vss rhigh w=0.5u l=4.2u $ 12.5 kOhm, about 16 uA at tt
-xr_loadpa vdd pa vss rhigh w=0.5u l=16.9u $ 50 kOhm with the 30 fF store is a 1.8 ns pole, so the 13 ns zeroing window settles to 1e-3
+xr_tail1 cs1 vss vss rhigh w=0.5u l=4.2u $ 12.5 kOhm
+xr_loadpa vdd pa vss rhigh w=0.5u l=16.9u $ 50 kOhm, since 200 kOhm on the 30 fF store did not settle in the 13 ns zeroing window
 xr_loadpb vdd pb vss rhigh w=0.5u l=16.9u
 xm_closepa gp zerob pa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, because its charge lands on the gate straight at the input
 xm_closepb gn zerob pb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -43,7 +40,7 @@ xm_closea la zerob ma vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, because its 
 xm_closeb lb zerob mb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * StrongARM latch
-xm_ina da ma tail vss sg13_lv_nmos w=1u l=0.3u ng=1 $ the preamplifiers' gain of about 50 divides this pair's offset
+xm_ina da ma tail vss sg13_lv_nmos w=1u l=0.3u ng=1 $ the preamplifier gain divides this pair's offset
 xm_inb db mb tail vss sg13_lv_nmos w=1u l=0.3u ng=1
 xm_tail tail latch vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm_latchna xa xb da vss sg13_lv_nmos w=0.7u l=0.13u ng=1

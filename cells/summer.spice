@@ -27,7 +27,7 @@ xc_axp sumap baxp cap_cmim w=5.72u l=5.72u $ 5.72 um square is 50 fF, the unit o
 xc_ax1p sumap bax1p cap_cmim w=5.72u l=5.72u
 xc_ax2p sumap bax2p cap_cmim w=5.72u l=5.72u
 xc_aw3p sumap baw3p cap_cmim w=5.72u l=5.72u
-xc_aloadp sumap vss cap_cmim w=3.62u l=3.62u $ load, trimmed so that the held gain comes out at 0.2098 at tt
+xc_aloadp sumap vss cap_cmim w=3.62u l=3.62u $ load, trimmed for a held gain of 0.2095 at tt with plate switches of 0.5 um by 0.3 um in the comparators
 xw_asump sumap vss cparasitic c=3f $ wiring of the summing node
 
 * Sampling capacitors, n side
@@ -255,10 +255,10 @@ xm_clearsp sp clearb sn vdd sg13_lv_pmos w=1u l=0.3u ng=1
 * while zerob is low, and read sp and sn for the rest of it. The window ends
 * when a copy of the phase, slowed by an RC, crosses an inverter threshold.
 * The charge on the RC node left from the last phase shortens the window to
-* about 0.6 RC (14 ns at tt). At its end the stage feedback opens first (zerob
-* rises), then the gates leave the taps (tapb rises), then they join sp and sn
-* (senseb falls), one delay pair apart, so no tap is ever shorted to a summing
-* node.
+* about 0.6 RC (13 ns at tt). At its end the stage feedback opens first (zerob
+* rises), then the plates leave the taps (tapb rises), then they join sp and
+* sn (senseb falls), each about 0.4 ns after the last, so no tap is ever
+* shorted to a summing node.
 
 * Slow copies of p1 and p2
 xr_p1slow p1 p1slow vss rhigh w=0.5u l=74.4u $ 220 kOhm with 100 fF, a slow ramp that sets the window
@@ -279,7 +279,7 @@ xm_p2s3n p2early p2s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm_p2s3p p2early p2s2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * Window: zerob = not (p1 and p1early, or p2 and p2early)
-xm_zn1 zerob p1 zn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 0.6 um stacks for a 0.2 ns edge into the eight feedback gates and wiring
+xm_zn1 zerob p1 zn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 0.6 um stacks for a 0.2 ns edge into the sixteen feedback gates and wiring
 xm_zn2 zn1 p1early vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xm_zn3 zerob p2 zn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xm_zn4 zn2 p2early vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -291,7 +291,7 @@ xm_zp4 zerob p2early zp1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 * Delay zerob into tapb
 xm_td1n td1 zerob vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ l=1u sets about 0.5 ns between the steps
 xm_td1p td1 zerob vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-xm_td2n tapb td1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives eight 1 um switch gates
+xm_td2n tapb td1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives eight plate switch gates
 xm_td2p tapb td1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Delay tapb once more, then senseb = not (zerob and delayed tapb)

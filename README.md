@@ -35,8 +35,8 @@ ibias --> bias --> vbp, vbn, vcmlo
 | integrator1 | `cells/integrator1.spice`, `layout/integrator1.py` | Paths A and B of 4 + 4 units of 0.1 pF a side, shared by input sampling and the DAC; CI1 = 0.4 pF; differential reset; drawn around ota1 |
 | integrator2 | `cells/integrator2.spice` | Cs2 = CI2 = 0.1 pF, bottom plates to vcm while integrating |
 | nyquist_section | `cells/nyquist_section.spice` | integrator2 with path B crossed, the fs/2 zero |
-| summer | `cells/summer.spice` | Two passive sets of 4 x 50 fF a side, gain 4/19, w3 straight in set A and crossed in set B |
-| comparator | `cells/comparator.spice` | Latched comparator with a signal pair and a reference pair, NAND SR latch |
+| summer | `cells/summer.spice` | Two passive sets of 4 x 50 fF a side, gain 4/19, w3 straight in set A and crossed in set B; the comparators' zeroing window |
+| comparator | `cells/comparator.spice` | Input capacitors and two preamplifier stages zeroed at the start of each phase, StrongARM latch, NAND SR latch |
 | ladder | `cells/ladder.spice` | rppd string from vrefp to vrefn with four taps cut to the summer gain |
 | bias | `cells/bias.spice` | Mirrors of the 10 uA input, vcmlo at 0.23 vdd |
 | clockgen, dac_driver | `rtl/clockgen.sv`, `rtl/dac_driver.sv` | SystemVerilog on sg13g2_stdcell cells, every cell kept; synthesised by Yosys into `build/logic/` and routed by `make flow` into `build/flow/` |

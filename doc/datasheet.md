@@ -19,7 +19,7 @@ not part of this IP, turns the codes into samples at the band's rate.
 | integrator2 | 0.1 pF paths and CI2, ota2 at half ota1's current |
 | nyquist_section | integrator2 with path B crossed and read straight in summer set A and crossed in set B: the fs/2 zero |
 | summer | Two passive sets of 4 x 50 fF a side (set A samples at the end of p1, set B at the end of p2), gain 0.21 |
-| ladder, comparator | rppd ladder with taps cut to the summer gain; four latched comparators with a signal pair and a reference pair |
+| ladder, comparator | rppd ladder with taps cut to the summer gain; four latched comparators, each with input capacitors and two preamplifier stages zeroed at the start of each phase |
 | clockgen, dac_driver | sg13g2_stdcell gates: non-overlapping phases with bottom-plate copies, latch clock; DAC switch controls with a break-before-make interlock. Placed and routed with OpenROAD |
 | output logic | Thermometer to binary, y_a and y_b registered on rising clk, on its own supply pin vddo |
 | bias | Mirrors of the 10 uA input, vcmlo at 0.23 vdd |
