@@ -71,7 +71,7 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 | MIM capacitors | 119 | 137 |
 | Comparator, MOS and rhigh each | 34, 0 | 43, 6 |
 
-- **Mismatch samples of the offset-cancelled comparator (open).** Over the 8 mismatch samples at tt the worst threshold error of each sample lies between 62.6 and 90.8 mV (quantizer testbench, schematic, commit 97165df). Against the same commit without mismatch (±74.7 and ±26.2 mV) the samples move no threshold by more than 16.1 mV, where the triode comparator's offsets reached 357 mV, so the stored level removes most of the offset. The rest is probably the plate switches again, since their weak-inversion current depends on their own threshold. The comparator delay is 0.47 to 0.51 ns over the samples and 0.49 ns without mismatch (0.54 ns at commit fc8e2e8), and no code error was found.
+- **Mismatch samples of the offset-cancelled comparator (open).** Over the 8 mismatch samples at tt the worst threshold error of each sample lies between 62.6 and 90.8 mV (quantizer testbench, schematic, commit 97165df). Against the same commit without mismatch (±74.7 and ±26.2 mV) the samples move no threshold by more than 16.1 mV, where the triode comparator's offsets reached 357 mV, so the stored level removes most of the offset. The rest is probably the plate switches again, since their weak-inversion current depends on their own threshold. The comparator delay is 0.47 to 0.51 ns over the samples and 0.49 ns without mismatch (0.54 ns at commit fc8e2e8), and no code error was found. At commit 29204eb the outputs testbench at ff_cold shows 0 mismatches with a race margin of 0.56 ns (0.60 ns before), and the impulse testbench at tt a wiring error of 0.011 (schematic).
 
 - **Static current of the preamplifiers.** The quantizer testbench draws 133.1 uW at tt against 7.1 uW at commit fc8e2e8, with five comparators (one of them the delay probe). Four comparators and the window generator in the modulator should add about 0.1 mW, which leaves the power row well inside 2.2 mW. This was not run in the whole modulator.
 
