@@ -65,7 +65,11 @@ let tenth = 0
 while tenth < 10
   let tenth = tenth + 1
   let mark = tenth*record/10
-  delete all
+  * Clear the last stop only once the run has begun, because delete all also drops the .save list, and a run
+  * started without it stores every node
+  if tenth > 1
+    delete all
+  end
   if tenth < 10
     stop when time > $&mark
   end

@@ -10,10 +10,10 @@ rinn inn_source inn 100
 
 .save v(t0) v(t1) v(t2) v(t3) i(vdd) i(vrp) i(vrn) i(vcm) v(xdut.x1p) v(xdut.x1n)
 
-* Take at most 4 ns a step
-* With 5 ns the record stopped at 5.35 us, where a device evaluation returned NaN on the first step after a clock
-* edge. The stop follows the step sequence, and 4 ns runs past it.
-.tran 0.1n 52.9u 0 4n uic
+* Take at most 4.85 ns a step
+* With 5 ns the record stopped at 5.35 us, where the Newton solution turned NaN on the first step after a clock
+* edge. The stop follows the step sequence, and 4.85 ns is the largest step tried that runs the whole record.
+.tran 0.1n 52.9u 0 4.85n uic
 
 * Pin voltages for the power sum in the control block
 .csparam supply={vdd} refp={vrefp} refn={vrefn} common={vcm}
@@ -27,7 +27,11 @@ let tenth = 0
 while tenth < 10
   let tenth = tenth + 1
   let mark = tenth*record/10
-  delete all
+  * Clear the last stop only once the run has begun, because delete all also drops the .save list, and a run
+  * started without it stores every node
+  if tenth > 1
+    delete all
+  end
   if tenth < 10
     stop when time > $&mark
   end

@@ -95,15 +95,15 @@ made while drawing, and the failures met on the way.
 
 ## Results
 
-The sign-off run is `.ci/run` on commit d2caf70, in a fresh clone with an empty HOME, started at 20:36 on
-2026-12-23. signoff/int1.toml ended SIGNOFF OPEN within ten minutes: DRC, LVS and extraction pass on both drawn cells,
-the planted 2% unit is caught by LVS, and its two rows are open only because their benches also simulate undrawn
-blocks. signoff/dsmod.toml had not ended when this was written, at 22:20: every bench except the sine record had
-run, and the sine record, alone on the machine since 21:50, had simulated six tenths of its record in 100 minutes,
-against 85 to 89 minutes for the whole record in earlier runs. Its planted faults run after it. The run will end SIGNOFF FAIL,
-because the dc record at tt and -0.45 FS stopped while the rows dc_function and model_agree were off the open list;
-`signoff/pending` lists them again in the commit after d2caf70. The whole CI is therefore over its 100-minute bound
-on eight cores, and that is listed as well.
+The sign-off run is `.ci/run` on commit 298a0e0, in a fresh clone with an empty HOME, started at 02:19 on
+2026-12-24. signoff/int1.toml ended SIGNOFF OPEN: DRC, LVS and extraction pass on both drawn cells, the planted 2%
+unit is caught by LVS, and its two rows are open only because their benches also simulate undrawn blocks.
+signoff/dsmod.toml ended SIGNOFF FAIL after 108 minutes, because the kernel's out-of-memory killer ended the sine
+record after seven of its ten tenths. The deck then stored every node, and two trial sine records shared the
+machine (see the design notes). Every figure below except the sine record's is from that run. The sine figures come
+from the sine deck of the current tree (at most 4.85 ns a step) run outside CI on the same netlist, beside that
+run, from 02:53 to 04:41 (the sine run below). The current decks store only their saved vectors, which changes no
+figure (a test record came out byte-identical), and no whole CI run was made on them.
 
 The table follows the datasheet's electrical characteristics. "extracted" means that the bench simulated the
 extracted ota1 and integrator1 with the other blocks as schematics with estimated wire loads, and the logic as
@@ -121,8 +121,8 @@ routed with its extracted wire loads.
 | dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | extracted, dc |
 | model_agree, -0.45 FS | at most 1% FS | no transistor figure (open) | 0 | 0 | 0.125 | model against extracted, dc |
 | model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | model against extracted, dc |
-| tran_sndr | at least 62 dB | not read: the record was still running (65.76 on commit 438628a) | | | | extracted, sine |
-| power (core) | at most 2.2 mW | not read: the record was still running (0.846 on commit 438628a) | | | | extracted, sine |
+| tran_sndr | at least 62 dB | 62.95 (one draw of 1024 samples, see below) | | | | extracted, sine run |
+| power (core) | at most 2.2 mW | 0.846 | | | | extracted, sine run |
 | sndr, median of 20 draws | at least 62 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
 | sndr, lowest of 20 draws | | 64.93 | 64.98 | 64.28 | 64.90 | model |
 | sndr_stretch (stretch) | at least 66 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
@@ -140,26 +140,28 @@ routed with its extracted wire loads.
 | logic_route | 0 | 0 violations | | | | routed, flow |
 
 The open rows and the reason for each are in `signoff/pending`. In short: one of the eight dc records (tt,
--0.45 FS) ends in a time-step stop at vrefp, a convergence trouble of these long records that has moved from record
-to record as the circuit changed, so that run gives neither dc_function nor model_agree a figure; the int1 rows are
-met on the extracted cells but held to the schematic while their benches use undrawn blocks; and the comparators'
-offsets under mismatch are ten to twenty times what the loop tolerates. The model's rows leave the comparators
-ideal. `tools/comparator_offsets.py` shows what that hides: at 100 mV sigma of offset referred to V, about today's
-spread, the model's median SNDR falls from 65.5 to 61.0 dB and the lowest of 8 draws to 48.1 dB (model, tt
-parameters). The comparator needs a preamplifier or offset cancellation before this IP can be released.
+-0.45 FS) ends in a time-step stop at vrefp, where the Newton solution turns NaN on the first step after a clock
+edge. This convergence trouble of the long records moves with the step sequence, so that run gives neither
+dc_function nor model_agree a figure. The int1 rows are met on the extracted cells but held to the schematic while
+their benches use undrawn blocks. The comparators' offsets under mismatch are ten to twenty times what the loop
+tolerates. An offset-cancelled comparator with two zeroed preamplifier stages brought the worst error to 62.6 to
+90.8 mV over the same 8 samples (quantizer bench, schematic), but it slows the modulator's simulation by 56%, so it
+is kept out of the design (design notes). The model's rows leave the comparators ideal.
+`tools/comparator_offsets.py` shows what that hides: at 100 mV sigma of offset referred to V, about today's spread,
+the model's median SNDR falls from 65.5 to 61.0 dB and the lowest of 8 draws to 48.1 dB (model, tt parameters).
+The comparator needs offset cancellation that the CI can simulate before this IP can be released.
 
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 
-The spectrum above is from the sine bench of the same run. The noise rises at 40 dB a decade above the band and
-falls again towards 10 MHz, where the zero at fs/2 sits.
+The spectrum above is from the sine run. The noise rises at 40 dB a decade above the band and falls again towards
+10 MHz, where the zero at fs/2 sits. Its 62.95 dB lies 1.6 standard deviations under the median of the estimator
+over the model's start states (next section), so it is a low draw and not the modulator's margin.
 
 Five faults are planted as patches on a copy of the project: ota2's Miller capacitors at a tenth (loop2,
 ota2_pm), path B of the fs/2 section left uncrossed (the model's sndr row, through the impulse bench), one path B
 unit of integrator1 drawn 2% large (lvs), the clockgen hold chain bypassed and y_a swapped with y_b (both
-logic_bench). In the run on d2caf70 the layout fault was caught; the others run after the sine record and had
-not run when this was written. Outside CI, the fs/2 fault drops model.sndr_db to 38.6 dB at ss_hot (model bench
-on a patched copy), and the swapped outputs give 1120 failures in the logic bench; the Miller and hold-chain faults
-were caught in the sign-off run of commit 438628a.
+logic_bench). The run on 298a0e0 caught all five: four of four in the modulator's configuration (352 s) and the
+layout fault in the drawn integrator's.
 
 ## Reading the transistor SNDR
 
@@ -235,24 +237,28 @@ run named under Results, in which nine to ten runs shared eight cores.
 | Bench | Circuit | Simulated | CPU time |
 |---|---|---|---|
 | loop1, loop2, loop3 | one OTA in its network, AC | | about 1 s each |
-| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 75 to 82 s |
-| paths | the same fixture, one run a mismatch sample | 0.91 us | 74 to 87 s a sample |
-| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 57 s |
-| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 168 to 194 s |
+| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 105 to 124 s |
+| paths | the same fixture, one run a mismatch sample | 0.91 us | 80 to 130 s a sample |
+| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 58 s |
+| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 185 to 212 s |
 | quantizer | summer, ladder, comparators, one run a mismatch sample | 4.2 us | not printed by the deck |
 | clockgen | clockgen and dac_driver as routed | | about 23 s (run outside CI, ss_cold) |
-| outputs | whole dsmod, output registers included | 2.7 us | 631 to 651 s |
-| model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, then the model | | 133 to 192 s of block runs, 159 to 218 s wall |
-| dc | the model's block runs, then dsmod_core, one run an input | 21.7 us | 2640 to 2899 s, and about 140 s of block runs |
-| sine | dsmod_core | 52.9 us | 5344 s on commit 438628a; about 6000 s for six tenths on d2caf70, unfinished |
+| outputs | whole dsmod, output registers included | 2.7 us | 579 to 624 s |
+| model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, then the model | | 141 to 233 s of block runs, 167 to 261 s wall |
+| dc | the model's block runs, then dsmod_core, one run an input | 21.7 us | 4848 to 5642 s (2640 to 2899 s on commit 438628a), and about 150 s of block runs |
+| sine | dsmod_core | 52.9 us | 6419 s at 4.85 ns in the sine run, on a loaded machine; 5344 s at 5 ns on commit 438628a |
 | flow | OpenROAD, three blocks side by side, in `make all` | | 32 to 41 s wall each |
 
 The sine record is the longest path and stays in CI, because no record is shortened to fit. signoff queues the runs
 in the order of the rows, which puts the eight dc records before the sine, so `.ci/run` gives the modulator nine
 runs at once, and the dc records, the model's block runs and the drawn integrator's configuration run at a lower
-priority. The whole run on commit 438628a took 92 minutes. The run on d2caf70 had taken 104 minutes when this was
-written, with its sine record at six tenths, because that record slowed from about 9 minutes a tenth to 25 in its
-fifth and sixth tenths; the cause is not known, and the 100-minute bound is missed. A machine of two cores could not hold this CI.
+priority. The whole run on commit 438628a took 92 minutes. The run on 298a0e0 took 108 minutes, but it is no
+measure of the bound. Trial sine records and other simulations shared the machine, so the dc records took about
+twice their earlier CPU, and because every transient record then stored all its nodes, the memory ran out and the
+sine record was killed after 80 minutes. Most steps of the sine record are held at the maximum step, so its CPU grows as that step shrinks. At 4.85 ns
+it should take 5500 to 6400 s, and with the build before it and the planted faults after it (352 s), a whole run
+on the current tree should take 100 to 115 minutes. No whole run on the current tree has been timed, so the 100-minute bound stays on the open
+list. A machine of two cores could not hold this CI.
 
 ## Using it
 

@@ -54,9 +54,26 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 
 - **Summer gain set partly by the comparator gates.** The 10 fF load that was meant to set the gain sits beside about 25 fF of comparator signal gates, so the gain follows the gates: it is 0.1% (tt), 0.5% (ff_cold) and 2.4% (ss_cold) under the ladder's 4/19 (quantizer bench, schematic, commit 2314fe9). That moves the outer thresholds outwards by up to 15 mV referred to V. The ideal loop loses 0.16 dB from that shape at 15 mV and 0.48 dB at 30 mV (`tools/threshold_tolerance.py`, 16 start states, seed 1, model), and a larger load would lower the gain and so raise every comparator offset referred to V. The load was kept, and the claim that capacitor ratios set the gain was corrected.
 - **Thresholds inside the ideal ones at ss_cold (open).** The threshold search of the quantizer bench finds the outer and inner thresholds 29.3 and 9.1 mV inside ±0.6 and ±0.2 V at ss_cold, 5.0 and 3.0 mV inside at tt, and 5.0 and 1.0 mV outside at ff_cold (schematic, no mismatch, commit 2314fe9), while the held gain alone would move them outwards. The comparator's own threshold gain is therefore about 7% low at ss_cold. The ideal loop loses about 0.1 dB from that shape at 30 mV, so it is recorded and not mended. Kickback onto the floating sp and sn, against the stiff ladder taps, is the first suspect.
-- **Comparator offsets far beyond the loop's tolerance (open).** Over the mismatch samples at tt the threshold errors referred to V reach 357 mV, and the worst of each of the 8 samples lies between 147 and 357 mV (quantizer bench, schematic, commit b2356d4), against a bound of 15 mV, where the ideal loop loses at most 0.42 dB in the worst fixed pattern. Set A and set B agree within 4 mV, so the offsets are the comparators' own. The clocked switches, the latch pair and the precharge devices are near minimum area, with a threshold-voltage σ of 7 to 13 mV each in the kit's mismatch model. Their offset reaches the decision through the small transconductance of the triode input pair, and the summer's gain of 0.21 multiplies whatever is left at sp and sn by 4.8. A preamplifier, or much larger devices in the comparator, is needed, and the model's budget must carry what remains. This is not done.
+- **Comparator offsets far beyond the loop's tolerance (open).** Over the mismatch samples at tt the threshold errors referred to V reach 357 mV, and the worst of each of the 8 samples lies between 147 and 357 mV (quantizer bench, schematic, commit b2356d4), against a bound of 15 mV, where the ideal loop loses at most 0.42 dB in the worst fixed pattern. Set A and set B agree within 4 mV, so the offsets are the comparators' own. The clocked switches, the latch pair and the precharge devices are near minimum area, with a threshold-voltage σ of 7 to 13 mV each in the kit's mismatch model. Their offset reaches the decision through the small transconductance of the triode input pair, and the summer's gain of 0.21 multiplies whatever is left at sp and sn by 4.8. A preamplifier, or much larger devices in the comparator, is needed, and the model's budget must carry what remains. The offset-cancelled trial below brought the worst threshold error down to 62.6 to 90.8 mV but is not in the design.
 - **A mismatch sample of the quantizer bench had no operating point.** With mismatch the latches gave ngspice no operating point, and in one of eight samples its transient fallback stopped with time step too small. The bench now starts from zero (`uic`), since its first half period is not judged.
 - **The delay probe never toggled under mismatch.** Its 5 mV drive is smaller than a sample's offset, so the delay measures failed and other lines used them. The bench now prints the delay only when all four edges are found.
+- **Larger devices instead of offset cancellation (not simulated).** Referred to sp and sn, the bound leaves a σ of about 1.3 mV for a comparator's offset over the 32 comparators of 8 samples. With the kit's 3.9 mV um for NMOS threshold mismatch, each device of a signal and a reference pair would need about 38 um² of gate, some 0.3 pF on each summer node per comparator against the summer's 0.24 pF. Sizing by area was dropped for offset storage.
+- **Offset-cancelled comparator (trial, kept out of the design).** In this trial two resistor-loaded preamplifier stages sit ahead of the StrongARM latch. For about 13 ns at the start of each phase (zerob low) both stages are closed on themselves and the input capacitors sit on the ladder taps, so the capacitors store the taps and both offsets. The plates then leave the taps (tapb) and join sp and sn (senseb), each step about 0.4 ns after the last. The summer makes the three lines from p1 and p2 through an RC of 220 kOhm and 100 fF. The entries below come from the quantizer testbench at tt without mismatch (schematic), run on the trial commits after commit fc8e2e8, the last one at commit 97165df. The modulator keeps the triode comparator, because the trial misses the row and slows the simulation (both below).
+- **Zeroing kept the previous decision.** The first version had a signal pair and a reference pair on shared 200 kOhm loads, with PMOS switches moving the signal gates between the taps and sp and sn. Its thresholds were off by up to -70.6 and +78.7 mV, and sets A and B disagreed by up to 73 mV. The first stage's output pole (200 kOhm on the 30 fF storage capacitor, about 7 ns) does not settle in the 13 ns window, so the stored level followed the last decision. The loads are now 50 kOhm and the tail 12.5 kOhm, at four times the current, and sets A and B then agree within 0.01 mV.
+- **Thresholds 8 to 9% outside the ideal ones.** With the faster first stage the thresholds were ±50.5 and ±18.2 mV out. The shared loads make the threshold depend on the common mode of sp and sn against that of the taps, 8 mV apart here, so the reference pair was replaced by 10 fF input capacitors ahead of a single pair. That brought the errors to ±42.4 and ±14.1 mV, 7.06% of every threshold.
+- **Input plates short of sp and sn.** At the latch edge the plate on sp (0.53 V) still stood 8 mV above sp, and the plate on sn (0.66 V) 1.2 mV above sn. A PMOS switch of 0.5 um by 0.3 um conducts only in weak inversion near 0.55 V and does not return in 30 ns the charge that its own edge puts on the plate. The signal gates of the first version stood 6.7 mV short in the same way, which is probably most of its 8%. Switches of 2 um by 0.13 um load the summer, whose gain fell by 6.9% to 0.1955, and the errors grew to ±74.7 and ±26.2 mV, about 5% of each threshold beyond the gain error. The switches need to be transmission gates, which takes tap and sense lines of both polarities, and the summer load must then be trimmed again. This is not done.
+- **The trial makes the modulator 56% slower to simulate.** The outputs testbench at tt (2.675 us) took 510.9 and 515.2 s of analysis at commit fc8e2e8 and 802.6 s with the first version of the comparator with 50 kOhm loads, which has the same device counts as commit 97165df apart from the capacitors. Those are 191, 193 and 300 s per simulated microsecond, all three runs on the same loaded machine. The saved record had 15% more time points, and the rest is the added devices and iterations. The CI allows 10%, so this comparator cannot go into the main line as it is. The three zeroing edges fall in the middle of each phase, where nothing else switches. Fewer devices and a zeroing window that ends on an existing edge are the places to look.
+
+| Flattened modulator | Commit fc8e2e8 | Commit 97165df |
+|---|---|---|
+| MOS | 1416 | 1484 |
+| Resistors (rppd, rhigh, ideal) | 31 | 57 |
+| MIM capacitors | 119 | 137 |
+| Comparator, MOS and rhigh each | 34, 0 | 43, 6 |
+
+- **Mismatch samples of the offset-cancelled comparator (trial).** Over the 8 mismatch samples at tt the worst threshold error of each sample lies between 62.6 and 90.8 mV (quantizer testbench, schematic, commit 97165df). Against the same commit without mismatch (±74.7 and ±26.2 mV) the samples move no threshold by more than 16.1 mV, where the triode comparator's offsets reached 357 mV, so the stored level removes most of the offset. The rest is probably the plate switches again, since their weak-inversion current depends on their own threshold. The comparator delay is 0.47 to 0.51 ns over the samples and 0.49 ns without mismatch (0.54 ns at commit fc8e2e8), and no code error was found. At commit 29204eb the outputs testbench at ff_cold shows 0 mismatches with a race margin of 0.56 ns (0.60 ns before), and the impulse testbench at tt a wiring error of 0.011 (schematic).
+
+- **Static current of the preamplifiers.** The quantizer testbench draws 133.1 uW at tt against 7.1 uW at commit fc8e2e8, with five comparators (one of them the delay probe). Four comparators and the window generator in the modulator should add about 0.1 mW, which leaves the power row well inside 2.2 mW. This was not run in the whole modulator.
 
 ## Layout
 
@@ -275,11 +292,25 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   stop command at 5.36 us sets, and running the dc record in one piece instead of tenths each got past the stop
   they were tried on. The stop is rare, it moves with the step sequence, and its source inside the kit's
   compiled models is not found.
-- **The sine deck takes at most 4 ns a step.** Five whole sine records at tt were started side by side on
-  commit e328694's netlist: 5 ns stored from 1.6 us and from 1.0 us, 4 ns, 4 ns stored from 1.6 us, and 2.5 ns.
-  Both 5 ns records stopped at 5.35 us, because storing from a later time changes nothing before it (0 mV on x1
-  and the same codes over 2.5 us at tt and ss_cold). The 2.5 ns and 4 ns records ran past 5.35 and 16.05 us.
-  Against 5 ns, a 4 ns maximum step moved x1 at 48 sample instants of a 2.5 us record by at most 0.009 mV at tt
-  and 0.099 mV at ss_cold, with the same 39 codes from reset release at both corners. The deck uses 4 ns. This
-  does not remove the cause. It is the setting that ran past every stop seen so far at tt, and a change of the
-  circuit can bring a stop back.
+- **The sine deck takes at most 4.85 ns a step.** Five whole sine records at tt were started side by side on
+  commit e328694's netlist, the netlist of the sign-off run of commit 298a0e0: 5 ns stored from 1.6 us and from
+  1.0 us, 4 ns, 4 ns stored from 1.6 us, and 2.5 ns. Both 5 ns records stopped at 5.35 us, because storing from a
+  later time changes nothing before it (0 mV on x1 and the same codes over 2.5 us at tt and ss_cold). The 2.5 and
+  4 ns records ran past 5.35 and 16.05 us and were ended at 26 and 37 us to free the machine. Most steps of the
+  record are held at the maximum step, so its CPU grows as that step shrinks: at 4 ns the sine record of the
+  sign-off run took 11 minutes a tenth against 9 at 5 ns, which puts the CI over its bound. Three records at 4.75,
+  4.85 and 4.95 ns followed. The 4.95 ns record stopped at 15.75 us, and the 4.75 and 4.85 ns records ran to their
+  end with 64.53 and 62.95 dB and 0.846 mW each, in 6456 and 6419 s of CPU on the loaded machine. The deck takes
+  4.85 ns, the largest step tried that ran the whole record through, chosen by its step and not by its SNDR. The
+  two figures are two draws of the same 1024-sample estimator. Against 5 ns, 4.85 ns moved x1 at the sample instants of a 2.5 us record by at most
+  0.0022 mV at tt (48 instants) and 0.037 mV at ss_cold (47 instants), with the same codes from reset release (39
+  and 38). That ss_cold record itself stopped at 2.45 us, so the stop remains at the slow corner for any deck that
+  runs there. This does not remove the cause, and a change of the circuit or of the deck can bring a stop back.
+- **Every node was stored in the transient records.** The tenths loop of the sine, dc and outputs decks cleared
+  its last stop with `delete all` before each tenth, the first included, and `delete all` also drops the deck's
+  `.save` list, so each run started without one and ngspice stored all 3299 node voltages and branch currents.
+  The sine record held 4.0 GB at 37 us and each dc record about 2.2 GB. In the sign-off run of commit 298a0e0,
+  with two trial sine records running beside it on the same 24 GB machine, the kernel's out-of-memory killer
+  ended the sine record after seven tenths (exit code -9). The loop now clears the stop only before a resume, once
+  the run has begun with the `.save` list in force. Over a 1 us record in tenths at tt the fixed deck wrote a
+  byte-identical `sine.txt` and the same power, with a peak of 85 MB against 188 MB.
