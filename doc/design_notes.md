@@ -288,15 +288,15 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   Newton iterations a step (`itl4`, 40 in the configuration) are no mend either: 300 stopped the dc record at
   4.75 us and the sine record, run in tenths, at 5.35 us, and 100 in a single run got past 5.35 us but stopped at
   16.05 us, the point where the record that had started again from zero stopped three times. What passes a stop
-  is a change of the step sequence before it. Tying the r3_cmc thermal node to the body, the breakpoint that a
-  stop command at 5.36 us sets, and running the dc record in one piece instead of tenths each got past the stop
+  is a change of the step sequence before it. Tying the r3_cmc thermal node to the body, a single run
+  ended at 5.36 us instead of 16.6 us (a stop command sets a breakpoint), and running the dc record in one piece instead of tenths each got past the stop
   they were tried on. The stop is rare, it moves with the step sequence, and its source inside the kit's
   compiled models is not found.
 - **The sine deck takes at most 4.85 ns a step.** Five whole sine records at tt were started side by side on
   commit e328694's netlist, the netlist of the sign-off run of commit 298a0e0: 5 ns stored from 1.6 us and from
   1.0 us, 4 ns, 4 ns stored from 1.6 us, and 2.5 ns. Both 5 ns records stopped at 5.35 us, because storing from a
-  later time changes nothing before it (0 mV on x1 and the same codes over 2.5 us at tt and ss_cold). The 2.5 and
-  4 ns records ran past 5.35 and 16.05 us and were ended at 26 and 37 us to free the machine. Most steps of the
+  later time changes nothing before it (0 mV on x1 and the same codes over 2.5 us at tt and ss_cold). The 2.5 ns
+  record and both 4 ns records ran past 5.35 and 16.05 us and were ended between 21 and 37 us to free the machine. Most steps of the
   record are held at the maximum step, so its CPU grows as that step shrinks: at 4 ns the sine record of the
   sign-off run took 11 minutes a tenth against 9 at 5 ns, which puts the CI over its bound. Three records at 4.75,
   4.85 and 4.95 ns followed. The 4.95 ns record stopped at 15.75 us, and the 4.75 and 4.85 ns records ran to their
@@ -313,4 +313,5 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   with two trial sine records running beside it on the same 24 GB machine, the kernel's out-of-memory killer
   ended the sine record after seven tenths (exit code -9). The loop now clears the stop only before a resume, once
   the run has begun with the `.save` list in force. Over a 1 us record in tenths at tt the fixed deck wrote a
-  byte-identical `sine.txt` and the same power, with a peak of 85 MB against 188 MB.
+  byte-identical `sine.txt` and the same power, with a peak of 85 MB against 188 MB, and the outputs bench at tt
+  (`signoff sim`, fixed loop) wrote the same `outputs.txt` as the sign-off run of commit 298a0e0, byte for byte.
