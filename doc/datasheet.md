@@ -94,7 +94,7 @@ carry no mismatch. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1
 | sndr_stretch (stretch) | at least 66 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
 | mismatch_loss | at most 3 dB | 0.10 | 0.17 | 0.13 | -0.20 | model |
 | maximum stable input, dBFS | | -1.0 | -1.0 | -0.5 | -0.5 | model |
-| cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio |
+| cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
 | fs2_wiring (own) | at most 0.2 | 0.0085 | | | | schematic, impulse |
 | reset_release_cm (own) | at most 50 mV | | 25.3, 20.7, 18.4 (releases at 450, 475, 525 ns) | | | extracted, reset |
 | quantizer_thresholds (own) | at most 15 mV | 147 to 357 over 8 samples (open) | | | | schematic, quantizer |
