@@ -302,7 +302,8 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   4.85 and 4.95 ns followed. The 4.95 ns record stopped at 15.75 us, and the 4.75 and 4.85 ns records ran to their
   end with 64.53 and 62.95 dB and 0.846 mW each, in 6456 and 6419 s of CPU on the loaded machine. The deck takes
   4.85 ns, the largest step tried that ran the whole record through, chosen by its step and not by its SNDR. The
-  two figures are two draws of the same 1024-sample estimator. Against 5 ns, 4.85 ns moved x1 at the sample instants of a 2.5 us record by at most
+  two figures are two draws of the same 1024-sample estimator. The committed deck, with the fixed tenths loop below, reproduced the first two
+  tenths of the 4.85 ns record (0 to 10.58 us, past the 5.35 us stop) byte for byte. Against 5 ns, 4.85 ns moved x1 at the sample instants of a 2.5 us record by at most
   0.0022 mV at tt (48 instants) and 0.037 mV at ss_cold (47 instants), with the same codes from reset release (39
   and 38). That ss_cold record itself stopped at 2.45 us, so the stop remains at the slow corner for any deck that
   runs there. This does not remove the cause, and a change of the circuit or of the deck can bring a stop back.
@@ -314,4 +315,5 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   ended the sine record after seven tenths (exit code -9). The loop now clears the stop only before a resume, once
   the run has begun with the `.save` list in force. Over a 1 us record in tenths at tt the fixed deck wrote a
   byte-identical `sine.txt` and the same power, with a peak of 85 MB against 188 MB, and the outputs bench at tt
-  (`signoff sim`, fixed loop) wrote the same `outputs.txt` as the sign-off run of commit 298a0e0, byte for byte.
+  (`signoff sim`, fixed loop) wrote the same `outputs.txt` as the sign-off run of commit 298a0e0, byte for byte. On an
+  otherwise idle machine the 1 us test record took 141 s of CPU with the fixed loop and 153 s with the old one.
