@@ -255,10 +255,11 @@ runs at once, and the dc records, the model's block runs and the drawn integrato
 priority. The whole run on commit 438628a took 92 minutes. The run on 298a0e0 took 108 minutes, but it is no
 measure of the bound. Trial sine records and other simulations shared the machine, so the dc records took about
 twice their earlier CPU, and because every transient record then stored all its nodes, the memory ran out and the
-sine record was killed after 80 minutes. Most steps of the sine record are held at the maximum step, so its CPU grows as that step shrinks. At 4.85 ns
-it should take 5500 to 6400 s, and with the build before it and the planted faults after it (352 s), a whole run
-on the current tree should take 100 to 115 minutes. No whole run on the current tree has been timed, so the 100-minute bound stays on the open
-list. A machine of two cores could not hold this CI.
+sine record was killed after 80 minutes. Most steps of the sine record are held at the maximum step, so its CPU
+grows as that step shrinks. At 4.85 ns it should take 5500 to 6400 s, and with the build before it and the planted
+faults after it (352 s), a whole run on the current tree should take 100 to 115 minutes. No whole run on the
+current tree has been timed, so the 100-minute bound stays on the open list. A machine of two cores could not hold
+this CI.
 
 ## Using it
 

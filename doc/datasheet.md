@@ -68,12 +68,12 @@ period of latency after the period ends. After rst_n rises, the code is valid 4 
 
 Every figure below is from the sign-off run (`.ci/run` on commit 298a0e0, started at 02:19 on 2026-12-24), except
 the sine record's. That run lost its sine record to the out-of-memory killer, and the sine figures come from the
-same deck, at most 4.85 ns a step, run outside CI on the same netlist beside that run (the sine run). The source column says what was simulated: "extracted" means
-that the bench simulated the extracted ota1 and integrator1 with the other blocks as schematics with estimated wire
-loads, "routed" that the logic was the routed netlist with its extracted wire loads, and "model" that the figure is
-the model's, with parameters from block simulations at the same corner in the same run. The dc and sine records
-carry no mismatch. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V,
--40 C), with the passives moved with the transistors.
+same deck, at most 4.85 ns a step, run outside CI on the same netlist beside that run (the sine run). The source
+column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1 with
+the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with its
+extracted wire loads, and "model" that the figure is the model's, with parameters from block simulations at the
+same corner in the same run. The dc and sine records carry no mismatch. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C), with the passives moved with the transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|

@@ -277,43 +277,44 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   4.75 us and then ran a whole second record, so that run cost twice its CPU. The sine, dc and outputs decks now
   check after every tenth that the analysis reached the end of that tenth, and otherwise print where it stopped and
   quit without writing data, so the bench fails at once.
-- **The sine stop at 5.35 us is a NaN in the Newton solution.** The sine deck at tt, cut into single runs of
-  commit e328694's netlist (extracted first integrator), stopped at exactly 5.35 us in every run with the
-  default settings, with the KLU solver, and with a Newton current tolerance of 100 pA. With `set ngdebug`, the
-  same kind of stop in the dc deck (tt, -0.45 FS, 4.75 us) reports node vrefp as NaN in the failed iterations,
-  and every device current reads NaN after the stop. The step therefore collapses because the solution has
-  turned NaN, which no smaller step mends, and vrefp is named only because it is the first node that the
-  convergence test reads. The resistors are not the source: with every rppd (ladder, bias, ota2 and ota1's zero
-  resistors) replaced by a linear resistor of the same nominal value, the record still stopped at 5.35 us. More
-  Newton iterations a step (`itl4`, 40 in the configuration) are no mend either: 300 stopped the dc record at
-  4.75 us and the sine record, run in tenths, at 5.35 us, and 100 in a single run got past 5.35 us but stopped at
-  16.05 us, the point where the record that had started again from zero stopped three times. What passes a stop
-  is a change of the step sequence before it. Tying the r3_cmc thermal node to the body, a single run
-  ended at 5.36 us instead of 16.6 us (a stop command sets a breakpoint), and running the dc record in one piece instead of tenths each got past the stop
-  they were tried on. The stop is rare, it moves with the step sequence, and its source inside the kit's
-  compiled models is not found.
-- **The sine deck takes at most 4.85 ns a step.** Five whole sine records at tt were started side by side on
-  commit e328694's netlist, the netlist of the sign-off run of commit 298a0e0: 5 ns stored from 1.6 us and from
-  1.0 us, 4 ns, 4 ns stored from 1.6 us, and 2.5 ns. Both 5 ns records stopped at 5.35 us, because storing from a
-  later time changes nothing before it (0 mV on x1 and the same codes over 2.5 us at tt and ss_cold). The 2.5 ns
-  record and both 4 ns records ran past 5.35 and 16.05 us and were ended between 21 and 37 us to free the machine. Most steps of the
-  record are held at the maximum step, so its CPU grows as that step shrinks: at 4 ns the sine record of the
+- **The sine stop at 5.35 us is a NaN in the Newton solution.** The sine deck at tt, cut into single runs of commit
+  e328694's netlist (extracted first integrator), stopped at exactly 5.35 us in every run with the default
+  settings, with the KLU solver, and with a Newton current tolerance of 100 pA. With `set ngdebug`, the same kind
+  of stop in the dc deck (tt, -0.45 FS, 4.75 us) reports node vrefp as NaN in the failed iterations, and every
+  device current reads NaN after the stop. The step therefore collapses because the solution has turned NaN, which
+  no smaller step mends, and vrefp is named only because it is the first node that the convergence test reads. The
+  resistors are not the source: with every rppd (ladder, bias, ota2 and ota1's zero resistors) replaced by a linear
+  resistor of the same nominal value, the record still stopped at 5.35 us. More Newton iterations a step (`itl4`,
+  40 in the configuration) are no mend either: 300 stopped the dc record at 4.75 us and the sine record, run in
+  tenths, at 5.35 us, and 100 in a single run got past 5.35 us but stopped at 16.05 us, the point where the record
+  that had started again from zero stopped three times. What passes a stop is a change of the step sequence before
+  it. Tying the r3_cmc thermal node to the body, a single run ended at 5.36 us instead of 16.6 us (a stop command
+  sets a breakpoint), and running the dc record in one piece instead of tenths each got past the stop they were
+  tried on. The stop is rare, it moves with the step sequence, and its source inside the kit's compiled models is
+  not found.
+- **The sine deck takes at most 4.85 ns a step.** Five whole sine records at tt were started side by side on commit
+  e328694's netlist, the netlist of the sign-off run of commit 298a0e0: 5 ns stored from 1.6 us and from 1.0 us, 4
+  ns, 4 ns stored from 1.6 us, and 2.5 ns. Both 5 ns records stopped at 5.35 us, because storing from a later time
+  changes nothing before it (0 mV on x1 and the same codes over 2.5 us at tt and ss_cold). The 2.5 ns record and
+  both 4 ns records ran past 5.35 and 16.05 us and were ended between 21 and 37 us to free the machine. Most steps
+  of the record are held at the maximum step, so its CPU grows as that step shrinks: at 4 ns the sine record of the
   sign-off run took 11 minutes a tenth against 9 at 5 ns, which puts the CI over its bound. Three records at 4.75,
   4.85 and 4.95 ns followed. The 4.95 ns record stopped at 15.75 us, and the 4.75 and 4.85 ns records ran to their
   end with 64.53 and 62.95 dB and 0.846 mW each, in 6456 and 6419 s of CPU on the loaded machine. The deck takes
   4.85 ns, the largest step tried that ran the whole record through, chosen by its step and not by its SNDR. The
-  two figures are two draws of the same 1024-sample estimator. The committed deck, with the fixed tenths loop below, reproduced the first two
-  tenths of the 4.85 ns record (0 to 10.58 us, past the 5.35 us stop) byte for byte. Against 5 ns, 4.85 ns moved x1 at the sample instants of a 2.5 us record by at most
-  0.0022 mV at tt (48 instants) and 0.037 mV at ss_cold (47 instants), with the same codes from reset release (39
-  and 38). That ss_cold record itself stopped at 2.45 us, so the stop remains at the slow corner for any deck that
-  runs there. This does not remove the cause, and a change of the circuit or of the deck can bring a stop back.
-- **Every node was stored in the transient records.** The tenths loop of the sine, dc and outputs decks cleared
-  its last stop with `delete all` before each tenth, the first included, and `delete all` also drops the deck's
-  `.save` list, so each run started without one and ngspice stored all 3299 node voltages and branch currents.
-  The sine record held 4.0 GB at 37 us and each dc record about 2.2 GB. In the sign-off run of commit 298a0e0,
-  with two trial sine records running beside it on the same 24 GB machine, the kernel's out-of-memory killer
-  ended the sine record after seven tenths (exit code -9). The loop now clears the stop only before a resume, once
-  the run has begun with the `.save` list in force. Over a 1 us record in tenths at tt the fixed deck wrote a
-  byte-identical `sine.txt` and the same power, with a peak of 85 MB against 188 MB, and the outputs bench at tt
-  (`signoff sim`, fixed loop) wrote the same `outputs.txt` as the sign-off run of commit 298a0e0, byte for byte. On an
-  otherwise idle machine the 1 us test record took 141 s of CPU with the fixed loop and 153 s with the old one.
+  two figures are two draws of the same 1024-sample estimator. The committed deck, with the fixed tenths loop
+  below, reproduced the first two tenths of the 4.85 ns record (0 to 10.58 us, past the 5.35 us stop) byte for
+  byte. Against 5 ns, 4.85 ns moved x1 at the sample instants of a 2.5 us record by at most 0.0022 mV at tt (48
+  instants) and 0.037 mV at ss_cold (47 instants), with the same codes from reset release (39 and 38). That ss_cold
+  record itself stopped at 2.45 us, so the stop remains at the slow corner for any deck that runs there. This does
+  not remove the cause, and a change of the circuit or of the deck can bring a stop back.
+- **Every node was stored in the transient records.** The tenths loop of the sine, dc and outputs decks cleared its
+  last stop with `delete all` before each tenth, the first included, and `delete all` also drops the deck's `.save`
+  list, so each run started without one and ngspice stored all 3299 node voltages and branch currents. The sine
+  record held 4.0 GB at 37 us and each dc record about 2.2 GB. In the sign-off run of commit 298a0e0, with two
+  trial sine records running beside it on the same 24 GB machine, the kernel's out-of-memory killer ended the sine
+  record after seven tenths (exit code -9). The loop now clears the stop only before a resume, once the run has
+  begun with the `.save` list in force. Over a 1 us record in tenths at tt the fixed deck wrote a byte-identical
+  `sine.txt` and the same power, with a peak of 85 MB against 188 MB, and the outputs bench at tt (`signoff sim`,
+  fixed loop) wrote the same `outputs.txt` as the sign-off run of commit 298a0e0, byte for byte. On an otherwise
+  idle machine the 1 us test record took 141 s of CPU with the fixed loop and 153 s with the old one.
