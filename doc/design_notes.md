@@ -296,8 +296,8 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   e328694's netlist, the netlist of the sign-off run of commit 298a0e0: 5 ns stored from 1.6 us and from 1.0 us, 4
   ns, 4 ns stored from 1.6 us, and 2.5 ns. Both 5 ns records stopped at 5.35 us, because storing from a later time
   changes nothing before it (0 mV on x1 and the same codes over 2.5 us at tt and ss_cold). The 2.5 ns record and
-  both 4 ns records ran past 5.35 and 16.05 us and were ended between 21 and 37 us to free the machine. Most steps
-  of the record are held at the maximum step, so its CPU grows as that step shrinks: at 4 ns the sine record of the
+  both 4 ns records ran past 5.35 and 16.05 us and were ended between 21 and 37 us to free the machine. Half of the
+  simulated time is crossed at the maximum step, so the record's CPU grows as that step shrinks: at 4 ns the sine record of the
   sign-off run took 11 minutes a tenth against 9 at 5 ns, which puts the CI over its bound. Three records at 4.75,
   4.85 and 4.95 ns followed. The 4.95 ns record stopped at 15.75 us, and the 4.75 and 4.85 ns records ran to their
   end with 64.53 and 62.95 dB and 0.846 mW each, in 6456 and 6419 s of CPU on the loaded machine. The deck takes
@@ -318,3 +318,30 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   `sine.txt` and the same power, with a peak of 85 MB against 188 MB, and the outputs bench at tt (`signoff sim`,
   fixed loop) wrote the same `outputs.txt` as the sign-off run of commit 298a0e0, byte for byte. On an otherwise
   idle machine the 1 us test record took 141 s of CPU with the fixed loop and 153 s with the old one.
+- **The long records loosen their time-step control after the start-up.** In 2.5 us of the sine record at tt
+  (commit e328694's netlist, 4.85 ns), 9 in 10 steps fall in the 5 ns after a clock edge, at 10 to 100 ps, where
+  the truncation-error control sets them. The maximum step sets the rest, which cross half of the simulated time.
+  Device evaluation takes 86% of the CPU (`rusage all` over 0.6 us), and the KLU solver saved only part of the 11%
+  spent in factoring and solving, with the same 12858 iterations, so the number of steps is what has to fall.
+  Scratch copies of the sine deck were run for 2.5 us and compared with the configuration's tolerances (reltol 1e-4,
+  trtol 30) at x1's sample instants and in the codes from reset release. Loosened over the whole record, reltol
+  2e-4 moved x1 by 0.092 mV at tt but by 0.41 mV at ss_cold, with 4 of 38 codes changed there, and trtol 45 and 60
+  did the same (0.27 mV and 4 codes at ss_cold). reltol 5e-4 moved x1 by 0.29 mV at tt, and reltol 1e-3 gave a code
+  that was no thermometer code. The ss_cold offset arises between 0.3 and 0.45 us, in the start-up, and stays
+  constant after it. Runs that kept the configuration's tolerances to 1 us and loosened them there (the `option`
+  command between two parts of the analysis) were compared over 3.2 us, 53 codes and 2.2 us after the change:
+
+  | After 1 us | tt, 4.85 ns: max x1 change, iterations | ss_cold, 2.5 ns: max x1 change, iterations |
+  |---|---|---|
+  | unchanged | 70313 | 74083 |
+  | reltol 2e-4 | 0.038 mV, 58430 | 0.0095 mV, 62977 |
+  | reltol 2e-4, trtol 60 | 0.036 mV, 50822 | 0.022 mV, 53991 |
+  | reltol 3e-4, trtol 60 | 0.037 mV, 45417 | 0.048 mV, 50353 |
+  | reltol 5e-4, trtol 60 | stopped at 3.05 us (time step too small at vrefp) | 0.067 mV, 46270 |
+
+  Every code was the same, and tt with the dc deck's 2.5 ns step and reltol 2e-4 with trtol 60 moved x1 by 0.029 mV
+  (71074 against 51771 iterations). The first microsecond takes about 21400 iterations at tt, so reltol 2e-4 with
+  trtol 60 saves about 40% of the iterations after it. The sine and dc decks now change to these two tolerances at
+  1 us. The outputs, reset and short block decks keep the configuration's tolerances, because their figures are
+  times and voltages that the tolerances can move. A looser control also changes the step sequence, so whether the
+  whole records now run through is shown only by the sign-off run.
