@@ -95,15 +95,13 @@ made while drawing, and the failures met on the way.
 
 ## Results
 
-The sign-off run is `.ci/run` on commit 298a0e0, in a fresh clone with an empty HOME, started at 02:19 on
-2026-12-24. signoff/int1.toml ended SIGNOFF OPEN: DRC, LVS and extraction pass on both drawn cells, the planted 2%
-unit is caught by LVS, and its two rows are open only because their benches also simulate undrawn blocks.
-signoff/dsmod.toml ended SIGNOFF FAIL after 108 minutes, because the kernel's out-of-memory killer ended the sine
-record after seven of its ten tenths. The deck then stored every node, and two trial sine records shared the
-machine (see the design notes). Every figure below except the sine record's is from that run. The sine figures come
-from the sine deck of the current tree (at most 4.85 ns a step) run outside CI on the same netlist, beside that
-run, from 02:53 to 04:41 (the sine run below). The current decks store only their saved vectors, which changes no
-figure (a test record came out byte-identical), and no whole CI run was made on them.
+The sign-off run is `.ci/run` on commit aab7900, in a fresh clone with an empty HOME, started at 08:27 on
+2026-12-24, which took 76 minutes (4531 s) on eight cores. `make test` passed, and its log shows no error.
+signoff/int1.toml ended SIGNOFF OPEN: DRC, LVS and extraction pass on both drawn cells, the planted 2% unit is
+caught by LVS, and its two rows are open only because their benches also simulate undrawn blocks. signoff/dsmod.toml
+ended SIGNOFF OPEN with 18 of 21 rows met, every planted fault caught and the three other rows on the open list. The
+clone had no reference lock beside it, so both configurations printed the lock check as not applicable. Every figure
+below is from that run.
 
 The table follows the datasheet's electrical characteristics. "extracted" means that the bench simulated the
 extracted ota1 and integrator1 with the other blocks as schematics with estimated wire loads, and the logic as
@@ -117,12 +115,12 @@ routed with its extracted wire loads.
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
 | int1_settle | at most 40 ns | 22.74 | 28.93 | 31.36 | 17.08 | extracted, settle1 |
 | int1_paths | at most 0.5% | 0.0023 to 0.0435 over 8 samples | | | | extracted, paths |
-| dc_function, -0.45 FS | at most 1% FS | stopped at 4.75 us (open) | 0 | 0 | 0.125 | extracted, dc |
-| dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | extracted, dc |
-| model_agree, -0.45 FS | at most 1% FS | no transistor figure (open) | 0 | 0 | 0.125 | model against extracted, dc |
-| model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | model against extracted, dc |
-| tran_sndr | at least 62 dB | 62.95 (one draw of 1024 samples, see below) | | | | extracted, sine run |
-| power (core) | at most 2.2 mW | 0.846 | | | | extracted, sine run |
+| dc_function, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | extracted, dc |
+| dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | stopped at 20.65 us (open) | 0.125 | extracted, dc |
+| model_agree, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | model against extracted, dc |
+| model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | no transistor figure (open) | 0.125 | model against extracted, dc |
+| tran_sndr | at least 62 dB | 63.43 (one draw of 1024 samples, see below) | | | | extracted, sine |
+| power (core) | at most 2.2 mW | 0.846 | | | | extracted, sine |
 | sndr, median of 20 draws | at least 62 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
 | sndr, lowest of 20 draws | | 64.93 | 64.98 | 64.28 | 64.90 | model |
 | sndr_stretch (stretch) | at least 66 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
@@ -139,28 +137,28 @@ routed with its extracted wire loads.
 | logic_setup, logic_hold | at least 0 ns | +0.089, +0.066 (slow and fast Liberty, 5% derate) | | | | routed, flow |
 | logic_route | 0 | 0 violations | | | | routed, flow |
 
-The open rows and the reason for each are in `signoff/pending`. In short: one of the eight dc records (tt,
--0.45 FS) ends in a time-step stop at vrefp, where the Newton solution turns NaN on the first step after a clock
-edge. This convergence trouble of the long records moves with the step sequence, so that run gives neither
-dc_function nor model_agree a figure. The int1 rows are met on the extracted cells but held to the schematic while
-their benches use undrawn blocks. The comparators' offsets under mismatch are ten to twenty times what the loop
-tolerates. An offset-cancelled comparator with two zeroed preamplifier stages brought the worst error to 62.6 to
-90.8 mV over the same 8 samples (quantizer bench, schematic), but it slows the modulator's simulation by 56%, so it
-is kept out of the design (design notes). The model's rows leave the comparators ideal.
+The open rows and the reason for each are in `signoff/pending`. In short: one of the eight dc records (ss_hot, +0.3
+FS) ends in a time-step stop at vrefp 1 us before its end, where the Newton solution turns NaN on the first step
+after a clock edge. This convergence trouble of the long records moves with the step sequence, so that run gives
+neither dc_function nor model_agree a figure. The int1 rows are met on the extracted cells but held to the schematic
+while their benches use undrawn blocks. The comparators' offsets under mismatch are ten to twenty times what the
+loop tolerates. An offset-cancelled comparator with two zeroed preamplifier stages brought the worst error to 62.6
+to 90.8 mV over the same 8 samples (quantizer bench, schematic), but it slows the modulator's simulation by 56%, so
+it is kept out of the design (design notes). The model's rows leave the comparators ideal.
 `tools/comparator_offsets.py` shows what that hides: at 100 mV sigma of offset referred to V, about today's spread,
-the model's median SNDR falls from 65.5 to 61.0 dB and the lowest of 8 draws to 48.1 dB (model, tt parameters).
-The comparator needs offset cancellation that the CI can simulate before this IP can be released.
+the model's median SNDR falls from 65.5 to 61.0 dB and the lowest of 8 draws to 48.1 dB (model, tt parameters). The
+comparator needs offset cancellation that the CI can simulate before this IP can be released.
 
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 
-The spectrum above is from the sine run. The noise rises at 40 dB a decade above the band and falls again towards
-10 MHz, where the zero at fs/2 sits. Its 62.95 dB lies 1.6 standard deviations under the median of the estimator
-over the model's start states (next section), so it is a low draw and not the modulator's margin.
+The spectrum above is from the sine record of the sign-off run. The noise rises at 40 dB a decade above the band and
+falls again towards 10 MHz, where the zero at fs/2 sits. Its 63.43 dB lies 1.4 standard deviations under the median
+of the estimator over the model's start states (next section), so it is a low draw and not the modulator's margin.
 
 Five faults are planted as patches on a copy of the project: ota2's Miller capacitors at a tenth (loop2,
 ota2_pm), path B of the fs/2 section left uncrossed (the model's sndr row, through the impulse bench), one path B
 unit of integrator1 drawn 2% large (lvs), the clockgen hold chain bypassed and y_a swapped with y_b (both
-logic_bench). The run on 298a0e0 caught all five: four of four in the modulator's configuration (352 s) and the
+logic_bench). The run on aab7900 caught all five: four of four in the modulator's configuration (328 s) and the
 layout fault in the drawn integrator's.
 
 ## Reading the transistor SNDR
@@ -232,34 +230,34 @@ from commit 1ad5a93 (`build/crossings_c`). They were not repeated on the commit 
 ## Simulation time
 
 Each ngspice run uses one thread. The times below are the analysis times that each deck prints, from the sign-off
-run named under Results, in which nine to ten runs shared eight cores.
+run named under Results, in which up to sixteen runs shared eight cores.
 
 | Bench | Circuit | Simulated | CPU time |
 |---|---|---|---|
 | loop1, loop2, loop3 | one OTA in its network, AC | | about 1 s each |
-| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 105 to 124 s |
-| paths | the same fixture, one run a mismatch sample | 0.91 us | 80 to 130 s a sample |
-| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 58 s |
-| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 185 to 212 s |
-| quantizer | summer, ladder, comparators, one run a mismatch sample | 4.2 us | not printed by the deck |
+| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 92 to 109 s |
+| paths | the same fixture, one run a mismatch sample | 0.91 us | 105 to 119 s a sample |
+| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 60 s |
+| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 171 to 183 s |
+| quantizer | summer, ladder, comparators, one run a mismatch sample | 4.2 us | not printed by the deck (about 300 s wall a sample) |
 | clockgen | clockgen and dac_driver as routed | | about 23 s (run outside CI, ss_cold) |
-| outputs | whole dsmod, output registers included | 2.7 us | 579 to 624 s |
-| model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, then the model | | 141 to 233 s of block runs, 167 to 261 s wall |
-| dc | the model's block runs, then dsmod_core, one run an input | 21.7 us | 4848 to 5642 s (2640 to 2899 s on commit 438628a), and about 150 s of block runs |
-| sine | dsmod_core | 52.9 us | 6419 s at 4.85 ns in the sine run, on a loaded machine; 5344 s at 5 ns on commit 438628a |
+| outputs | whole dsmod, output registers included | 2.7 us | 598 to 622 s |
+| model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, then the model | | 341 to 430 s of block runs at low priority, 376 to 466 s wall |
+| dc | the model's block runs, then dsmod_core, one run an input | 21.7 us | 2618 to 2725 s, after the block runs |
+| sine | dsmod_core | 52.9 us | 4039 s |
 | flow | OpenROAD, three blocks side by side, in `make all` | | 32 to 41 s wall each |
 
-The sine record is the longest path and stays in CI, because no record is shortened to fit. signoff queues the runs
-in the order of the rows, which puts the eight dc records before the sine, so `.ci/run` gives the modulator nine
-runs at once, and the dc records, the model's block runs and the drawn integrator's configuration run at a lower
-priority. The whole run on commit 438628a took 92 minutes. The run on 298a0e0 took 108 minutes, but it is no
-measure of the bound. Trial sine records and other simulations shared the machine, so the dc records took about
-twice their earlier CPU, and because every transient record then stored all its nodes, the memory ran out and the
-sine record was killed after 80 minutes. Most steps of the sine record are held at the maximum step, so its CPU
-grows as that step shrinks. At 4.85 ns it should take 5500 to 6400 s, and with the build before it and the planted
-faults after it (352 s), a whole run on the current tree should take 100 to 115 minutes. No whole run on the
-current tree has been timed, so the 100-minute bound stays on the open list. A machine of two cores could not hold
-this CI.
+The sine record is the longest path and stays in CI, because no record is shortened to fit. In the sign-off run it
+started 113 s into the modulator's benches and ended the spec check at 4155 s, while every other bench had ended by
+3243 s. signoff starts its runs in the order of the rows, so the eight dc records start with the sine. `.ci/run`
+gives the modulator fifteen runs at once, so that the short benches run beside the dc records instead of waiting for
+them, and runs the dc records, the model's block runs and the drawn integrator's configuration at a lower priority,
+so that the sine record keeps a whole core. The sine and dc decks keep the configuration's tolerances for the first
+microsecond and then loosen the time-step control, which the design notes show moves x1 by at most 0.04 mV with the
+same codes. Before that change the same record took 6419 s, run outside CI on a loaded machine. Most steps of a
+record fall in the 5 ns after a clock edge, where the truncation-error control sets them, and 86% of the CPU goes
+into evaluating the PSP devices, so fewer steps are the only large saving. The whole run took 76 minutes, of which
+the planted faults after the spec check took 328 s. A machine of two cores could not hold this CI.
 
 ## Using it
 

@@ -66,12 +66,10 @@ period of latency after the period ends. After rst_n rises, the code is valid 4 
 
 ## Electrical characteristics
 
-Every figure below is from the sign-off run (`.ci/run` on commit 298a0e0, started at 02:19 on 2026-12-24), except
-the sine record's. That run lost its sine record to the out-of-memory killer, and the sine figures come from the
-same deck, at most 4.85 ns a step, run outside CI on the same netlist beside that run (the sine run). The source
-column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1 with
-the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with its
-extracted wire loads, and "model" that the figure is the model's, with parameters from block simulations at the
+Every figure below is from the sign-off run (`.ci/run` on commit aab7900, started at 08:27 on 2026-12-24). The
+source column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1
+with the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with
+its extracted wire loads, and "model" that the figure is the model's, with parameters from block simulations at the
 same corner in the same run. The dc and sine records carry no mismatch. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C), with the passives moved with the transistors.
 
@@ -83,12 +81,12 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
 | int1_settle | at most 40 ns | 22.74 | 28.93 | 31.36 | 17.08 | extracted, settle1 |
 | int1_paths | at most 0.5% | 0.0023 to 0.0435 over 8 samples | | | | extracted, paths |
-| dc_function, -0.45 FS | at most 1% FS | stopped at 4.75 us (open) | 0 | 0 | 0.125 | extracted, dc |
-| dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | extracted, dc |
-| model_agree, -0.45 FS | at most 1% FS | no transistor figure (open) | 0 | 0 | 0.125 | model against extracted, dc |
-| model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | 0 | 0.125 | model against extracted, dc |
-| tran_sndr | at least 62 dB | 62.95 (one draw of 1024 samples) | | | | extracted, sine run |
-| power (core) | at most 2.2 mW | 0.846 | | | | extracted, sine run |
+| dc_function, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | extracted, dc |
+| dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | stopped at 20.65 us (open) | 0.125 | extracted, dc |
+| model_agree, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | model against extracted, dc |
+| model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | no transistor figure (open) | 0.125 | model against extracted, dc |
+| tran_sndr | at least 62 dB | 63.43 (one draw of 1024 samples) | | | | extracted, sine |
+| power (core) | at most 2.2 mW | 0.846 | | | | extracted, sine |
 | sndr, median of 20 draws | at least 62 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
 | sndr, lowest of 20 draws | | 64.93 | 64.98 | 64.28 | 64.90 | model |
 | sndr_stretch (stretch) | at least 66 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
@@ -109,7 +107,7 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 
 | Part | Power at tt, 1.2 V, 27 C | Source |
 |---|---|---|
-| Core: vdd, vrefp, vrefn, vcm and ibias, clock generator included | 0.846 mW | sine run, -3 dBFS, extracted first integrator |
+| Core: vdd, vrefp, vrefn, vcm and ibias, clock generator included | 0.846 mW | sine bench, -3 dBFS, extracted first integrator |
 | Output registers (vddo) | 7.35 uW | outputs bench, extracted first integrator, routed logic |
 | Total | 0.853 mW | against 2.2 mW in the specification |
 
@@ -135,10 +133,10 @@ ss_hot, and the eight transistor records of the dc bench.
 
 ![Output spectrum at -3 dBFS](sine_spectrum.png)
 
-The spectrum is the sine deck's 1024-sample record at tt on transistors, with the first integrator extracted and
-the logic routed (the sine run). Its SNDR (62.95 dB) is one draw of a short record: the model bench reads the same
-estimator over 200 start states of the model at tt with a median of 66.28 dB and a standard deviation of 2.11 dB,
-so read the transistor figure as about ±2 dB around the modulator's real figure, and this one as a low draw. The
+The spectrum is the sine deck's 1024-sample record at tt on transistors, with the first integrator extracted and the
+logic routed, from the sign-off run. Its SNDR (63.43 dB) is one draw of a short record: the model bench reads the
+same estimator over 200 start states of the model at tt with a median of 66.28 dB and a standard deviation of 2.11
+dB, so read the transistor figure as about ±2 dB around the modulator's real figure, and this one as a low draw. The
 margins of the SNDR rows come from the model's 65536-sample records.
 
 ![ota1 loop gain](ota1_loop.png)
@@ -177,8 +175,8 @@ The IP is not signed off. These items are open, each with its reason in `signoff
   comparator needs offset cancellation. A trial with two zeroed preamplifier stages brought the worst error to
   62.6 to 90.8 mV (quantizer bench, schematic) but slows the simulation of the modulator by 56%, so it is not in
   this design. Until then, treat the SNDR figures above as those of a modulator with ideal comparators.
-- One dc record (tt, -0.45 FS) stops with time step too small at vrefp, where the Newton solution turns NaN on the
-  first step after a clock edge, so it gives dc_function and model_agree no figure there. The other seven records
-  meet both rows.
+- One dc record (ss_hot, +0.3 FS) stops at 20.65 us with time step too small at vrefp, where the Newton solution
+  turns NaN on the first step after a clock edge, so it gives dc_function and model_agree no figure there. The
+  other seven records meet both rows.
 - ota1_gain and int1_settle are met with the drawn cells extracted, but their benches also simulate blocks that are
   not drawn, so signoff holds them to the schematic.

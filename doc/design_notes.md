@@ -344,4 +344,7 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   trtol 60 saves about 40% of the iterations after it. The sine and dc decks now change to these two tolerances at
   1 us. The outputs, reset and short block decks keep the configuration's tolerances, because their figures are
   times and voltages that the tolerances can move. A looser control also changes the step sequence, so whether the
-  whole records now run through is shown only by the sign-off run.
+  whole records run through is shown only by the sign-off run. In the sign-off run of commit aab7900 the sine
+  record ran through in 4039 s of CPU with 63.43 dB and 0.846 mW, and the dc records took 2618 to 2725 s. The dc
+  record at tt and -0.45 FS, which had stopped at 4.75 us, ran through with 0.125% FS, and the record at ss_hot and
+  +0.3 FS stopped instead, at 20.65 us. The stop still moves with the step sequence, and dc_function stays open.
