@@ -297,17 +297,17 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   ns, 4 ns stored from 1.6 us, and 2.5 ns. Both 5 ns records stopped at 5.35 us, because storing from a later time
   changes nothing before it (0 mV on x1 and the same codes over 2.5 us at tt and ss_cold). The 2.5 ns record and
   both 4 ns records ran past 5.35 and 16.05 us and were ended between 21 and 37 us to free the machine. Half of the
-  simulated time is crossed at the maximum step, so the record's CPU grows as that step shrinks: at 4 ns the sine record of the
-  sign-off run took 11 minutes a tenth against 9 at 5 ns, which puts the CI over its bound. Three records at 4.75,
-  4.85 and 4.95 ns followed. The 4.95 ns record stopped at 15.75 us, and the 4.75 and 4.85 ns records ran to their
-  end with 64.53 and 62.95 dB and 0.846 mW each, in 6456 and 6419 s of CPU on the loaded machine. The deck takes
-  4.85 ns, the largest step tried that ran the whole record through, chosen by its step and not by its SNDR. The
-  two figures are two draws of the same 1024-sample estimator. The committed deck, with the fixed tenths loop
-  below, reproduced the first two tenths of the 4.85 ns record (0 to 10.58 us, past the 5.35 us stop) byte for
-  byte. Against 5 ns, 4.85 ns moved x1 at the sample instants of a 2.5 us record by at most 0.0022 mV at tt (48
-  instants) and 0.037 mV at ss_cold (47 instants), with the same codes from reset release (39 and 38). That ss_cold
-  record itself stopped at 2.45 us, so the stop remains at the slow corner for any deck that runs there. This does
-  not remove the cause, and a change of the circuit or of the deck can bring a stop back.
+  simulated time is crossed at the maximum step, so the record's CPU grows as that step shrinks: at 4 ns the sine
+  record of the sign-off run took 11 minutes a tenth against 9 at 5 ns, which puts the CI over its bound. Three
+  records at 4.75, 4.85 and 4.95 ns followed. The 4.95 ns record stopped at 15.75 us, and the 4.75 and 4.85 ns
+  records ran to their end with 64.53 and 62.95 dB and 0.846 mW each, in 6456 and 6419 s of CPU on the loaded
+  machine. The deck takes 4.85 ns, the largest step tried that ran the whole record through, chosen by its step and
+  not by its SNDR. The two figures are two draws of the same 1024-sample estimator. The committed deck, with the
+  fixed tenths loop below, reproduced the first two tenths of the 4.85 ns record (0 to 10.58 us, past the 5.35 us
+  stop) byte for byte. Against 5 ns, 4.85 ns moved x1 at the sample instants of a 2.5 us record by at most 0.0022 mV
+  at tt (48 instants) and 0.037 mV at ss_cold (47 instants), with the same codes from reset release (39 and 38).
+  That ss_cold record itself stopped at 2.45 us, so the stop remains at the slow corner for any deck that runs
+  there. This does not remove the cause, and a change of the circuit or of the deck can bring a stop back.
 - **Every node was stored in the transient records.** The tenths loop of the sine, dc and outputs decks cleared its
   last stop with `delete all` before each tenth, the first included, and `delete all` also drops the deck's `.save`
   list, so each run started without one and ngspice stored all 3299 node voltages and branch currents. The sine
@@ -333,7 +333,7 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
 
   | After 1 us | tt, 4.85 ns: max x1 change, iterations | ss_cold, 2.5 ns: max x1 change, iterations |
   |---|---|---|
-  | unchanged | 70313 | 74083 |
+  | unchanged (reference) | 0 mV, 70313 | 0 mV, 74083 |
   | reltol 2e-4 | 0.038 mV, 58430 | 0.0095 mV, 62977 |
   | reltol 2e-4, trtol 60 | 0.036 mV, 50822 | 0.022 mV, 53991 |
   | reltol 3e-4, trtol 60 | 0.037 mV, 45417 | 0.048 mV, 50353 |
