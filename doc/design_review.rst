@@ -90,10 +90,12 @@ First cut and the plan for the drawn integrator and the model
        the model's runs would pass the 120-minute limit.
      - serious
      - The configurations run side by side, and every ngspice process is one that signoff schedules: the dc bench
-       runs the one input that signoff gives it. No tolerance is loosened. A new option is kept only where a run
-       outside CI shows x1 within 0.2 mV at the sample instants and the same codes over 2 us at tt and ss_cold.
-     - ``.ci/run`` prints its CPU and wall time; the README gives the CPU of every bench and of the whole CI.
-       The option checks are in the design notes.
+       runs the one input that signoff gives it. A tolerance is loosened only where a run outside CI shows x1
+       within 0.2 mV at the sample instants and the same codes over 2 us at tt and ss_cold. The sine and dc decks
+       loosen reltol and trtol after their first microsecond on that evidence, and the modulator's configuration
+       runs fifteen simulations at once so that its short benches run beside the dc records.
+     - ``.ci/run`` prints its CPU and wall time; the README gives the CPU of every bench and of the whole CI
+       (76 minutes in the sign-off run of commit aab7900). The option checks are in the design notes.
    * - dc_function had no figure at ss_cold and ss_hot, because ngspice stopped with "timestep too small" at
        vrefp.
      - serious
