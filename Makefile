@@ -60,13 +60,13 @@ logic-clean:
 
 # ---- end of logic ---------------------------------------------------------
 
-# ---- layout: ota1 and integrator1 ----------------------------------------
+# ---- layout: ota1, integrator1 and bias ------------------------------------
 
 LAYOUT_BUILD := build/layout
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: layout
-layout: $(LAYOUT_BUILD)/ota1.gds $(LAYOUT_BUILD)/integrator1.gds
+layout: $(LAYOUT_BUILD)/ota1.gds $(LAYOUT_BUILD)/integrator1.gds $(LAYOUT_BUILD)/bias.gds
 
 $(LAYOUT_BUILD)/ota1.gds: layout/ota1.py
 	@mkdir -p $(LAYOUT_BUILD)
@@ -74,6 +74,10 @@ $(LAYOUT_BUILD)/ota1.gds: layout/ota1.py
 
 $(LAYOUT_BUILD)/integrator1.gds: layout/integrator1.py $(LAYOUT_BUILD)/ota1.gds
 	$(KLAYOUT) -r layout/integrator1.py -rd ota1=$(LAYOUT_BUILD)/ota1.gds -rd output=$@
+
+$(LAYOUT_BUILD)/bias.gds: layout/bias.py
+	@mkdir -p $(LAYOUT_BUILD)
+	$(KLAYOUT) -r layout/bias.py -rd output=$@
 
 # ---- end of layout --------------------------------------------------------
 
