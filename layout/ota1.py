@@ -1,81 +1,19 @@
 # First-integrator OTA layout
+import sys
+from pathlib import Path
+
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
-    "TopVia1": (125, 0), "Metal2.pin": (10, 2),
-}
-CUT = 0.19
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import CUT, RESISTOR_EXTENT, TAP_EXTENT, Drawing  # noqa: E402
+
 TRACK_PITCH = 0.6
 JOG_PITCH = 1.0
 TRUNK_PITCH = 1.0
 PIN_PITCH = 2.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ota1")
-
-
-# drawing helpers
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[name])).insert(
-        db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def centred(name, x, y, width, height):
-    rect(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def via(level, x, y, upper=True):
-    """A cut between Metal(level) and Metal(level + 1) with square 0.29 um landings."""
-    centred(f"Via{level}", x, y, CUT, CUT)
-    centred(f"Metal{level}", x, y, 0.29, 0.29)
-    if upper:
-        centred(f"Metal{level + 1}", x, y, 0.29, 0.29)
-
-
-def riser(x, y):
-    """Metal1 to Metal3 at one point, the Metal2 landing tall enough for its area rule."""
-    via(1, x, y)
-    via(2, x, y)
-    centred("Metal2", x, y, 0.28, 0.54)
-
-
-def label(net, x, y):
-    top.shapes(layout.layer(*LAYERS["Metal2.pin"])).insert(db.DText(net, snap(x), snap(y)))
-
-
-cells = {}
-
-
-def pcell(name, **params):
-    key = (name, *sorted(params.items()))
-    if key not in cells:
-        cells[key] = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    return cells[key]
-
-
-def body(cell):
-    """Extent of a PCell's drawn device, without wells and implants."""
-    box = db.DBox()
-    for name in ("Activ", "GatPoly", "Metal1", "Metal5"):
-        for shape in cell.each_shape(layout.layer(*LAYERS[name])):
-            box += shape.dbbox()
-    return box
-
-
-def shapes_of(cell, name, x, y):
-    """The merged shapes of a PCell on one layer, left to right, in um where the cell is placed."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-    boxes = [polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each()]
-    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+sheet = Drawing("ota1")
+rect, centred, label = sheet.rect, sheet.centred, sheet.label
 
 
 # devices: d, g, s, then PCell sizes; flip puts the drain on the even strips
@@ -171,112 +109,39 @@ well_boxes = {}
 
 def mos(name, x, y, row):
     kind, drain, gate, source, width, length, fingers = MOS[name]
-    cell = pcell(kind, w=width, l=length, ng=fingers)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    strips = shapes_of(cell, "Metal1", x, y)
-    gates = [box for box in shapes_of(cell, "GatPoly", x, y)]
-    active_top = max(box.top for box in shapes_of(cell, "Activ", x, y))
-    strip_top = max(box.top for box in strips)
-    active_bottom = min(box.bottom for box in strips)
-    height = strip_top - active_bottom
-    even, odd = (drain, source) if name in FLIPPED else (source, drain)
-
-    # join sources and drains on Metal2 bars
-    for parity, net in ((0, even), (1, odd)):
-        chosen = strips[parity::2]
-        level = active_bottom + (height / 2 if fingers == 1 else height * (0.75 if parity == 0 else 0.25))
-        for strip in chosen:
-            via(1, strip.center().x, level)
-            if fingers == 1:
-                rect("Metal1", strip.center().x - 0.145, level - 0.25, strip.center().x + 0.145, level)
-        if len(chosen) > 1:
-            rect("Metal2", chosen[0].center().x - 0.145, level - 0.15, chosen[-1].center().x + 0.145, level + 0.15)
-        else:
-            centred("Metal2", chosen[0].center().x, level, 0.28, 0.54)
-        via(2, chosen[0].center().x, level, upper=False)
-        stubs.append((row, net, chosen[0].center().x, level, "Metal3"))
-
-    # join the gates with a poly and Metal1 bar over the finger ends
-    contact_bottom = max(gates[0].top + 0.02, active_top + 0.14, strip_top + 0.25)
-    left = min(gates[0].left, gates[0].center().x - 0.15)
-    right = max(gates[-1].right, gates[-1].center().x + 0.15)
-    rect("GatPoly", left, gates[0].top - 0.05, right, contact_bottom + 0.23)
-    for finger in gates:
-        centred("Cont", finger.center().x, contact_bottom + 0.08, 0.16, 0.16)
-    bar_y = contact_bottom + 0.08
-    tap_x = gates[0].center().x
-    bar_right = right
-    if length.startswith("0.13"):
-        # Short gates sit too close to their strips for a stub of their own, so the bar runs past the drain.
-        tap_x = strips[-1].center().x + 0.55
-        bar_right = tap_x + 0.145
-    rect("Metal1", min(left, gates[0].center().x - 0.13), bar_y - 0.145, max(bar_right, gates[-1].center().x + 0.13),
-         bar_y + 0.145)
-    via(1, tap_x, bar_y)
-    centred("Metal2", tap_x, bar_y, 0.28, 0.54)
-    via(2, tap_x, bar_y, upper=False)
-    stubs.append((row, gate, tap_x, bar_y, "Metal3"))
-    return bar_y + 0.3
+    row_top, landings = sheet.mos(kind, drain, gate, source, width, length, fingers, x, y, flipped=name in FLIPPED)
+    stubs.extend((row, *landing) for landing in landings)
+    return row_top
 
 
 def tap(kind, net, x, y, row):
-    cell = pcell(kind, w="1u", l="1u")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    riser(x + 0.5, y + 0.5)
-    stubs.append((row, net, x + 0.5, y + 0.5, "Metal3"))
-    return y + 1.3
+    row_top, landings = sheet.tap(kind, net, x, y)
+    stubs.extend((row, *landing) for landing in landings)
+    return row_top
 
 
 def resistor(name, x, y, row):
-    ends = RESISTORS[name]
-    cell = pcell("rppd", w="0.5u", l="4u", b="0")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    terminals = shapes_of(cell, "Metal1", x, y)[:2]
-    terminals.sort(key=lambda box: box.bottom)
-    low, high = terminals[0].center(), terminals[-1].center()
-
-    # jog the lower end left on Metal2 so that its stub clears the upper end
-    via(1, low.x, low.y)
-    rect("Metal2", low.x - 0.745, low.y - 0.15, low.x + 0.145, low.y + 0.15)
-    via(2, low.x - 0.6, low.y, upper=False)
-    stubs.append((row, ends[0], low.x - 0.6, low.y, "Metal3"))
-    riser(high.x, high.y)
-    stubs.append((row, ends[1], high.x, high.y, "Metal3"))
-    return high.y + 0.5
+    row_top, landings = sheet.resistor(*RESISTORS[name], "4u", x, y)
+    stubs.extend((row, *landing) for landing in landings)
+    return row_top
 
 
 def capacitor(name, x, y, row):
-    upper, lower, side = CAPS[name]
-    cell = pcell("cmim", w=f"{side}u", l=f"{side}u")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    plate_top = y + side + 0.6
-    middle = x + side / 2
-
-    # raise the bottom plate on Metal5 from its left part
-    stubs.append((row, lower, x + 0.4, plate_top - 0.3, "Metal5"))
-
-    # lead the top plate out on TopMetal1 and drop it to a Metal5 landing above the bottom plate
-    landing = plate_top + 0.61
-    rect("TopMetal1", middle - 0.82, y + side - 1.2, middle + 0.82, landing + 0.63)
-    centred("TopVia1", middle, landing, 0.42, 0.42)
-    centred("Metal5", middle, landing, 0.62, 0.62)
-    stubs.append((row, upper, middle, landing, "Metal5"))
-    return landing + 0.7
+    row_top, landings = sheet.capacitor(*CAPS[name], x, y)
+    stubs.extend((row, *landing) for landing in landings)
+    return row_top
 
 
 def extent(item):
     """Left and right edge of an item, relative to where it is placed."""
     if item in ("ptap", "ntap"):
-        return 0.0, 1.0
+        return TAP_EXTENT
     if item in RESISTORS:
-        return -0.75, 0.7
+        return RESISTOR_EXTENT
     if item in CAPS:
-        side = CAPS[item][2]
-        box = body(pcell("cmim", w=f"{side}u", l=f"{side}u"))
-        return box.left, box.right
+        return sheet.capacitor_extent(CAPS[item][2])
     kind, drain, gate, source, width, length, fingers = MOS[item]
-    box = body(pcell(kind, w=width, l=length, ng=fingers))
-    return box.left, box.right + (0.69 if length.startswith("0.13") else 0.0)
+    return sheet.mos_extent(kind, width, length, fingers)
 
 
 # place the rows from the bottom up
@@ -386,8 +251,6 @@ for net in trunk_nets:
         tracks_y = [track for (row, n), track in tracks.items() if n == net]
         rect("Metal3", trunk_x[net] - 0.15, min(tracks_y) - 0.15, trunk_x[net] + 0.15, max(tracks_y) + 0.15)
 
-# move the origin to the lower-left corner
-box = top.dbbox()
-top.transform(db.DTrans(-box.left, -box.bottom))
-layout.write(output)
-print(f"ota1: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um written to {output}")
+# move the origin to the lower-left corner and write
+box = sheet.write(output)
+print(f"ota1: {box.width():.2f} x {box.height():.2f} um written to {output}")
