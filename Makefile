@@ -60,17 +60,17 @@ logic-clean:
 
 # ---- end of logic ---------------------------------------------------------
 
-# ---- layout: ota1 and integrator1 ----------------------------------------
+# ---- layout: ota1, ota2 and integrator1 ----------------------------------
 
 LAYOUT_BUILD := build/layout
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: layout
-layout: $(LAYOUT_BUILD)/ota1.gds $(LAYOUT_BUILD)/integrator1.gds
+layout: $(LAYOUT_BUILD)/ota1.gds $(LAYOUT_BUILD)/ota2.gds $(LAYOUT_BUILD)/integrator1.gds
 
-$(LAYOUT_BUILD)/ota1.gds: layout/ota1.py
+$(LAYOUT_BUILD)/ota1.gds $(LAYOUT_BUILD)/ota2.gds: $(LAYOUT_BUILD)/%.gds: layout/%.py layout/ota.py
 	@mkdir -p $(LAYOUT_BUILD)
-	$(KLAYOUT) -r layout/ota1.py -rd output=$@
+	$(KLAYOUT) -r layout/$*.py -rd output=$@
 
 $(LAYOUT_BUILD)/integrator1.gds: layout/integrator1.py $(LAYOUT_BUILD)/ota1.gds
 	$(KLAYOUT) -r layout/integrator1.py -rd ota1=$(LAYOUT_BUILD)/ota1.gds -rd output=$@
