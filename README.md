@@ -31,7 +31,7 @@ ibias --> bias --> vbp, vbn, vcmlo
 
 | Block | File | Contents |
 |---|---|---|
-| ota1, ota2 | `cells/ota1.spice`, `cells/ota2.spice`, `layout/ota1.py` | Two-stage Miller OTA, PMOS input pair at vcmlo, double-sampled switched-capacitor CMFB; ota2 at half the current; ota1 drawn |
+| ota1, ota2 | `cells/ota1.spice`, `cells/ota2.spice`, `layout/ota.py`, `layout/ota1.py`, `layout/ota2.py` | Two-stage Miller OTA, PMOS input pair at vcmlo, double-sampled switched-capacitor CMFB; ota2 at half the current; both drawn |
 | integrator1 | `cells/integrator1.spice`, `layout/integrator1.py` | Paths A and B of 4 + 4 units of 0.1 pF a side, shared by input sampling and the DAC; CI1 = 0.4 pF; differential reset; drawn around ota1 |
 | integrator2 | `cells/integrator2.spice` | Cs2 = CI2 = 0.1 pF, bottom plates to vcm while integrating |
 | nyquist_section | `cells/nyquist_section.spice` | integrator2 with path B crossed, the fs/2 zero |
@@ -73,9 +73,9 @@ Path B does the same half a period later.
 
 ![integrator1 with ota1, drawn](doc/integrator1_layout.png)
 
-`make layout` draws both cells into `build/layout/` with KLayout and the kit's PCells (`layout/ota1.py`,
-`layout/integrator1.py`), and `tools/plot_layout.py` makes the picture above from that GDS. The 16 sampling units and
-the 8 CI1 units form two rows of twelve inside a ring of 32 dummy units. Each row reads
+`make layout` draws ota1, ota2 and integrator1 into `build/layout/` with KLayout and the kit's PCells
+(`layout/ota1.py` and `layout/ota2.py`, both from the generator `layout/ota.py`, and `layout/integrator1.py`), and
+`tools/plot_layout.py` makes the picture above from that GDS. The 16 sampling units and the 8 CI1 units form two rows of twelve inside a ring of 32 dummy units. Each row reads
 `ap bp cp cn bn an ap bp cp cn bn an` (path A, path B, CI1, then the side) and the lower row is its point
 reflection, so every group of four units has its centroid at the centre of the array. The switches of each unit sit
 beside it in the strip between the rows. ota1 is placed to the right, with its input pair in the order

@@ -151,6 +151,22 @@ The worst phase margin is the common-mode loop's at every corner. The differenti
 - **loop1 refused the differential loop ("phase leads by 257 degrees").** The pin jogs of outp and inp ran side by side, and so did those of outn and inn (5 to 6 fF each). That capacitance closed a positive loop from each output to the OTA's own non-inverting input, which the bench keeps when it breaks the loop at the output. The voltage-injection ratio then gained 180 degrees between 100 Hz and 100 kHz instead of dipping by 35, the mark of an open-loop pole in the right half plane, and the phase at crossover read a full circle ahead. vss and vdd now run between each input and its output, and the coupling is 0.01 fF.
 - **LU.a at the middle of the input pair row.** With a dummy unit at each end, the middle of the row was more than 20 um from an n-well tie. A tap now splits the row, with dummies beside it.
 
+### ota2
+
+ota2 has ota1's devices at other sizes, so both are drawn by one generator, `layout/ota.py`. `layout/ota1.py` and `layout/ota2.py` only give their device, resistor and capacitor tables, their rows and their trunk and track orders. The rows, the trunks, the pin order and the shield are the same as ota1's. The generator reproduces ota1's GDS exactly (KLayout XOR of the GDS before and after the split, no differences).
+
+The input pair is six units of two fingers (8 um each), three a side, in one row `ABBAAB` between two shorted dummy units and two n-well taps. Three units a side cannot share one centroid in a row. One group leaves a third of a unit pitch between the centroids, which is less than any split of the row about a middle tap, and the row is short enough for LU.a without that tap.
+
+Results on the extracted ota2:
+
+| Check or row | Result | Run |
+|---|---|---|
+| DRC, kit deck | no violation | `signoff run` of a scratch configuration with ota2 alone, `--only drc,lvs,pex` |
+| LVS | 53 devices and 15 ports match | the same run |
+| Wiring capacitance | 595.4 fF | the same run |
+| loop2 at tt, extracted ota2 | phase margin 77.01 deg (differential 77.01, common mode 84.03), gain 59.31 dB | `signoff sim` of loop2 with ota2's layout listed in the models configuration |
+| loop2 at tt, schematic | phase margin 79.77 deg (differential 79.77, common mode 85.29), gain 59.31 dB | `signoff sim signoff/dsmod.toml loop2 --corner tt` |
+
 ## Routed logic
 
 `make flow` places and routes clockgen, dac_driver and output_logic on ORFS with the slow and fast Liberty corners, and writes each as a subcircuit with one grounded capacitor per net from OpenRCX. clockgen and dac_driver come back with exactly their synthesised cells (33 cells and 136 MOS, 34 cells and 132 MOS). output_logic grows from 24 cells and 452 MOS to 36 cells and 532 MOS, with four clock tree buffers and eight hold buffers on the code inputs, whose minimum input delay is 0.
