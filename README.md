@@ -9,7 +9,9 @@ transfer function is 1. The circuit uses sg13_lv devices only, and the kit's cap
 
 The whole modulator is on transistors and runs at four corners. Its first integrator (ota1, both sampling paths,
 CI1 and the switches) is drawn with the kit's PCells and extracted, and every bench of the modulator simulates that
-extraction. The clock generator, the DAC driver and the output registers are placed and routed with OpenROAD, and the
+extraction. ota2 and bias are drawn too. The first integrator's configuration checks them and simulates their
+extraction, with that of the routed clock generator and DAC driver, while the modulator's benches still simulate
+their schematics. The clock generator, the DAC driver and the output registers are placed and routed with OpenROAD, and the
 decks simulate the routed netlists with their wire loads. A Python model of errors and noise takes its parameters
 from block simulations at each corner and carries the long records. The modulator is not signed off: the rows still
 open are listed in `signoff/pending`, each with its reason, and the [datasheet](doc/datasheet.md) gives every figure
@@ -38,7 +40,7 @@ ibias --> bias --> vbp, vbn, vcmlo
 | summer | `cells/summer.spice` | Two passive sets of 4 x 50 fF a side, gain 4/19, w3 straight in set A and crossed in set B |
 | comparator | `cells/comparator.spice` | Latched comparator with a signal pair and a reference pair, NAND SR latch |
 | ladder | `cells/ladder.spice` | rppd string from vrefp to vrefn with four taps cut to the summer gain |
-| bias | `cells/bias.spice` | Mirrors of the 10 uA input, vcmlo at 0.23 vdd |
+| bias | `cells/bias.spice`, `layout/bias.py` | Mirrors of the 10 uA input, vcmlo at 0.23 vdd; drawn |
 | clockgen, dac_driver | `rtl/clockgen.sv`, `rtl/dac_driver.sv` | SystemVerilog on sg13g2_stdcell cells, every cell kept; synthesised by Yosys into `build/logic/` and routed by `make flow` into `build/flow/` |
 | output logic | `rtl/output_logic.sv` | Thermometer to binary, y_a and y_b registered on rising clk; routed by `make flow` |
 | dsmod_core | `cells/dsmod_core.spice` | The loop with t[3:0] out, with an estimated wire load on every net that crosses it; the sine and dc benches simulate it |
@@ -73,9 +75,11 @@ Path B does the same half a period later.
 
 ![integrator1 with ota1, drawn](doc/integrator1_layout.png)
 
-`make layout` draws ota1, ota2 and integrator1 into `build/layout/` with KLayout and the kit's PCells
-(`layout/ota1.py` and `layout/ota2.py`, both from the generator `layout/ota.py`, and `layout/integrator1.py`), and
-`tools/plot_layout.py` makes the picture above from that GDS. The 16 sampling units and the 8 CI1 units form two rows of twelve inside a ring of 32 dummy units. Each row reads
+`make layout` draws ota1, ota2, integrator1 and bias into `build/layout/` with KLayout and the kit's PCells
+(`layout/ota1.py` and `layout/ota2.py`, both from the generator `layout/ota.py`, `layout/integrator1.py` and
+`layout/bias.py`, all on the device helpers of `layout/draw.py`), and `tools/plot_layout.py` makes the picture above
+from that GDS. The 16 sampling units and the 8 CI1 units form two rows of twelve inside a ring of 32 dummy units.
+Each row reads
 `ap bp cp cn bn an ap bp cp cn bn an` (path A, path B, CI1, then the side) and the lower row is its point
 reflection, so every group of four units has its centroid at the centre of the array. The switches of each unit sit
 beside it in the strip between the rows. ota1 is placed to the right, with its input pair in the order

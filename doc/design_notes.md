@@ -161,11 +161,46 @@ Results on the extracted ota2:
 
 | Check or row | Result | Run |
 |---|---|---|
-| DRC, kit deck | no violation | `signoff run` of a scratch configuration with ota2 alone, `--only drc,lvs,pex` |
+| DRC, kit deck | no violation | `signoff run` of a configuration with ota2 alone, `--only drc,lvs,pex`, commit 5f95555 |
 | LVS | 53 devices and 15 ports match | the same run |
 | Wiring capacitance | 595.4 fF | the same run |
-| loop2 at tt, extracted ota2 | phase margin 77.01 deg (differential 77.01, common mode 84.03), gain 59.31 dB | `signoff sim` of loop2 with ota2's layout listed in the models configuration |
-| loop2 at tt, schematic | phase margin 79.77 deg (differential 79.77, common mode 85.29), gain 59.31 dB | `signoff sim signoff/dsmod.toml loop2 --corner tt` |
+| loop2 at tt, extracted ota2 | phase margin 77.01 deg (differential 77.01, common mode 84.03), gain 59.31 dB | `signoff sim` of loop2 at commit 5f95555, with ota2's layout added to the modulator's configuration |
+| loop2 at tt, schematic | phase margin 79.77 deg (differential 79.77, common mode 85.29), gain 59.31 dB | `signoff sim signoff/dsmod.toml loop2 --corner tt`, commit 5f95555 |
+
+The modulator's configuration still simulates ota2's schematic. The first integrator's configuration lists ota2 with
+its layout, so settle1 there simulates the extraction.
+
+### bias
+
+`layout/bias.py` draws bias in five rows: the NMOS mirror units with the follower sink, the replica and the
+follower, the PMOS mirror units in one n-well, the four rppd divider segments as straight PCells, and the 2 pF
+decoupling capacitor. The units of each mirror sit side by side in one orientation. The device helpers (transistor,
+tap, rppd, cmim and their landings) are in `layout/draw.py`, which the OTA generator uses too, and ota1's GDS is the
+same before and after the move (KLayout XOR, no differences).
+
+DRC, LVS (15 devices and 6 ports) and extraction (189.4 fF of wiring) passed at the first build, commit 214c226.
+loop1 at tt reads 59.57 dB and 70.62 degrees with the extracted bias, against 59.57 dB and 70.64 degrees with the
+schematic (`signoff sim` of loop1 at commit 214c226, on signoff/int1.toml with bias's layout added and as it was), and vcmlo
+sits at 0.2985 V in both. The modulator's configuration still simulates bias's schematic.
+
+### summer (first drawing, not in the design)
+
+A first drawing of the summer is kept on the branch layout-summer (commit fd014da), with `layout/summer.py` and the
+summer's schematic without its wire estimates. Each tile is one sampling capacitor with its input gate and its reset
+gate, the four tiles of a summing node are joined by a TopMetal1 bar above the switches, the n side mirrors the p
+side, and sp and sn rise through the middle. DRC, LVS (140 devices and 17 ports) and extraction (2018 fF of wiring)
+pass there. It is not merged, for two reasons found in its first runs.
+
+- **Summing nodes at eight times their estimate (open).** The extraction puts 23.1 to 23.6 fF on each summing node
+  against the 3 fF estimate, 15 fF of it to vss, 6.4 to 6.8 fF on each bottom plate against 2 fF, and 22.4 and
+  25.6 fF on sn and sp against 5 fF. The first mismatch sample of the quantizer testbench at tt reads a held gain
+  of 0.1526 against the ladder's 0.2099, 27% low, and a memory of -4.3e-3 (`signoff sim` of the quantizer bench
+  with the drawn summer, commit fd014da, one sample). The summer's load and the ladder's taps must be cut again
+  for the drawn node capacitance, and the loss of gain is larger than the added capacitance alone explains, which
+  is not understood yet.
+- **The schematic without the estimates moves too.** The same sample with the schematic and no estimates reads a
+  gain of 0.2212, 5.4% high, so drawing the summer changes the modulator's quantizer in every configuration. That
+  needs a sine record before a CI run, and it waits for the trim above.
 
 ## Routed logic
 
@@ -179,6 +214,15 @@ Figures of the clockgen bench at commit dcc5f2a, on the routed netlists with the
 | Bottom-plate delay | 0.423 ns | 0.411 ns | 0.181 ns | 0.176 ns |
 | Integration window | 46.95 ns | 47.04 ns | 48.55 ns | 48.58 ns |
 | DAC delay after p2d | 1.820 ns | 1.673 ns | 0.581 ns | 0.527 ns |
+
+The first integrator's configuration also checks clockgen and dac_driver as drawn cells, from the GDS that the flow
+writes, against the same cells without the wire loads (`build/flow/BLOCK/reference.spice`, written by
+`flow/routed_spice.py`). LVS matches 136 devices and 15 ports in clockgen and 132 devices and 40 ports in
+dac_driver, and settle1 there simulates Magic's extraction of the two blocks. Magic finds 256 fF and 233 fF of
+wiring, against 46.5 fF and 154.8 fF of OpenRCX wire loads, because it also extracts the metal inside the kit's
+cells and the coupling to the supply rails. settle1 at tt reads 22.47 ns with that extraction, against 22.74 ns with
+the wire loads of the flow (`signoff sim signoff/int1.toml settle1 --corner tt` on commit b5f2ae0, and the sign-off
+run of commit aab7900). The modulator's benches keep the flow's netlists with their wire loads.
 
 - **Supplies left open on the held cells.** global_connect skips cells marked dont_touch, so the supply grid had no pins to reach. The keep script now connects VDD and VSS before it marks the cells, and marks the signal nets before the supply nets exist.
 - **Clock tree builder cut the held clock net (ODB-0370).** clockgen's clock reaches no register, so its stage replaces clock_tree_synthesis with a message.
