@@ -113,13 +113,12 @@ $(FLOW_BUILD)/%/done: $(FLOW_BUILD)/%.v flow/%.sdc $(FLOW_SOURCES)
 	echo "flow: $* routed in $$(( $$(date +%s) - start )) s"
 	@touch $@
 
-# Routed netlist with its extracted wire loads, and the same cells without them as the layout's LVS reference
+# Routed netlist with its extracted wire loads
 # The hand-built blocks must come back with exactly their synthesised cells.
 FLOW_RESULTS = $(FLOW_BUILD)/$*/results/ihp-sg13g2/$*/base
 FLOW_KEEP := clockgen dac_driver
 $(FLOW_BUILD)/%.spice: $(FLOW_BUILD)/%/done flow/routed_spice.py
 	python3 -m flow.routed_spice --verilog $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
-		--ports $(FLOW_BUILD)/$*.v --cells $(KIT_SPICE) $(if $(filter $*,$(FLOW_KEEP)),--same-cells) --output $@ \
-		--reference $(FLOW_BUILD)/$*/reference.spice
+		--ports $(FLOW_BUILD)/$*.v --cells $(KIT_SPICE) $(if $(filter $*,$(FLOW_KEEP)),--same-cells) --output $@
 
 # ---- end of flow ----------------------------------------------------------

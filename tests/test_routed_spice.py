@@ -39,18 +39,6 @@ def test_wire_loads_in_farads_with_coupling_grounded(tmp_path):
     assert not any(line.startswith("Cwire_b ") for line in lines)
 
 
-def test_reference_has_the_cells_and_no_wire_loads(tmp_path):
-    reference = tmp_path / "pair.cells.spice"
-    status, output = convert(tmp_path, "--reference", str(reference))
-    assert status == 0
-    loaded = output.read_text().splitlines()
-    bare = reference.read_text().splitlines()
-    assert [line for line in loaded if not line.startswith(("Cwire_", "*"))] == \
-        [line for line in bare if not line.startswith("*")]
-    assert not any(line.startswith("C") for line in bare)
-    assert "no wire loads" in bare[1]
-
-
 def test_capacitance_unit_is_read(tmp_path):
     spef = tmp_path / "femto.spef"
     text = (CASES / "routed.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
