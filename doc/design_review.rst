@@ -145,7 +145,7 @@ First cut and the plan for the drawn integrator and the model
        a schematic, the layout fault needs a build step, the model must give a figure for an unstable loop, and the
        new measurement code had no tests.
      - minor
-     - signoff/int1.toml lists the summer with no layout, and bias, ota2, clockgen and dac_driver with their
+     - signoff/int1.toml lists the summer, clockgen and dac_driver with no layout, and bias and ota2 with their
        layouts since they are drawn. The dc and capratio
        benches list integrator1. The layout fault rebuilds the layout with ``make layout``. The model clips its
        states, so it gives a figure for any sign pattern.

@@ -10,8 +10,7 @@ transfer function is 1. The circuit uses sg13_lv devices only, and the kit's cap
 The whole modulator is on transistors and runs at four corners. Its first integrator (ota1, both sampling paths,
 CI1 and the switches) is drawn with the kit's PCells and extracted, and every bench of the modulator simulates that
 extraction. ota2 and bias are drawn too. The first integrator's configuration checks them and simulates their
-extraction, with that of the routed clock generator and DAC driver, while the modulator's benches still simulate
-their schematics. The clock generator, the DAC driver and the output registers are placed and routed with OpenROAD, and the
+extraction, while the modulator's benches still simulate their schematics. The clock generator, the DAC driver and the output registers are placed and routed with OpenROAD, and the
 decks simulate the routed netlists with their wire loads. A Python model of errors and noise takes its parameters
 from block simulations at each corner and carries the long records. The modulator is not signed off: the rows still
 open are listed in `signoff/pending`, each with its reason, and the [datasheet](doc/datasheet.md) gives every figure

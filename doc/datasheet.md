@@ -178,8 +178,8 @@ The IP is not signed off. These items are open, each with its reason in `signoff
 - One dc record (ss_hot, +0.3 FS) stops at 20.65 us with time step too small at vrefp, where the Newton solution
   turns NaN on the first step after a clock edge, so it gives dc_function and model_agree no figure there. The
   other seven records meet both rows.
-- int1_settle is met with every block of settle1 extracted but the summer, which is not in the design drawn, so
-  signoff holds the row to the schematic. A first drawing of the summer extracts at about eight times the estimated
+- int1_settle is met, but settle1 also simulates the summer, clockgen and dac_driver, which are not drawn into the
+  first integrator's configuration, so signoff holds the row to the schematic. A first drawing of the summer extracts at about eight times the estimated
   wiring on its summing nodes, and its held gain falls 27% under the ladder's ratio in one quantizer sample at tt
   (design notes), so the summer and the ladder taps must be cut again before the quantizer figures hold for a drawn
   modulator.

@@ -215,14 +215,15 @@ Figures of the clockgen bench at commit dcc5f2a, on the routed netlists with the
 | Integration window | 46.95 ns | 47.04 ns | 48.55 ns | 48.58 ns |
 | DAC delay after p2d | 1.820 ns | 1.673 ns | 0.581 ns | 0.527 ns |
 
-The first integrator's configuration also checks clockgen and dac_driver as drawn cells, from the GDS that the flow
-writes, against the same cells without the wire loads (`build/flow/BLOCK/reference.spice`, written by
-`flow/routed_spice.py`). LVS matches 136 devices and 15 ports in clockgen and 132 devices and 40 ports in
-dac_driver, and settle1 there simulates Magic's extraction of the two blocks. Magic finds 256 fF and 233 fF of
-wiring, against 46.5 fF and 154.8 fF of OpenRCX wire loads, because it also extracts the metal inside the kit's
-cells and the coupling to the supply rails. settle1 at tt reads 22.47 ns with that extraction, against 22.74 ns with
-the wire loads of the flow (`signoff sim signoff/int1.toml settle1 --corner tt` on commit b5f2ae0, and the sign-off
-run of commit aab7900). The modulator's benches keep the flow's netlists with their wire loads.
+- **Routed logic drawn into the first integrator's configuration, then taken out.** Listed with the GDS that the
+  flow writes and matched against the same cells without the wire loads, clockgen and dac_driver passed LVS (136
+  devices and 15 ports, 132 devices and 40 ports), and Magic found 256 fF and 233 fF of wiring against 46.5 fF and
+  154.8 fF of OpenRCX wire loads, because it also extracts the metal inside the kit's cells. settle1 at tt read
+  22.47 ns with that extraction against 22.74 ns with the flow's wire loads (`signoff sim signoff/int1.toml settle1
+  --corner tt`, commit b5f2ae0). But the row's schematic runs then simulated the logic without any wire load, and
+  in the CI run of commit 478bbc6 the ss_cold run stopped at 23.5 ns in the supply ramp with time step too small at
+  vrefp, so the configuration failed. The logic is back in that configuration as routed with its wire loads and no
+  layout, as in the modulator's. It can be drawn there once the summer is, with the schematic runs shown to finish.
 
 - **Supplies left open on the held cells.** global_connect skips cells marked dont_touch, so the supply grid had no pins to reach. The keep script now connects VDD and VSS before it marks the cells, and marks the signal nets before the supply nets exist.
 - **Clock tree builder cut the held clock net (ODB-0370).** clockgen's clock reaches no register, so its stage replaces clock_tree_synthesis with a message.
