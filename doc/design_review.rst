@@ -95,7 +95,8 @@ First cut and the plan for the drawn integrator and the model
        loosen reltol and trtol after their first microsecond on that evidence, and the modulator's configuration
        runs fifteen simulations at once so that its short benches run beside the dc records.
      - ``.ci/run`` prints its CPU and wall time; the README gives the CPU of every bench and of the whole CI
-       (76 minutes in the sign-off run of commit aab7900). The option checks are in the design notes.
+       (76 minutes in the run of commit aab7900, and 86 minutes with the same decks in the sign-off run of commit
+       f0a2392, on a slower day of the machine). The option checks are in the design notes.
    * - dc_function had no figure at ss_cold and ss_hot, because ngspice stopped with "timestep too small" at
        vrefp.
      - serious

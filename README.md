@@ -89,6 +89,8 @@ TopMetal1, and the switch wiring stays on Metal1 to Metal4.
 |---|---|---|
 | ota1 | 89.1 x 134.3 um | 11,973 um2 |
 | integrator1, ota1 included | | 51,607 um2 |
+| ota2 | 89.3 x 131.3 um | 11,722 um2 |
+| bias | 41.4 x 143.5 um | 5,939 um2 |
 
 The areas are those of the sign-off run named under Results (extracted layout). ota1 carries a vss shield between
 its switched CMFB capacitors and the phase trunks, and integrator1 runs each input bus between quiet buses, because
@@ -98,13 +100,17 @@ made while drawing, and the failures met on the way.
 
 ## Results
 
-The sign-off run is `.ci/run` on commit aab7900, in a fresh clone with an empty HOME, started at 08:27 on
-2026-12-24, which took 76 minutes (4531 s) on eight cores. `make test` passed, and its log shows no error.
-signoff/int1.toml ended SIGNOFF OPEN: DRC, LVS and extraction pass on both drawn cells, the planted 2% unit is
-caught by LVS, and its two rows are open only because their benches also simulate undrawn blocks. signoff/dsmod.toml
+The sign-off run is `.ci/run` on commit f0a2392, in a fresh clone with an empty HOME, started at 15:10 on
+2026-12-24, which took 86 minutes (5143 s) on eight cores and exited 0. `make test` passed, and its log shows no
+error.
+signoff/int1.toml ended SIGNOFF OPEN: DRC, LVS and extraction pass on the four drawn cells (ota1, integrator1,
+ota2 and bias), the planted 2% unit is caught by LVS, ota1_gain is met with ota1 and bias extracted, and
+int1_settle is open only because settle1 also simulates the summer, clockgen and dac_driver, which are not drawn
+into that configuration. signoff/dsmod.toml
 ended SIGNOFF OPEN with 18 of 21 rows met, every planted fault caught and the three other rows on the open list. The
 clone had no reference lock beside it, so both configurations printed the lock check as not applicable. Every figure
-below is from that run.
+below is from that run. The modulator's figures are identical to those of the run on commit aab7900, whose decks and
+netlists were the same.
 
 The table follows the datasheet's electrical characteristics. "extracted" means that the bench simulated the
 extracted ota1 and integrator1 with the other blocks as schematics with estimated wire loads, and the logic as
@@ -117,6 +123,7 @@ routed with its extracted wire loads.
 | ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
 | int1_settle | at most 40 ns | 22.74 | 28.93 | 31.36 | 17.08 | extracted, settle1 |
+| int1_settle, first integrator's configuration | at most 40 ns | 23.27 | 29.17 | 31.19 | 17.46 | settle1 with ota2 and bias extracted too (open, see below) |
 | int1_paths | at most 0.5% | 0.0023 to 0.0435 over 8 samples | | | | extracted, paths |
 | dc_function, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | extracted, dc |
 | dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | stopped at 20.65 us (open) | 0.125 | extracted, dc |
@@ -143,8 +150,8 @@ routed with its extracted wire loads.
 The open rows and the reason for each are in `signoff/pending`. In short: one of the eight dc records (ss_hot, +0.3
 FS) ends in a time-step stop at vrefp 1 us before its end, where the Newton solution turns NaN on the first step
 after a clock edge. This convergence trouble of the long records moves with the step sequence, so that run gives
-neither dc_function nor model_agree a figure. The int1 rows are met on the extracted cells but held to the schematic
-while their benches use undrawn blocks. The comparators' offsets under mismatch are ten to twenty times what the
+neither dc_function nor model_agree a figure. int1_settle is met with every drawn cell extracted but held to the
+schematic while settle1 uses blocks that are not drawn into its configuration. The comparators' offsets under mismatch are ten to twenty times what the
 loop tolerates. An offset-cancelled comparator with two zeroed preamplifier stages brought the worst error to 62.6
 to 90.8 mV over the same 8 samples (quantizer bench, schematic), but it slows the modulator's simulation by 56%, so
 it is kept out of the design (design notes). The model's rows leave the comparators ideal.
@@ -161,7 +168,7 @@ of the estimator over the model's start states (next section), so it is a low dr
 Five faults are planted as patches on a copy of the project: ota2's Miller capacitors at a tenth (loop2,
 ota2_pm), path B of the fs/2 section left uncrossed (the model's sndr row, through the impulse bench), one path B
 unit of integrator1 drawn 2% large (lvs), the clockgen hold chain bypassed and y_a swapped with y_b (both
-logic_bench). The run on aab7900 caught all five: four of four in the modulator's configuration (328 s) and the
+logic_bench). The run on f0a2392 caught all five: four of four in the modulator's configuration (327 s) and the
 layout fault in the drawn integrator's.
 
 ## Reading the transistor SNDR
@@ -232,8 +239,10 @@ from commit 1ad5a93 (`build/crossings_c`). They were not repeated on the commit 
 
 ## Simulation time
 
-Each ngspice run uses one thread. The times below are the analysis times that each deck prints, from the sign-off
-run named under Results, in which up to sixteen runs shared eight cores.
+Each ngspice run uses one thread. The times below are the analysis times that each deck prints, from the run on
+commit aab7900, in which up to sixteen runs shared eight cores. The sign-off run named under Results simulated the
+same decks and netlists for the modulator, and this machine ran about 14% slower that day: the sine record took
+4600 s, the dc records 3090 to 3239 s, settle1 114 to 135 s and the outputs bench 660 to 726 s.
 
 | Bench | Circuit | Simulated | CPU time |
 |---|---|---|---|
@@ -250,7 +259,7 @@ run named under Results, in which up to sixteen runs shared eight cores.
 | sine | dsmod_core | 52.9 us | 4039 s |
 | flow | OpenROAD, three blocks side by side, in `make all` | | 32 to 41 s wall each |
 
-The sine record is the longest path and stays in CI, because no record is shortened to fit. In the sign-off run it
+The sine record is the longest path and stays in CI, because no record is shortened to fit. In the run on aab7900 it
 started 113 s into the modulator's benches and ended the spec check at 4155 s, while every other bench had ended by
 3243 s. signoff starts its runs in the order of the rows, so the eight dc records start with the sine. `.ci/run`
 gives the modulator fifteen runs at once, so that the short benches run beside the dc records instead of waiting for
@@ -259,8 +268,8 @@ so that the sine record keeps a whole core. The sine and dc decks keep the confi
 microsecond and then loosen the time-step control, which the design notes show moves x1 by at most 0.04 mV with the
 same codes. Before that change the same record took 6419 s, run outside CI on a loaded machine. Most steps of a
 record fall in the 5 ns after a clock edge, where the truncation-error control sets them, and 86% of the CPU goes
-into evaluating the PSP devices, so fewer steps are the only large saving. The whole run took 76 minutes, of which
-the planted faults after the spec check took 328 s. A machine of two cores could not hold this CI.
+into evaluating the PSP devices, so fewer steps are the only large saving. The whole run took 76 minutes on aab7900
+and 86 minutes on f0a2392, of which the planted faults after the spec check took 328 and 327 s. A machine of two cores could not hold this CI.
 
 ## Using it
 

@@ -66,7 +66,8 @@ period of latency after the period ends. After rst_n rises, the code is valid 4 
 
 ## Electrical characteristics
 
-Every figure below is from the sign-off run (`.ci/run` on commit aab7900, started at 08:27 on 2026-12-24). The
+Every figure below is from the sign-off run (`.ci/run` on commit f0a2392, started at 15:10 on 2026-12-24), whose
+modulator figures are identical to those of the run on commit aab7900. The
 source column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1
 with the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with
 its extracted wire loads, and "model" that the figure is the model's, with parameters from block simulations at the
