@@ -1,4 +1,4 @@
-# Two-stage OTA layout generator
+# Row layout generator of the OTAs and bias
 import os
 import sys
 
@@ -60,8 +60,37 @@ def pair_units(pattern):
     return [f"xm1{side.lower()}{index}" for index, side in enumerate(pattern)]
 
 
-def draw(name, output, devices, resistors, caps, rows, flipped, left_side, right_side, track_order, spaced,
-         core_width):
+# rows from the bottom up, the input pair's row last
+def row_plan(pair_row):
+    return [
+        ("caps", ["xcc1", "xcc2"]),
+        ("caps", ["xcsap", "xcsbp", "xcfa", "xcfb", "xcsbn", "xcsan"]),
+        ("sub", switch_row("n")),
+        ("sub", ["ptap", "xrza", "xmra", "xmcca", "ptap", "xmccb", "xmrb", "xrzb", "ptap"]),
+        ("sub", ["ptap", "xm2a", "xm3a", "xm3da", "ptap", "xm6", "ptap", "xm3db", "xm3b", "xm2b", "ptap"]),
+        ("vdd", switch_row("p")),
+        ("vdd", ["ntap", "xm5a", "ntap", "xm7", "ntap", "xm5b", "ntap"]),
+        ("vdd", ["ntap", "xm8a", "xmt", "xm8b", "ntap"]),
+        ("tail", pair_row),
+    ]
+
+
+FLIPPED = {"xmrb", "xmccb"}
+
+# trunk columns from the core outward, the halves of each pair at the same distance and the clocks outermost; the
+# port order also sets the jogs to the pins, where a supply runs between each input and its output to keep positive
+# feedback out
+LEFT = ["x1", "inp", "vss", "outp", "za", "vbn", "cmi", "tail", "g", "sap", "sbp", "sac", SHIELD, "p1", "p1b"]
+RIGHT = ["x2", "inn", "vdd", "outn", "zb", "vbp", "cmo", "h", "vcm", "san", "sbn", "sbc", SHIELD, "p2", "p2b"]
+
+# channel tracks from the bottom up: first-stage outputs and inputs apart, clocks last above a supply
+TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn", "cmo", "cmi", "vbn", "vbp", "vcm", "outp", "outn", "za", "zb", "h", "g",
+               "sap", "san", "sac", "sbp", "sbn", "sbc", "vss", "vdd", "p1", "p1b", "p2", "p2b"]
+SPACED = {"x2"}
+
+
+def draw(name, output, devices, resistors, caps, rows, core_width, flipped=FLIPPED, left_side=LEFT,
+         right_side=RIGHT, track_order=TRACK_ORDER, spaced=SPACED, ports=PORTS):
     sheet = Drawing(name)
     rect, centred, label = sheet.rect, sheet.centred, sheet.label
 
@@ -159,14 +188,16 @@ def draw(name, output, devices, resistors, caps, rows, flipped, left_side, right
     rows_of = {}
     for row, net, x, y, layer in stubs:
         rows_of.setdefault(net, set()).add(row)
-    trunk_nets = {net for net in rows_of if len(rows_of[net]) > 1 or net in PORTS}
+    trunk_nets = {net for net in rows_of if len(rows_of[net]) > 1 or net in ports}
     assert trunk_nets == (set(left_side) | set(right_side)) - {SHIELD}, trunk_nets ^ (set(left_side) | set(right_side))
     core_left = min(x for *_, x, y, layer in stubs) - 1.5
     core_right = max(x for *_, x, y, layer in stubs) + 1.5
     trunk_x = {net: core_left - index * TRUNK_PITCH for index, net in enumerate(left_side) if net != SHIELD}
     trunk_x |= {net: core_right + index * TRUNK_PITCH for index, net in enumerate(right_side) if net != SHIELD}
-    shield_x = [core_left - left_side.index(SHIELD) * TRUNK_PITCH,
-                core_right + right_side.index(SHIELD) * TRUNK_PITCH]
+    shield_x = [None, None]
+    if SHIELD in left_side:
+        shield_x = [core_left - left_side.index(SHIELD) * TRUNK_PITCH,
+                    core_right + right_side.index(SHIELD) * TRUNK_PITCH]
 
     # draw the tracks from their stubs to the trunk, the vss tracks on to both shields
     for (row, net), track in tracks.items():
@@ -174,7 +205,7 @@ def draw(name, output, devices, resistors, caps, rows, flipped, left_side, right
         if net in trunk_x:
             xs.append(trunk_x[net])
             centred("Via3", trunk_x[net], track, CUT, CUT)
-        if net == "vss":
+        if net == "vss" and SHIELD in left_side:
             xs += shield_x
             for x in shield_x:
                 centred("Via3", x, track, CUT, CUT)
@@ -182,10 +213,10 @@ def draw(name, output, devices, resistors, caps, rows, flipped, left_side, right
 
     # pin every port on the top edge, through a Metal4 jog from its trunk, with mirrored pairs level with each other
     jog_base = row_tops[-1] + 1.5
-    sides = [[net for net in side if net in PORTS or net == SHIELD] for side in (left_side, right_side)]
+    sides = [[net for net in side if net in ports or net == SHIELD] for side in (left_side, right_side)]
     pin_top = jog_base + JOG_PITCH * max(map(len, sides)) + 1.0
-    for sign, ports, side, shield in zip((-1, 1), sides, (left_side, right_side), shield_x):
-        for rank, net in enumerate(ports):
+    for sign, pinned, side, shield in zip((-1, 1), sides, (left_side, right_side), shield_x):
+        for rank, net in enumerate(pinned):
             jog = jog_base + rank * JOG_PITCH
             pin_x = core_width / 2 + sign * PIN_PITCH * (rank + 0.5)
 
@@ -210,7 +241,7 @@ def draw(name, output, devices, resistors, caps, rows, flipped, left_side, right
 
     # span the inner trunks over their own tracks
     for net in trunk_nets:
-        if net not in PORTS:
+        if net not in ports:
             tracks_y = [track for (row, n), track in tracks.items() if n == net]
             rect("Metal3", trunk_x[net] - 0.15, min(tracks_y) - 0.15, trunk_x[net] + 0.15, max(tracks_y) + 0.15)
 

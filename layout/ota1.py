@@ -40,30 +40,8 @@ CAPS = {
     "xcsbp": ("sbp", "sbc", 4), "xcsbn": ("sbn", "sbc", 4),
 }
 
-# rows from the bottom up
+# input pair row, above the rows that both OTAs share
 units = ota.pair_units(PAIR)
-ROWS = [
-    ("caps", ["xcc1", "xcc2"]),
-    ("caps", ["xcsap", "xcsbp", "xcfa", "xcfb", "xcsbn", "xcsan"]),
-    ("sub", ota.switch_row("n")),
-    ("sub", ["ptap", "xrza", "xmra", "xmcca", "ptap", "xmccb", "xmrb", "xrzb", "ptap"]),
-    ("sub", ["ptap", "xm2a", "xm3a", "xm3da", "ptap", "xm6", "ptap", "xm3db", "xm3b", "xm2b", "ptap"]),
-    ("vdd", ota.switch_row("p")),
-    ("vdd", ["ntap", "xm5a", "ntap", "xm7", "ntap", "xm5b", "ntap"]),
-    ("vdd", ["ntap", "xm8a", "xmt", "xm8b", "ntap"]),
-    ("tail", ["ntap", "dummy", *units[:6], "dummy", "ntap", "dummy", *units[6:], "dummy", "ntap"]),
-]
-FLIPPED = {"xmrb", "xmccb"}
+PAIR_ROW = ["ntap", "dummy", *units[:6], "dummy", "ntap", "dummy", *units[6:], "dummy", "ntap"]
 
-# trunk columns from the core outward, the halves of each pair at the same distance and the clocks outermost; the
-# port order also sets the jogs to the pins, where a supply runs between each input and its output to keep positive
-# feedback out
-LEFT = ["x1", "inp", "vss", "outp", "za", "vbn", "cmi", "tail", "g", "sap", "sbp", "sac", ota.SHIELD, "p1", "p1b"]
-RIGHT = ["x2", "inn", "vdd", "outn", "zb", "vbp", "cmo", "h", "vcm", "san", "sbn", "sbc", ota.SHIELD, "p2", "p2b"]
-
-# channel tracks from the bottom up: first-stage outputs and inputs apart, clocks last above a supply
-TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn", "cmo", "cmi", "vbn", "vbp", "vcm", "outp", "outn", "za", "zb", "h", "g",
-               "sap", "san", "sac", "sbp", "sbn", "sbc", "vss", "vdd", "p1", "p1b", "p2", "p2b"]
-SPACED = {"x2"}
-
-ota.draw("ota1", output, MOS, RESISTORS, CAPS, ROWS, FLIPPED, LEFT, RIGHT, TRACK_ORDER, SPACED, core_width=56.0)
+ota.draw("ota1", output, MOS, RESISTORS, CAPS, ota.row_plan(PAIR_ROW), core_width=56.0)

@@ -75,8 +75,8 @@ Path B does the same half a period later.
 ![integrator1 with ota1, drawn](doc/integrator1_layout.png)
 
 `make layout` draws ota1, ota2, integrator1 and bias into `build/layout/` with KLayout and the kit's PCells
-(`layout/ota1.py` and `layout/ota2.py`, both from the generator `layout/ota.py`, `layout/integrator1.py` and
-`layout/bias.py`, all on the device helpers of `layout/draw.py`), and `tools/plot_layout.py` makes the picture above
+(`layout/ota1.py`, `layout/ota2.py` and `layout/bias.py` from the row generator `layout/ota.py`, and
+`layout/integrator1.py`, all on the device helpers of `layout/draw.py`), and `tools/plot_layout.py` makes the picture above
 from that GDS. The 16 sampling units and the 8 CI1 units form two rows of twelve inside a ring of 32 dummy units.
 Each row reads
 `ap bp cp cn bn an ap bp cp cn bn an` (path A, path B, CI1, then the side) and the lower row is its point

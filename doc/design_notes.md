@@ -175,8 +175,10 @@ its layout, so settle1 there simulates the extraction.
 `layout/bias.py` draws bias in five rows: the NMOS mirror units with the follower sink, the replica and the
 follower, the PMOS mirror units in one n-well, the four rppd divider segments as straight PCells, and the 2 pF
 decoupling capacitor. The units of each mirror sit side by side in one orientation. The device helpers (transistor,
-tap, rppd, cmim and their landings) are in `layout/draw.py`, which the OTA generator uses too, and ota1's GDS is the
-same before and after the move (KLayout XOR, no differences).
+tap, rppd, cmim and their landings) are in `layout/draw.py`, and the rows, tracks, trunks and pins come from the
+OTAs' row generator `layout/ota.py`, given bias's own ports and trunk order and no shield. ota1, ota2, integrator1
+and bias are the same geometry as in the sign-off run of commit f0a2392 after both moves (KLayout XOR, no
+differences).
 
 DRC, LVS (15 devices and 6 ports) and extraction (189.4 fF of wiring) passed at the first build, commit 214c226.
 loop1 at tt reads 59.57 dB and 70.62 degrees with the extracted bias, against 59.57 dB and 70.64 degrees with the
