@@ -180,7 +180,7 @@ The IP is not signed off. These items are open, each with its reason in `signoff
   turns NaN on the first step after a clock edge, so it gives dc_function and model_agree no figure there. The
   other seven records meet both rows.
 - int1_settle is met, but settle1 also simulates the summer, clockgen and dac_driver, which are not drawn into the
-  first integrator's configuration, so signoff holds the row to the schematic. A first drawing of the summer extracts at about eight times the estimated
-  wiring on its summing nodes, and its held gain falls 27% under the ladder's ratio in one quantizer sample at tt
-  (design notes), so the summer and the ladder taps must be cut again before the quantizer figures hold for a drawn
-  modulator.
+  first integrator's configuration, so signoff holds the row to the schematic. A first drawing of the summer
+  extracts at about eight times the estimated wiring on its summing nodes, and its held gain falls 27% under the
+  ladder's ratio in one quantizer sample at tt (design notes), so the summer and the ladder taps must be cut again
+  before the quantizer figures hold for a drawn modulator.
