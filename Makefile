@@ -63,7 +63,12 @@ logic-clean:
 # ---- layout: ota1, ota2, integrator1 and bias ------------------------------
 
 LAYOUT_BUILD := build/layout
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+# Run the kit's PCells one at a time, also under make -j
+# The kit's PCell library writes one fixed file into the temporary directory as it loads and removes it again, so
+# two KLayout runs at once break each other.
+PCELL_LOCK := build/.pcell.lock
+KLAYOUT := mkdir -p build && flock $(PCELL_LOCK) env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: layout
 layout: $(LAYOUT_BUILD)/ota1.gds $(LAYOUT_BUILD)/ota2.gds $(LAYOUT_BUILD)/integrator1.gds $(LAYOUT_BUILD)/bias.gds
