@@ -32,7 +32,8 @@ def input_fs():
 def model_mean_fs(parameters, value):
     """Mean code of the model, as a share of full scale, over the record that the transistor run reads.
 
-    The transistor run carries no noise and no mismatch, so neither does the model here.
+    The transistor run carries no noise and no mismatch, so neither does the model here. Its comparators take the
+    thresholds that the corner's quantizer search found.
     """
     quiet = circuit.with_errors(parameters, noise1=0.0, noise2=0.0, noise3=0.0)
     first = START_UP_SAMPLES - RELEASE_SAMPLES
@@ -56,7 +57,8 @@ def main():
     print(f"dc: input {value:+.2f} FS at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr, flush=True)
 
     # Run the model at the same corner and input, its parameters from the block benches
-    parameters = blocks.parameters(folder / "blocks", nice=10)
+    # The transistor record has no mismatch, so the model takes the systematic thresholds without offset runs
+    parameters = blocks.parameters(folder / "blocks", nice=10, draws=0)
     model_fs = model_mean_fs(parameters, value)
     print(f"dc: model mean code {model_fs:+.5f} FS", file=sys.stderr, flush=True)
 

@@ -43,8 +43,8 @@ def sndr(y, signal_bin, length):
 
 def mismatch_figures(parameters, draws=DRAWS):
     """SNDR at -3 dBFS of each draw with 0.5% path mismatch and of the same draw with matched paths."""
-    mismatched = [circuit.draw(seed) for seed in range(1, draws + 1)]
-    matched = [circuit.draw(seed, path_mismatch=0.0) for seed in range(1, draws + 1)]
+    mismatched = [circuit.circuit_draw(parameters, seed) for seed in range(1, draws + 1)]
+    matched = [circuit.circuit_draw(parameters, seed, path_mismatch=0.0) for seed in range(1, draws + 1)]
     x = sine_input(LEVEL_DBFS, SIGNAL_BIN, LENGTH, 2 * draws)
     y, peak = circuit.run(parameters, x, mismatched + matched, seed=1)
     found = sndr(y, SIGNAL_BIN, LENGTH)
@@ -56,7 +56,8 @@ def level_sweep(parameters, levels=SWEEP_DBFS, draws=SWEEP_DRAWS):
     rows = []
     for level in levels:
         x = sine_input(level, SWEEP_BIN, SWEEP_LENGTH, draws)
-        y, _ = circuit.run(parameters, x, [circuit.draw(seed) for seed in range(1, draws + 1)], seed=2)
+        draws_here = [circuit.circuit_draw(parameters, seed) for seed in range(1, draws + 1)]
+        y, _ = circuit.run(parameters, x, draws_here, seed=2)
         found = sndr(y, SWEEP_BIN, SWEEP_LENGTH)
         rows.append((level, float(np.median(found)), float(found.min())))
         log(f"sweep: {level:+.1f} dBFS, median {rows[-1][1]:.2f} dB, lowest {rows[-1][2]:.2f} dB")
@@ -86,7 +87,8 @@ def estimator_spread(parameters, records=ESTIMATOR_RECORDS, seed=1):
     length = sine_bench.START_UP_SAMPLES + sine_bench.RECORD
     amplitude = loop.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
     x = loop.sine(amplitude, sine_bench.SIGNAL_BIN, sine_bench.RECORD)[np.arange(length) % sine_bench.RECORD]
-    y, _ = circuit.run(parameters, np.tile(x, (records, 1)), [circuit.draw(1)] * records, seed=seed, start=start)
+    first = circuit.circuit_draw(parameters, 1)
+    y, _ = circuit.run(parameters, np.tile(x, (records, 1)), [first] * records, seed=seed, start=start)
     record = y[:, sine_bench.START_UP_SAMPLES:] / loop.FULL_SCALE
     return np.array([spectrum.sndr_db(row, sine_bench.SIGNAL_BIN, sine_bench.BAND_BINS) for row in record])
 
@@ -137,6 +139,11 @@ def main():
     wave.report("max_stable_dbfs", max_stable(rows))
     wave.report("estimator_median_db", float(np.median(short)))
     wave.report("estimator_sigma_db", float(np.std(short)))
+    wave.report("threshold_sigma_mv", parameters.notes["threshold_sigma_mv"])
+    for row, side in enumerate("ab"):
+        for column in range(circuit.UNITS):
+            key = f"threshold{column}_{side}_mv"
+            wave.report(key, parameters.notes[key])
     wave.report("block_cpu_s", parameters.notes["cpu_s"])
     wave.report("wall_s", time.monotonic() - started)
 

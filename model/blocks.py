@@ -19,8 +19,9 @@ FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) 
 PROGRESS = re.compile(r"\s*progress:")
 NOISE_START_HZ, NOISE_STOP_HZ = 1e3, 10e9
 UNIT_FARAD = 0.1e-12
-SUMMER_GAIN = 0.2098
 IMPULSE_PULSE = 0.2
+THRESHOLD_DRAWS = 20
+MISMATCH_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class BlockError(RuntimeError):
@@ -206,16 +207,104 @@ def section_branch(terms):
     return branch_b, float(read_a), float(read_b)
 
 
+def mismatch_header(text, process, seed):
+    """The corner's header with the kit's MOS mismatch section of the same process and a seed of its own.
+
+    signoff gives the mismatch models only to rows with samples, so a command bench that draws comparator offsets
+    writes this header itself.
+    """
+    pattern = re.compile(rf"^(\.lib\s+\S*cornerMOSlv\.lib\s+)mos_(\w+)\s*$", re.I | re.M)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BlockError(f"the header has {len(found)} lines of the kit's low-voltage MOS section, expected one")
+    if found[0][1].lower() != process.lower():
+        raise BlockError(f"the header holds process {found[0][1]}, the corner says {process}")
+    if process.lower() not in MISMATCH_PROCESSES:
+        raise BlockError(f"the kit has no mismatch section for process {process}")
+    text = pattern.sub(lambda match: f"{match[1]}mos_{match[2]}_mismatch", text)
+    if not isinstance(seed, int) or seed < 1:
+        raise BlockError(f"seed {seed!r} must be a positive whole number")
+    options = re.compile(r"^\.option\s.*\bseed=\d+", re.I | re.M)
+    if options.search(text):
+        return re.sub(r"\bseed=\d+", f"seed={seed}", text, count=1)
+    return text.rstrip("\n") + f"\n.option seed={seed}\n"
+
+
+def threshold_table(text, name="threshold"):
+    """Threshold errors of the four comparators in summer sets A and B, in volts referred to V.
+
+    The decks print each as NAME{comparator}_{set}_mv = value. A missing or unreadable figure fails.
+    """
+    table = np.full((2, circuit.UNITS), np.nan)
+    for row, side in enumerate("ab"):
+        for column in range(circuit.UNITS):
+            key = f"{name}{column}_{side}_mv"
+            found = re.findall(rf"^{key}\s*=\s*(\S+)\s*$", text, re.M)
+            if not found:
+                raise BlockError(f"no {key} in the log")
+            try:
+                table[row, column] = float(found[-1]) * 1e-3
+            except ValueError as error:
+                raise BlockError(f"{key} = {found[-1]} is no number") from error
+    if not np.all(np.isfinite(table)):
+        raise BlockError(f"a threshold is not finite: {table.tolist()}")
+    return table
+
+
+def held_gain(text):
+    """The summer's held gain from V to the comparators' input, as the quantizer bench prints it."""
+    gain = printed(text, "gain")
+    if not 0.05 < gain < 2:
+        raise BlockError(f"held gain {gain:.4g} is no summer's")
+    return gain
+
+
+def process_of(corner):
+    """The kit's process of a corner name such as ss_cold or ff_hot_low."""
+    process = corner.split("_")[0].lower()
+    if process not in MISMATCH_PROCESSES:
+        raise BlockError(f"corner {corner!r} names no process of the kit")
+    return process
+
+
+def threshold_draws(folder, header, netlist, corner, gain, draws=THRESHOLD_DRAWS, nice=0):
+    """Random part of every comparator's threshold referred to V, one 2 x 4 table a draw, and the runs' CPU.
+
+    The offset deck runs once on the corner's plain models and once a draw on the kit's mismatch section of the
+    same process, with the draw's number as its seed. The random part is the difference, so the deck's own
+    systematic error drops out.
+    """
+    body = inline(BENCHES / "comparator_offsets.sp")
+    extra = [f".param held_gain={gain:.6g}"]
+    text = simulate(folder / "nominal", "offsets", corner_deck(body, header, netlist, extra), nice)
+    nominal, cpu = threshold_table(text), cpu_seconds(text)
+    plain = Path(header).read_text()
+    tables = []
+    for seed in range(1, draws + 1):
+        run_folder = folder / f"draw{seed}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "header.spice").write_text(mismatch_header(plain, process_of(corner), seed))
+        text = simulate(run_folder, "offsets", corner_deck(body, str(run_folder / "header.spice"), netlist, extra),
+                        nice)
+        tables.append(threshold_table(text) - nominal)
+        cpu += cpu_seconds(text)
+        log(f"comparator offsets: draw {seed} of {draws}, largest {np.abs(tables[-1]).max() * 1e3:.1f} mV")
+    return np.array(tables), cpu
+
+
 def corner_environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BlockError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
     return {name: os.environ[name] for name in names}
 
 
-def parameters(folder, nice=0):
-    """Run the block simulations in folder at the corner that signoff gives and return the model's Circuit."""
+def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
+    """Run the block simulations in folder at the corner that signoff gives and return the model's Circuit.
+
+    draws is the number of comparator offset runs; with none the circuit carries the systematic thresholds only.
+    """
     environment = corner_environment()
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     temperature, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
@@ -260,13 +349,32 @@ def parameters(folder, nice=0):
     notes["tau_ns"], notes["slew_v_per_us"] = tau * 1e9, slew * 1e-6
     log(f"integrator1: settling time constant {tau * 1e9:.2f} ns, slew rate {slew * 1e-6:.0f} V/us")
 
+    # Search each comparator's threshold through the quantizer, then draw the random parts
+    run_folder = folder / "quantizer"
+    text = simulate(run_folder, "quantizer", corner_deck(inline(BENCHES / "quantizer.sp"), header, netlist), nice)
+    cpu += cpu_seconds(text)
+    gain = held_gain(text)
+    thresholds = circuit.quantizer_thresholds(loop.THRESHOLDS + threshold_table(text))
+    notes["held_gain"] = gain
+    for row, side in enumerate("ab"):
+        for column in range(circuit.UNITS):
+            notes[f"threshold{column}_{side}_mv"] = thresholds[row, column] * 1e3
+    log(f"quantizer: held gain {gain:.4f}, thresholds {np.round(thresholds * 1e3, 1).tolist()} mV")
+    offsets = None
+    if draws:
+        offsets, offset_cpu = threshold_draws(folder / "offsets", header, netlist, environment["SIGNOFF_CORNER"],
+                                              gain, draws, nice)
+        cpu += offset_cpu
+        notes["threshold_sigma_mv"] = float(np.std(offsets)) * 1e3
+        log(f"quantizer: random part {notes['threshold_sigma_mv']:.2f} mV sigma over {draws} draws")
+
     # Read the fs/2 branch's sign and gain from the impulse bench
     run_folder = folder / "impulse"
     text = simulate(run_folder, "impulse", corner_deck(inline(BENCHES / "impulse.sp"), header, netlist), nice)
     cpu += cpu_seconds(text)
     columns = wave.read(run_folder / "impulse.txt", ["time", "v(sp)", "v(sn)"])
     terms = wave.at(columns["time"], columns["v(sp)"] - columns["v(sn)"], impulse.read_times())
-    branch_b, read_a, read_b = section_branch(terms / (IMPULSE_PULSE * SUMMER_GAIN))
+    branch_b, read_a, read_b = section_branch(terms / (IMPULSE_PULSE * gain))
     notes.update(branch_b=branch_b, read_a=read_a, read_b=read_b, cpu_s=cpu)
     log(f"fs/2 section: path B {branch_b:+.3f} of path A, read {read_a:+.3f} in set A and {read_b:+.3f} in set B")
 
@@ -278,4 +386,4 @@ def parameters(folder, nice=0):
     return circuit.Circuit(gain1=gains[0], gain2=gains[1], gain3=gains[2], tau=tau, slew=slew,
                            noise1=noise1, noise2=noise2, noise3=noise3, branch_a=1.0, branch_b=branch_b,
                            read_a=read_a, read_b=read_b, limit1=circuit.STATE_LIMIT,
-                           limit2=circuit.STATE_LIMIT, thresholds=tuple(loop.THRESHOLDS), notes=notes)
+                           limit2=circuit.STATE_LIMIT, thresholds=thresholds, offsets=offsets, notes=notes)

@@ -20,7 +20,10 @@ class Circuit:
     gain1 to gain3 are the OTAs' DC gains (plain ratios), tau and slew the first integrator's settling time
     constant and slew rate, noise1 to noise3 the noise each integrator adds to its input per sample (V²),
     branch_a and branch_b the fs/2 section's gain on each path and read_a and read_b the summer's reading
-    of it in each set (ideally +1, -1, +1, -1).
+    of it in each set (ideally +1, -1, +1, -1). thresholds are the comparators' thresholds referred to V without
+    mismatch, four rising values, or one row of four for summer set A and one for set B. offsets holds the
+    random part of the thresholds, one 2 x 4 table for each mismatch draw, where the corner's offset runs made
+    them.
     """
 
     gain1: float = np.inf
@@ -39,6 +42,7 @@ class Circuit:
     limit1: float = np.inf
     limit2: float = np.inf
     thresholds: tuple = tuple(loop.THRESHOLDS)
+    offsets: np.ndarray = field(default=None, compare=False)
     notes: dict = field(default_factory=dict, compare=False)
 
 
@@ -68,25 +72,63 @@ def settle(step, tau, slew, window):
     return np.sign(step) * reached
 
 
+def quantizer_thresholds(values):
+    """Thresholds of summer sets A and B as a 2 x 4 array, from four values for both sets or one row a set.
+
+    A comparator whose threshold lies above the next one's is no flash quantizer, so that is refused.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.shape == (UNITS,):
+        values = np.tile(values, (2, 1))
+    if values.shape != (2, UNITS):
+        raise ValueError(f"thresholds of shape {values.shape}, expected {UNITS} or 2 x {UNITS}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a threshold is not finite")
+    if np.any(np.diff(values, axis=1) <= 0):
+        raise ValueError(f"thresholds out of order: {np.round(values, 4).tolist()}")
+    return values
+
+
+def decide(v, thresholds):
+    """Thermometer bits of the quantizer: bit k is set where V lies above threshold k (one row of V a record)."""
+    return np.asarray(v)[..., None] > thresholds
+
+
 @dataclass(frozen=True)
 class Draw:
-    """Mismatch of one draw: unit capacitors of each path (rows A and B, 4 units, side average) and path gains."""
+    """Mismatch of one draw: unit capacitors of each path (rows A and B, 4 units, side average), path gains, and
+    the random part of each comparator's threshold referred to V (rows for summer sets A and B)."""
 
     units: np.ndarray
     paths: np.ndarray
+    offsets: np.ndarray = field(default_factory=lambda: np.zeros((2, UNITS)))
 
 
-def draw(seed, path_mismatch=0.005, unit_sigma=0.002):
+def draw(seed, path_mismatch=0.005, unit_sigma=0.002, offsets=None):
     """Path A larger by path_mismatch and path B smaller, each unit of either side drawn with unit_sigma.
 
     The path mismatch follows (CA - CB) / (CA + CB). The second integrator and the fs/2 section carry the same
     path mismatch. Sides are drawn apart and averaged, as a unit enters the differential charge as the mean
-    of its two sides.
+    of its two sides. offsets are the comparators' random threshold parts of the same draw, from the comparator
+    offset runs.
     """
     generator = np.random.default_rng(seed)
     sides = 1 + unit_sigma * generator.standard_normal((2, 2, UNITS))
     paths = np.array([1 + path_mismatch, 1 - path_mismatch])
-    return Draw(units=paths[:, None] * sides.mean(axis=0), paths=paths)
+    offsets = np.zeros((2, UNITS)) if offsets is None else np.broadcast_to(np.asarray(offsets, float), (2, UNITS))
+    return Draw(units=paths[:, None] * sides.mean(axis=0), paths=paths, offsets=offsets)
+
+
+def circuit_draw(circuit, seed, path_mismatch=0.005):
+    """Draw seed (numbered from 1) with the comparator offsets that the circuit's offset runs gave that draw.
+
+    A circuit without offset runs (the ideal loop, a test's circuit) has comparators without random parts.
+    """
+    if circuit.offsets is None:
+        return draw(seed, path_mismatch)
+    if not 1 <= seed <= len(circuit.offsets):
+        raise ValueError(f"draw {seed} has no comparator offsets, the corner's runs gave {len(circuit.offsets)}")
+    return draw(seed, path_mismatch, offsets=circuit.offsets[seed - 1])
 
 
 MATCHED = Draw(units=np.ones((2, UNITS)), paths=np.ones(2))
@@ -112,9 +154,8 @@ def run(circuit, x, draws=None, seed=1, start=(0.0, 0.0, 0.0)):
         raise ValueError(f"{len(draws)} draws for {records} records")
     units = np.stack([item.units for item in draws])
     weights = path_gains(np.stack([item.paths for item in draws]), count)
-    thresholds = np.sort(np.asarray(circuit.thresholds, dtype=float))
-    if thresholds.size != UNITS:
-        raise ValueError(f"{UNITS} thresholds needed")
+    base = quantizer_thresholds(circuit.thresholds)
+    thresholds = np.stack([quantizer_thresholds(base + item.offsets) for item in draws])
     pole1, gain1 = integrator_terms(circuit.gain1)
     pole2, gain2 = integrator_terms(circuit.gain2)
     pole3, gain3 = integrator_terms(circuit.gain3)
@@ -131,7 +172,7 @@ def run(circuit, x, draws=None, seed=1, start=(0.0, 0.0, 0.0)):
 
         # Quantize the sum, the fs/2 term as the summer set reads it
         v = x[:, n] + x1 + x2 + read[path] * w3
-        bits = v[:, None] > thresholds
+        bits = decide(v, thresholds[:, path, :])
         levels = np.where(bits, 0.5, -0.5) * UNIT_LEVEL
         y[:, n] = loop.LEVELS[bits.sum(axis=1)]
 

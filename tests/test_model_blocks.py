@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -122,3 +123,74 @@ def test_corner_environment_must_be_set(monkeypatch):
 
 def test_model_parameters_default_to_the_ideal_loop():
     assert circuit.Circuit() == circuit.ideal()
+
+
+HEADER = Path(__file__).parent / "fixtures" / "signoff_header_tt.spice"
+
+
+def test_mismatch_header_takes_the_mismatch_section_and_the_seed():
+    text = blocks.mismatch_header(HEADER.read_text(), "tt", 7)
+    assert "cornerMOSlv.lib mos_tt_mismatch" in text
+    assert "cornerMOShv.lib mos_tt\n" in text
+    assert "seed=7 " in text and "seed=1 " not in text
+    assert text.count("seed=") == 1
+    # The rest of the header stays as signoff wrote it
+    assert ".temp 27" in text and "rshunt=1e12" in text
+
+
+def test_mismatch_header_adds_a_seed_where_the_header_has_none():
+    plain = HEADER.read_text().replace(" seed=1", "")
+    assert blocks.mismatch_header(plain, "tt", 3).rstrip().endswith(".option seed=3")
+
+
+def test_mismatch_header_refuses_a_wrong_or_missing_section():
+    text = HEADER.read_text()
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_header(text, "ss", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_header(text.replace("cornerMOSlv.lib", "cornerRES2.lib"), "tt", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_header(text.replace("mos_tt", "mos_nokit"), "nokit", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.mismatch_header(text, "tt", 0)
+
+
+def threshold_log(values, skip=None):
+    lines = []
+    for row, side in enumerate("ab"):
+        for column in range(4):
+            if (row, column) != skip:
+                lines.append(f"threshold{column}_{side}_mv = {values[row][column]}")
+    return "\n".join(lines) + "\n"
+
+
+def test_threshold_table_reads_both_sets_in_volts():
+    values = [[-12.5, 3.0, -4.0, 20.0], [1.0, -2.0, 0.5, -30.25]]
+    table = blocks.threshold_table(threshold_log(values))
+    assert table == pytest.approx(np.array(values) * 1e-3)
+    assert table[0, 3] == pytest.approx(0.020) and table[1, 3] == pytest.approx(-0.03025)
+
+
+def test_threshold_table_refuses_a_missing_or_garbled_figure():
+    values = [[1.0] * 4, [2.0] * 4]
+    with pytest.raises(blocks.BlockError):
+        blocks.threshold_table(threshold_log(values, skip=(1, 2)))
+    with pytest.raises(blocks.BlockError):
+        blocks.threshold_table(threshold_log(values).replace("threshold2_a_mv = 1.0", "threshold2_a_mv = nan"))
+    with pytest.raises(blocks.BlockError):
+        blocks.threshold_table(threshold_log(values).replace("threshold0_b_mv = 2.0", "threshold0_b_mv = ?"))
+
+
+def test_held_gain_is_read_and_must_be_a_summers():
+    assert blocks.held_gain("gain_a = 0.3\ngain = 0.2098\n") == pytest.approx(0.2098)
+    for text in ("gain = 20\n", "gain = -0.2\n", "gain_a = 0.2\n", "gain = none\n"):
+        with pytest.raises((blocks.BlockError, ValueError)):
+            blocks.held_gain(text)
+
+
+def test_process_of_a_corner_is_the_kits():
+    assert blocks.process_of("ss_cold") == "ss"
+    assert blocks.process_of("ff_hot_low") == "ff"
+    assert blocks.process_of("tt") == "tt"
+    with pytest.raises(blocks.BlockError):
+        blocks.process_of("nokit_cold")
