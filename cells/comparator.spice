@@ -1,72 +1,59 @@
-* Quantizer comparator
-.subckt comparator inp inn refp refn latch out outb vdd vss
+* Offset-stored comparator
+.subckt comparator sump sumn linep linen zerob latch above below vbn vdd vss
 
-* The latch is a StrongARM whose clocked switches sit above the input devices
-* instead of in a shared tail. The input sources stay at ground and their
-* drains rest at ground while latch is low, so the input channels do not
-* change at the latch edge. This matters because on the time scale of a
-* decision sp and sn sit behind the mux resistance on about 30 fF of their
-* own. With a tail switch the forming channels pulled them down far enough
-* that the signal pair lost its gm against the reference pair on the stiff
-* ladder taps.
-* The inputs work in triode, where the current is linear in the gate voltage,
-* so the decision is the sign of (inp + refn) - (inn + refp) largely whatever
-* the common mode of each pair. They use l=0.5u, which has a lower threshold
-* than the minimum length in this kit (reverse short-channel effect) and keeps
-* them in strong inversion at 0.6 V and ss_cold.
+* While zerob is low the preamplifier is closed on itself, the summing nodes
+* sit at vcm and the threshold lines at their zeroing taps, so the input
+* capacitors store the preamplifier's offset. When the summing nodes then
+* carry the held sum and the lines move to their other taps, the gates see
+* (sump - sumn) - (line step) / 2 with the offset removed. The latch offset
+* is divided by the preamplifier's gain.
 
-* Signal pair
-xm_inp dp inp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ about 7 fF of gate (Cox W L) per input on the summer nodes
-xm_inn dn inn vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* Input and threshold capacitors
+xc_sump1 gp sump cap_cmim w=2.53u l=2.53u $ 10 fF units, two from the summing node and one from the line, so the line step counts exactly half
+xc_sump2 gp sump cap_cmim w=2.53u l=2.53u
+xc_sumn1 gn sumn cap_cmim w=2.53u l=2.53u
+xc_sumn2 gn sumn cap_cmim w=2.53u l=2.53u
+xc_linep gp linep cap_cmim w=2.53u l=2.53u
+xc_linen gn linen cap_cmim w=2.53u l=2.53u
 
-* Reference pair, crossed so that the threshold is refp - refn
-xm_refn dp refn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ equal to the signal pair, so the threshold gain is one
-xm_refp dn refp vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* Preamplifier
+xm_prep pa gp ptail vss sg13_lv_nmos w=2u l=0.3u ng=1 $ moderate inversion at 2.5 uA for gm/Id near 20, small gate beside the 30 fF of capacitors
+xm_pren pb gn ptail vss sg13_lv_nmos w=2u l=0.3u ng=1
+xm_ptail ptail vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 $ half an NMOS unit of the bias block, 5 uA
+xr_loadp vdd pa vss rppd w=0.5u l=230u $ 120 kOhm drops 0.3 V, which leaves the tail in saturation at 1.08 V
+xr_loadn vdd pb vss rppd w=0.5u l=230u
 
-* Clocked switches
-xm_switchp sa latch dp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ weaker than the inputs, so dp and dn stay low and the inputs in triode
-xm_switchn sb latch dn vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Hold the preamplifier's output
+* The summer's input switches step the held sum by several percent as p1
+* falls, less than a nanosecond before the decision. This capacitor keeps
+* the output pole near 6 ns, so that the latch sees a small, steady share of
+* that step at every corner, and the output still settles within a phase.
+xc_hold pa pb cap_cmim w=3.62u l=3.62u $ 20 fF across the outputs, 40 fF for the differential pole
 
-* Cross-coupled latch
-xm_latchna xa xb sa vss sg13_lv_nmos w=0.7u l=0.3u ng=1 $ l=0.3u for the lower threshold near mid-rail at 1.08 V
-xm_latchnb xb xa sb vss sg13_lv_nmos w=0.7u l=0.3u ng=1
-xm_latchpa xa xb vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 $ sized with the NMOS to keep xa and xb light
-xm_latchpb xb xa vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1
+* Close the preamplifier on itself while zerob is low
+xm_zerop gp zerob pa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ small, because its charge lands on the floating gate
+xm_zeron gn zerob pb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* StrongARM latch
+xm_tail tail latch vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xm_ina da pa tail vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 2 um2 a device, its offset divided by the preamplifier's gain
+xm_inb db pb tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+xm_latchna xa xb da vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_latchnb xb xa db vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_latchpa xa xb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_latchpb xb xa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Precharge while latch is low
-xm_resetxa xa latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 $ near minimum, because the reset lasts 47 ns
-xm_resetxb xb latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
-xm_resetsa sa latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 $ latch NMOS sources too, so both sides start alike
-xm_resetsb sb latch vdd vdd sg13_lv_pmos w=0.22u l=0.13u ng=1
+xm_resetxa xa latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm_resetxb xb latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm_resetda da latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm_resetdb db latch vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* Buffers between the latch and the set-reset latch
-* The load of a NAND input depends on the bit the latch stores. Driven
-* straight from xa and xb, that difference biased each decision against the
-* last one. Two small inverters give both sides the same load.
-xm_bufa1n xa1 xa vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1 $ first inverters at minimum load on xa and xb
-xm_bufa1p xa1 xa vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=1
-xm_bufb1n xb1 xb vss vss sg13_lv_nmos w=0.22u l=0.13u ng=1
-xm_bufb1p xb1 xb vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=1
-xm_bufa2n xa2 xa1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ second inverters drive the NAND inputs
-xm_bufa2p xa2 xa1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xm_bufb2n xb2 xb1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xm_bufb2p xb2 xb1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-
-* NAND set-reset latch
-* Both inputs are high while latch is low, so the last decision is held.
-xm_qn1 nq xa2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 um throughout for a fast set
-xm_qn2 q qb nq vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm_qp1 q xa2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm_qp2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm_qbn1 nqb xb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm_qbn2 qb q nqb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm_qbp1 qb xb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xm_qbp2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-
-* Output drivers
-xm_outn out qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 1 um for a 0.2 ns edge into 30 fF at ss_cold, PMOS twice the NMOS
-xm_outp out qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xm_outbn outb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm_outbp outb q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Buffer each side into the decision latch
+* A high sum lowers pa, so xb falls first and above rises.
+xm_aboven above xb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one inverter a side, whose input load does not depend on the stored bit
+xm_abovep above xb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_belown below xa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_belowp below xa vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 .ends comparator

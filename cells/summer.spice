@@ -1,19 +1,11 @@
 * Quantizer summer, two sets
-.subckt summer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd vss
+.subckt summer xp xn x1p x1n x2p x2n w3p w3n vcm sap san sbp sbn p1 p1b p2 p2b vdd vss
 
-* The gain is g = 50 fF / (200 fF + 10 fF load + about 28 fF of parasitics)
-* = 4/19 = 0.2105, the ratio the ladder taps are cut to. Most of the
-* parasitic part is the four comparator signal gates on sp and sn, about
-* 25 fF against the 10 fF load, so the gates and not capacitor ratios alone
-* set the gain. Over the corners the held gain sits 0.1% (tt), 0.5% (ff_cold)
-* and 2.4% (ss_cold) under the ladder's ratio, which moves the outer
-* thresholds outwards by up to 15 mV referred to V (quantizer testbench,
-* schematic). The ideal loop loses about 0.5 dB only when the outer thresholds
-* move by 30 mV in that pattern, and a larger load would lower g and so raise
-* every comparator offset referred to V, so the load stays small.
-* The held value also carries the charge that the input switches release as
-* the phase ends. The load is trimmed so that the held gain comes out at
-* 0.2098 (quantizer testbench at tt, schematic).
+* The held gain is 50 fF over 200 fF of units plus the four comparator
+* inputs of the set and the wiring, about 30 fF. The charge that the input
+* switches release as the phase ends lands on the held sum after the
+* comparators' preamplifiers have filtered it, so the ladder is cut to the
+* thresholds that the comparators see, not to the held gain.
 
 * At ss_cold (1.08 V, -40 C) both devices of a transmission gate are near
 * threshold around 0.6 V. NMOS switches use l=0.45u and PMOS l=0.3u, because
@@ -23,20 +15,18 @@
 **** Set A: tracks while p1 is high, reset while p2 is high
 
 * Sampling capacitors, p side
-xc_axp sumap baxp cap_cmim w=5.72u l=5.72u $ 5.72 um square is 50 fF, the unit of the sum
-xc_ax1p sumap bax1p cap_cmim w=5.72u l=5.72u
-xc_ax2p sumap bax2p cap_cmim w=5.72u l=5.72u
-xc_aw3p sumap baw3p cap_cmim w=5.72u l=5.72u
-xc_aloadp sumap vss cap_cmim w=2.53u l=2.53u $ load, trimmed so that the held gain comes out at 0.2098 at tt
-xw_asump sumap vss cparasitic c=3f $ wiring of the summing node
+xc_axp sap baxp cap_cmim w=5.72u l=5.72u $ 5.72 um square is 50 fF, the unit of the sum
+xc_ax1p sap bax1p cap_cmim w=5.72u l=5.72u
+xc_ax2p sap bax2p cap_cmim w=5.72u l=5.72u
+xc_aw3p sap baw3p cap_cmim w=5.72u l=5.72u
+xw_asump sap vss cparasitic c=3f $ wiring of the summing node
 
 * Sampling capacitors, n side
-xc_axn suman baxn cap_cmim w=5.72u l=5.72u
-xc_ax1n suman bax1n cap_cmim w=5.72u l=5.72u
-xc_ax2n suman bax2n cap_cmim w=5.72u l=5.72u
-xc_aw3n suman baw3n cap_cmim w=5.72u l=5.72u
-xc_aloadn suman vss cap_cmim w=2.53u l=2.53u
-xw_asumn suman vss cparasitic c=3f
+xc_axn san baxn cap_cmim w=5.72u l=5.72u
+xc_ax1n san bax1n cap_cmim w=5.72u l=5.72u
+xc_ax2n san bax2n cap_cmim w=5.72u l=5.72u
+xc_aw3n san baw3n cap_cmim w=5.72u l=5.72u
+xw_asumn san vss cparasitic c=3f
 
 * Input x into set A
 xm_axpn baxp p1 xp vss sg13_lv_nmos w=0.3u l=0.45u ng=1 $ 0.3 um keeps the released charge small and still tracks the 40 fF with about 3 ns at ss_cold
@@ -91,34 +81,26 @@ xm_aw3rnn baw3n p2 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
 xm_aw3rnp baw3n p2b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Reset the set A summing nodes to vcm
-xm_aresetpn sumap p2 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1 $ 1 um gives a 5 ns reset of the 240 fF node at ss_cold
-xm_aresetpp sumap p2b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
-xm_aresetnn suman p2 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
-xm_aresetnp suman p2b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
-
-* Connect set A to the comparators
-xm_amuxpn sp selecta sumap vss sg13_lv_nmos w=0.5u l=0.45u ng=1 $ 0.5 um lets sp and sn follow the summing node within 2 ns
-xm_amuxpp sp selectab sumap vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-xm_amuxnn sn selecta suman vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-xm_amuxnp sn selectab suman vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+xm_aresetpn sap p2 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1 $ 1 um gives a 5 ns reset of the 240 fF node at ss_cold
+xm_aresetpp sap p2b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
+xm_aresetnn san p2 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
+xm_aresetnp san p2b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
 **** Set B: tracks while p2 is high, reset while p1 is high
 
 * Sampling capacitors, p side
-xc_bxp sumbp bbxp cap_cmim w=5.72u l=5.72u
-xc_bx1p sumbp bbx1p cap_cmim w=5.72u l=5.72u
-xc_bx2p sumbp bbx2p cap_cmim w=5.72u l=5.72u
-xc_bw3p sumbp bbw3p cap_cmim w=5.72u l=5.72u
-xc_bloadp sumbp vss cap_cmim w=2.53u l=2.53u
-xw_bsump sumbp vss cparasitic c=3f
+xc_bxp sbp bbxp cap_cmim w=5.72u l=5.72u
+xc_bx1p sbp bbx1p cap_cmim w=5.72u l=5.72u
+xc_bx2p sbp bbx2p cap_cmim w=5.72u l=5.72u
+xc_bw3p sbp bbw3p cap_cmim w=5.72u l=5.72u
+xw_bsump sbp vss cparasitic c=3f
 
 * Sampling capacitors, n side
-xc_bxn sumbn bbxn cap_cmim w=5.72u l=5.72u
-xc_bx1n sumbn bbx1n cap_cmim w=5.72u l=5.72u
-xc_bx2n sumbn bbx2n cap_cmim w=5.72u l=5.72u
-xc_bw3n sumbn bbw3n cap_cmim w=5.72u l=5.72u
-xc_bloadn sumbn vss cap_cmim w=2.53u l=2.53u
-xw_bsumn sumbn vss cparasitic c=3f
+xc_bxn sbn bbxn cap_cmim w=5.72u l=5.72u
+xc_bx1n sbn bbx1n cap_cmim w=5.72u l=5.72u
+xc_bx2n sbn bbx2n cap_cmim w=5.72u l=5.72u
+xc_bw3n sbn bbw3n cap_cmim w=5.72u l=5.72u
+xw_bsumn sbn vss cparasitic c=3f
 
 * Input x into set B
 xm_bxpn bbxp p2 xp vss sg13_lv_nmos w=0.3u l=0.45u ng=1
@@ -173,81 +155,9 @@ xm_bw3rnn bbw3n p1 vcm vss sg13_lv_nmos w=0.5u l=0.45u ng=1
 xm_bw3rnp bbw3n p1b vcm vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 
 * Reset the set B summing nodes to vcm
-xm_bresetpn sumbp p1 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
-xm_bresetpp sumbp p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
-xm_bresetnn sumbn p1 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
-xm_bresetnp sumbn p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
-
-* Connect set B to the comparators
-xm_bmuxpn sp selectb sumbp vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-xm_bmuxpp sp selectbb sumbp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-xm_bmuxnn sn selectb sumbn vss sg13_lv_nmos w=0.5u l=0.45u ng=1
-xm_bmuxnp sn selectbb sumbn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1
-
-* Wiring of the comparator signal nodes
-xw_sp sp vss cparasitic c=5f
-xw_sn sn vss cparasitic c=5f
-
-**** Mux timing
-* Each set stays on sp and sn from 1 to 2 ns after its own phase rises until
-* the other phase rises. In the latch gap sp and sn therefore stay on the
-* summing node, which holds V once its bottom plates are open. The
-* comparators see no switch charge there, and their own latch-edge charge
-* spreads over the 240 fF node once the mux has settled. For the 1 to 2 ns
-* after each phase rises neither set is on and sp is shorted to sn. That
-* clears the last sum from their 30 fF, so none of it carries into the next
-* sample.
-
-* Delay p1 by 1 to 2 ns for the set input of its latch
-xm_p1dly1n p1dly1 p1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ l=1u sets the delay
-xm_p1dly1p p1dly1 p1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-xm_p1dly2n p1dly2 p1dly1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xm_p1dly2p p1dly2 p1dly1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-xm_p1dly3n p1dly3 p1dly2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xm_p1dly3p p1dly3 p1dly2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-xm_p1dly4n p1d p1dly3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xm_p1dly4p p1d p1dly3 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-
-* Delay p2 by 1 to 2 ns for the set input of its latch
-xm_p2dly1n p2dly1 p2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xm_p2dly1p p2dly1 p2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-xm_p2dly2n p2dly2 p2dly1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xm_p2dly2p p2dly2 p2dly1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-xm_p2dly3n p2dly3 p2dly2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xm_p2dly3p p2dly3 p2dly2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-xm_p2dly4n p2d p2dly3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xm_p2dly4p p2d p2dly3 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
-
-* Latch for set A: set by p1d, cleared by p2
-* selectab is the complement and drives the PMOS halves of the set A mux
-xm_selap1 selam1 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ pull-ups of 0.6 um for a 0.1 ns edge into the mux gates
-xm_selap2 selecta selectab selam1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_selan1 selecta p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ pull-downs at minimum logic size
-xm_selan2 selecta selectab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm_selap3 selam2 p1d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_selap4 selectab selecta selam2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_selan3 selectab p1d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm_selan4 selectab selecta vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* Latch for set B: set by p2d, cleared by p1
-* selectbb is the complement and drives the PMOS halves of the set B mux
-xm_selbp1 selbm1 p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_selbp2 selectb selectbb selbm1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_selbn1 selectb p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm_selbn2 selectb selectbb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm_selbp3 selbm2 p2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_selbp4 selectbb selectb selbm2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_selbn3 selectbb p2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm_selbn4 selectbb selectb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* Clear sp against sn while neither set is on
-xm_clearp1 clearm selecta vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ NOR of selecta and selectb at minimum logic size
-xm_clearp2 clear selectb clearm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_clearn1 clear selecta vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm_clearn2 clear selectb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm_clearbn clearb clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ complement
-xm_clearbp clearb clear vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xm_clearsn sp clear sn vss sg13_lv_nmos w=1u l=0.45u ng=1 $ 1 um clears 30 fF well inside the delay
-xm_clearsp sp clearb sn vdd sg13_lv_pmos w=1u l=0.3u ng=1
+xm_bresetpn sbp p1 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
+xm_bresetpp sbp p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
+xm_bresetnn sbn p1 vcm vss sg13_lv_nmos w=1u l=0.45u ng=1
+xm_bresetnp sbn p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1
 
 .ends summer
