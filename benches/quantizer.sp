@@ -1,7 +1,11 @@
-Quantizer: summer, ladder and four comparators
+Quantizer: summer, ladder, two comparator banks and the decision latches
+.include ../cells/quantizer.spice
 
-* Supply the block
+* Supply the block, and the bias block on its own supply, so that vdd reads the quantizer alone
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+ibias vddb ibias 10u
+xbias ibias vbp vbn vcmlo vddb 0 bias
 vrefp vrefp_s 0 {vrefp}
 rrefp vrefp_s vrefp 50
 vrefn vrefn_s 0 {vrefn}
@@ -9,9 +13,13 @@ rrefn vrefn_s vrefn 50
 vcm vcm_s 0 {vcm}
 rcm vcm_s vcm 100
 
-* Drive the phases
+* Drive the clock and the phases
 * p1 and p2 are high for 47.5 ns with 2.5 ns gaps, and latch is high for 2 ns
-* in each gap. The first half period (p2) only clears set A and is not judged.
+* in each gap. clk leads both phases by 0.2 ns, as through clockgen, so it is
+* low in the gap after p1 and high in the gap after p2. The first half period
+* (p2) only zeroes bank A and is not judged.
+vclk clk_s 0 pulse(0 {vdd} 47.2n 150p 150p 49.85n 100n)
+rclk clk_s clk 100
 vp1 p1_s 0 pulse(0 {vdd} 50n 150p 150p 47.35n 100n)
 rp1 p1_s p1 100
 vp1b p1b_s 0 pulse({vdd} 0 50n 150p 150p 47.35n 100n)
@@ -112,37 +120,20 @@ bsearch search 0 v=v(select) * (v(enable0a) * (-0.6 + v(acc0a)) + v(enable1a) * 
 + + v(enable2b) * (0.2 + v(acc2b)) + v(enable3b) * (0.6 + v(acc3b)))
 
 * Quantizer
-xsummer xp xn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd 0 summer
-xladder vrefp vrefn rh2 rh1 rl1 rl2 0 ladder
-xcomp0 sp sn rl2 rh2 latch t0 tb0 vdd 0 comparator
-xcomp1 sp sn rl1 rh1 latch t1 tb1 vdd 0 comparator
-xcomp2 sp sn rh1 rl1 latch t2 tb2 vdd 0 comparator
-xcomp3 sp sn rh2 rl2 latch t3 tb3 vdd 0 comparator
+xq xp xn x1p x1n x2p x2n w3p w3n vcm vrefp vrefn vbn clk latch p1 p1b p2 p2b t0 t1 t2 t3 vdd 0 quantizer
 
-* Load every comparator output with the logic that follows
+* Load every code line with the logic that follows
 ct0 t0 0 30f
-ctb0 tb0 0 30f
 ct1 t1 0 30f
-ctb1 tb1 0 30f
 ct2 t2 0 30f
-ctb2 tb2 0 30f
 ct3 t3 0 30f
-ctb3 tb3 0 30f
-
-* Probe the delay with a fifth comparator, +5 mV and -5 mV on alternate samples
-vprobep probep_s incm pwl(0 -2.5m 51n -2.5m 51.15n 2.5m 101n 2.5m 101.15n -2.5m 151n -2.5m 151.15n 2.5m 201n 2.5m 201.15n -2.5m)
-vproben proben_s incm pwl(0 2.5m 51n 2.5m 51.15n -2.5m 101n -2.5m 101.15n 2.5m 151n 2.5m 151.15n -2.5m 201n -2.5m 201.15n 2.5m)
-rprobep probep_s probep 1k
-rproben proben_s proben 1k
-rprober incm prober 1k
-xprobe probep proben prober prober latch pout poutb vdd 0 comparator
-cpout pout 0 30f
-cpoutb poutb 0 30f
 
 .option method=gear reltol=1e-4
 
 .control
-save v(vdd) i(vdd) v(latch) v(sp) v(sn) v(t0) v(t1) v(t2) v(t3) v(pout) v(rh2) v(rh1) v(rl1) v(rl2) i(vrefp)
+save v(vdd) i(vdd) v(latch) v(t0) v(t1) v(t2) v(t3) v(xq.rh2) v(xq.rh1) v(xq.rl1) v(xq.rl2) i(vrefp) v(vcm)
++ v(xq.sap) v(xq.san) v(xq.sbp) v(xq.sbn) v(xq.xcmpa3.pa) v(xq.xcmpa3.pb) v(xq.xcmpa3.ptail)
++ v(xq.xcmpa3.gp) v(xq.xcmpa3.gn)
 + v(search) v(acc0a) v(acc0b) v(acc1a) v(acc1b) v(acc2a) v(acc2b) v(acc3a) v(acc3b)
 * Start from zero. With mismatch the latches can have no operating point that
 * ngspice finds, even by its transient fallback, and the first half period
@@ -152,54 +143,83 @@ tran 20p 4200n 0 50p uic
 * Set the logic threshold
 let half = v(vdd)[0] / 2
 
-* Measure the probe delay on two rising and two falling decisions
-* A mismatch sample can give the probe more than 5 mV of offset, so that it
-* never toggles. Its measures then keep -1 and no delay is printed.
-let dr1 = -1
-let df1 = -1
-let dr2 = -1
-let df2 = -1
-meas tran dr1 trig v(latch) val=$&half rise=2 targ v(pout) val=$&half rise=1 td=95n
-meas tran df1 trig v(latch) val=$&half rise=3 targ v(pout) val=$&half fall=1 td=145n
-meas tran dr2 trig v(latch) val=$&half rise=4 targ v(pout) val=$&half rise=1 td=195n
-meas tran df2 trig v(latch) val=$&half rise=5 targ v(pout) val=$&half fall=1 td=245n
-compose delays values $&dr1 $&df1 $&dr2 $&df2
-let toggled = vecmin(delays) gt 0
-let delay_ns = vecmax(delays) * 1e9
+* Measure the decision delay, latch rising to the code, in every search
+* Each round searches one comparator in both banks with inputs that end
+* within 2 mV of its threshold, so these are the slowest decisions. A
+* decision that repeats the last one leaves the code line still and is
+* skipped.
+let delay_ns = 0
+let toggles = 0
+foreach c 0 1 2 3
+  let j = 0
+  while j < 16
+    let tlatch = 997.875e-9 + 800e-9 * $c + 50e-9 * j
+    let crossing = 0
+    meas tran crossing when v(t{$c})=$&half cross=1 td=$&tlatch
+    if crossing > tlatch
+      if crossing < tlatch + 5e-9
+        let delay_ns = max(delay_ns, (crossing - tlatch) * 1e9)
+        let toggles = toggles + 1
+      end
+    end
+    let j = j + 1
+  end
+end
 
-* Read the held sum just before each latch edge
-let sumdiff = v(sp) - v(sn)
-meas tran held0 find sumdiff at=47.75n
-meas tran held1 find sumdiff at=97.75n
-meas tran held2 find sumdiff at=147.75n
-meas tran held3 find sumdiff at=197.75n
-meas tran held4 find sumdiff at=247.75n
-meas tran held5 find sumdiff at=297.75n
-meas tran held6 find sumdiff at=347.75n
-meas tran held7 find sumdiff at=397.75n
-meas tran held8 find sumdiff at=447.75n
+* Read the held sum of the set that holds, just before each latch edge
+* Even samples are set B's, odd ones set A's.
+let suma = v(xq.sap) - v(xq.san)
+let sumb = v(xq.sbp) - v(xq.sbn)
+meas tran held0 find sumb at=47.75n
+meas tran held1 find suma at=97.75n
+meas tran held2 find sumb at=147.75n
+meas tran held3 find suma at=197.75n
+meas tran held4 find sumb at=247.75n
+meas tran held5 find suma at=297.75n
+meas tran held6 find sumb at=347.75n
+meas tran held7 find suma at=397.75n
+meas tran held8 find sumb at=447.75n
 
 * Solve for gain and memory
 * The held sum is v[k] = g V[k] + m v[k-1]. Samples 2 and 4 have V = 0 and
 * give m, samples 1 and 3 (set A) and 6 and 8 (set B) have V = +-0.5 and give g.
+* Samples 5 and 7 of set A have V = 0 too, so memory_set is what a set keeps
+* of its own last sample.
 let memory = (held2 - held4) / (held1 - held3)
+let memory_set = (held5 - held7) / (held3 - held5)
 let gain_a = ((held1 - held3) - memory * (held0 - held2)) / 1.0
 let gain_b = ((held6 - held8) - memory * (held5 - held7)) / 1.0
 let gain = (gain_a + gain_b) / 2
 
 * Read the ladder taps and current
-meas tran vh2 find v(rh2) at=90n
-meas tran vh1 find v(rh1) at=90n
-meas tran vl1 find v(rl1) at=90n
-meas tran vl2 find v(rl2) at=90n
+meas tran vh2 find v(xq.rh2) at=90n
+meas tran vh1 find v(xq.rh1) at=90n
+meas tran vl1 find v(xq.rl1) at=90n
+meas tran vl2 find v(xq.rl2) at=90n
 meas tran iref find i(vrefp) at=90n
 let ladder_gain = (vh1 - vl1) / 0.2
 let ladder_gain_outer = (vh2 - vl2) / 0.6
 let gain_error_pct = 100 * (gain / ladder_gain - 1)
 let ladder_ua = -iref * 1e6
 
+* Read the common mode of each set against the middle of the taps
+* Samples 1 (set A) and 6 (set B) hold V = +0.5 V; the summing nodes
+* are the inputs of the comparators' capacitors.
+let summode_a = (v(xq.sap) + v(xq.san)) / 2
+let summode_b = (v(xq.sbp) + v(xq.sbn)) / 2
+meas tran cm_a find summode_a at=97.75n
+meas tran cm_b find summode_b at=347.75n
+let tap_middle = (vh1 + vl1) / 2
+let input_cm_a_mv = (cm_a - tap_middle) * 1e3
+let input_cm_b_mv = (cm_b - tap_middle) * 1e3
+
+* Read the preamplifier of comparator 3 in bank A while it zeroes
+* The gate sits on the output then, so the output common mode is the input's too.
+let outmode = (v(xq.xcmpa3.pa) + v(xq.xcmpa3.pb)) / 2
+meas tran preamp_out find outmode at=145n
+meas tran preamp_tail find v(xq.xcmpa3.ptail) at=145n
+
 * Average the supply power over the judged samples
-* This counts the probe too, one comparator in five.
 meas tran isupply avg i(vdd) from=50n to=950n
 let supply_uw = -isupply * v(vdd)[0] * 1e6
 
@@ -208,13 +228,19 @@ echo "gain = $&gain"
 echo "gain_a = $&gain_a"
 echo "gain_b = $&gain_b"
 echo "memory = $&memory"
+echo "memory_set = $&memory_set"
 echo "ladder_gain = $&ladder_gain"
 echo "ladder_gain_outer = $&ladder_gain_outer"
 echo "gain_error_pct = $&gain_error_pct"
-if toggled
+echo "input_cm_a_mv = $&input_cm_a_mv"
+echo "input_cm_b_mv = $&input_cm_b_mv"
+echo "preamp_out_v = $&preamp_out"
+echo "preamp_tail_v = $&preamp_tail"
+if toggles > 0
   echo "delay_ns = $&delay_ns"
+  echo "delay_decisions = $&toggles"
 else
-  echo "probe comparator did not toggle on 5 mV, no delay"
+  echo "no code line toggled after a search decision, no delay"
 end
 echo "ladder_ua = $&ladder_ua"
 echo "supply_uw = $&supply_uw"
