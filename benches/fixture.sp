@@ -2,6 +2,7 @@
 .include ../cells/integrator1.spice
 .include ../cells/integrator2.spice
 .include ../cells/nyquist_section.spice
+.include ../cells/quantizer.spice
 .include ../cells/dsmod_core.spice
 
 .param tclock=100n tedge=200p trelease=450n tramp=50n

@@ -1,6 +1,7 @@
 * fs/2 section wiring, one-sample pulses of x2 through the section and the summer
 .include ../cells/integrator2.spice
 .include ../cells/nyquist_section.spice
+.include ../cells/quantizer.spice
 
 .param tedge=200p pulse=0.1 tramp=50n
 
@@ -26,20 +27,18 @@ vx2n x2n_source 0 pwl(0 0 {tramp} {vcm} 575n {vcm} 575.2n {vcm-pulse} 625n {vcm-
 rx2p x2p_source x2p 100
 rx2n x2n_source x2n 100
 
-* Section under test and the summer, whose other inputs rest at vcm
+* Section under test and the quantizer, whose other inputs rest at vcm
 xnyq x2p x2n w3p w3n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db rst rstb vdd 0 nyquist_section
-xsum vcm vcm vcm vcm vcm vcm w3p w3n vcm sp sn p1 p1b p2 p2b vdd 0 summer
-
-* Comparator loads on the summer output
-xladder vcm vcm rh2 rh1 rl1 rl2 0 ladder
-xcmp0 sp sn rl2 rh2 latch t0 tb0 vdd 0 comparator
-xcmp1 sp sn rl1 rh1 latch t1 tb1 vdd 0 comparator
-xcmp2 sp sn rh1 rl1 latch t2 tb2 vdd 0 comparator
-xcmp3 sp sn rh2 rl2 latch t3 tb3 vdd 0 comparator
+xq vcm vcm vcm vcm vcm vcm w3p w3n vcm vcm vcm vbn clk latch p1 p1b p2 p2b t0 t1 t2 t3 vdd 0 quantizer
 ct0 t0 0 20f
 ct1 t1 0 20f
 ct2 t2 0 20f
 ct3 t3 0 20f
+
+* Read the set that tracks, set A while p1 is high and set B while p2 is high
+* The probes load nothing; they stand for the comparator inputs sp and sn.
+bsp sp 0 v = v(p1) > v(p2) ? v(xq.sap) : v(xq.sbp)
+bsn sn 0 v = v(p1) > v(p2) ? v(xq.san) : v(xq.sbn)
 
 .save v(sp) v(sn) v(w3p) v(w3n)
 .tran 0.05n 1160n 0 5n uic

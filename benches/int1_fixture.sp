@@ -36,10 +36,13 @@ xint1 inp inn x1p x1n vrefp vrefn vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p
 
 * Load: second integrator, summer and wiring
 xint2 x1p x1n x1p x1n x2p x2n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db rst rstb vdd 0 integrator2
-xsum vcm vcm x1p x1n vcm vcm vcm vcm vcm sp sn p1 p1b p2 p2b vdd 0 summer
+xsum vcm vcm x1p x1n vcm vcm vcm vcm vcm sap san sbp sbn p1 p1b p2 p2b vdd 0 summer
 cwp x1p 0 30f
 cwn x1n 0 30f
-csp sp 0 10f
-csn sn 0 10f
+* Each summing node carries four comparator input pairs (20 fF in series with about 20 fF at the gate) and wiring
+csap sap 0 45f
+csan san 0 45f
+csbp sbp 0 45f
+csbn sbn 0 45f
 cx2p x2p 0 50f
 cx2n x2n 0 50f

@@ -14,12 +14,7 @@ xint2 x1p x1n x1p x1n x2p x2n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db 
 xnyq x2p x2n w3p w3n vcmlo vbp vbn vcm p1 p1b p2 p2b p1d p1db p2d p2db rst rstb vdd vss nyquist_section
 
 * Quantizer
-xsum inp inn x1p x1n x2p x2n w3p w3n vcm sp sn p1 p1b p2 p2b vdd vss summer
-xladder vrefp vrefn rh2 rh1 rl1 rl2 vss ladder
-xcmp0 sp sn rl2 rh2 latch t0 tb0 vdd vss comparator
-xcmp1 sp sn rl1 rh1 latch t1 tb1 vdd vss comparator
-xcmp2 sp sn rh1 rl1 latch t2 tb2 vdd vss comparator
-xcmp3 sp sn rh2 rl2 latch t3 tb3 vdd vss comparator
+xquant inp inn x1p x1n x2p x2n w3p w3n vcm vrefp vrefn vbn clk latch p1 p1b p2 p2b t0 t1 t2 t3 vdd vss quantizer
 
 * DAC switch drive
 xdac t0 t1 t2 t3 p1d p2d ahi0 ahi1 ahi2 ahi3 ahib0 ahib1 ahib2 ahib3 alo0 alo1 alo2 alo3 alob0 alob1 alob2 alob3
@@ -46,7 +41,8 @@ xwp1d p1d vss cparasitic c=100f
 xwp1db p1db vss cparasitic c=100f
 xwp2d p2d vss cparasitic c=100f
 xwp2db p2db vss cparasitic c=100f
-xwlatch latch vss cparasitic c=100f $ the four comparators sit along the ladder
+xwlatch latch vss cparasitic c=100f $ one line to the quantizer, kept at the phase lines' estimate
+xwclk clk vss cparasitic c=50f $ the clock pin's branch to the quantizer
 xwrst rst vss cparasitic c=50f $ reset switches of the three integrators, no edge of the loop depends on it
 xwrstb rstb vss cparasitic c=50f
 
