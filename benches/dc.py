@@ -1,6 +1,7 @@
 """DC bench: the modulator at one DC input, mean code over 200 clock cycles."""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -16,6 +17,12 @@ from model import blocks, circuit  # noqa: E402
 FIRST_RISE, HALF_PERIOD, START_UP_SAMPLES, SAMPLES = 50e-9, 50e-9, 32, 400
 # Reset is released at 450 ns, eight samples after the first clock edge, where the model starts
 RELEASE_SAMPLES = 8
+
+# A record that stops is run again from zero with the next maximum step, which changes the whole step sequence.
+# Newton's stops move with the step sequence, and a snapshot restart is not possible here (design notes).
+STEPS = ("2.5n", "2.4n", "2.3n")
+TRAN = re.compile(r"(\s*\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.I)
+STOPPED = re.compile(r"\s*progress: the simulation stopped at (\S+) s")
 
 
 def input_fs():
@@ -49,6 +56,39 @@ def agree_pct(model_fs, transistor_fs):
     return 100.0 * abs(model_fs - transistor_fs)
 
 
+def with_step(deck, step):
+    """The deck with the given maximum step on its one .tran line."""
+    found = [index for index, line in enumerate(deck) if TRAN.match(line)]
+    if len(found) != 1:
+        raise blocks.BlockError(f"the dc deck holds {len(found)} .tran lines with uic, not one")
+    changed = list(deck)
+    changed[found[0]] = TRAN.sub(lambda match: match[1] + step + match[3], deck[found[0]])
+    return changed
+
+
+def stopped_at(text):
+    """The instant in s at which a run stopped short of its end, or None for a run that reached it."""
+    found = [float(match[1]) for match in map(STOPPED.match, text.splitlines()) if match]
+    return found[-1] if found else None
+
+
+def run_record(folder, deck, steps=STEPS):
+    """Run the record, again from zero with the next maximum step after every stop; return its log and restarts."""
+    print(f"dc: restart rule: a record that stops is run again from zero with the next maximum step of "
+          f"{', '.join(steps)}", file=sys.stderr, flush=True)
+    for restarts, step in enumerate(steps):
+        name = "dc" if restarts == 0 else f"dc_{step}"
+        try:
+            return blocks.simulate(folder, name, with_step(deck, step), nice=10), restarts
+        except blocks.BlockError:
+            text = (Path(folder) / f"{name}.log").read_text()
+            instant = stopped_at(text)
+            if instant is None:
+                raise
+        print(f"dc: the record with a {step} maximum step stopped at {instant:.5g} s", file=sys.stderr, flush=True)
+    raise blocks.BlockError(f"the record stopped with every maximum step of {', '.join(steps)}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -67,7 +107,8 @@ def main():
     started = time.monotonic()
     # Run at a lower priority, so that the sine record, the longest run of a sign-off, keeps a whole core while
     # the eight dc records share the rest
-    cpu = blocks.cpu_seconds(blocks.simulate(folder, "dc", deck, nice=10))
+    text, restarts = run_record(folder, deck)
+    cpu = blocks.cpu_seconds(text)
 
     # Mean code over the record after start-up
     columns = wave.read(folder / "dc.txt", ["time", *codes.BITS])
@@ -77,6 +118,7 @@ def main():
     wave.report("signed_error_pct", codes.mean_error_pct(found, value))
     wave.report("agree_pct", agree_pct(model_fs, codes.to_full_scale(found).mean()))
     wave.report("model_error_pct", 100.0 * (model_fs - value))
+    wave.report("restarts", restarts)
     wave.report("cpu_s", cpu)
     wave.report("wall_s", time.monotonic() - started)
 

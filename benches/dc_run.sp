@@ -8,7 +8,7 @@ vinn inn_source 0 {vcm - 0.4*input_fs}
 rinp inp_source inp 100
 rinn inn_source inn 100
 
-.save v(t0) v(t1) v(t2) v(t3)
+.save v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
 .tran 0.1n 21.7u 0 2.5n uic
 
 .control
@@ -53,6 +53,6 @@ while tenth < 10
 end
 echo progress: record done
 rusage time
-wrdata dc.txt v(t0) v(t1) v(t2) v(t3)
+wrdata dc.txt v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
 quit
 .endc
