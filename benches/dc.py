@@ -73,18 +73,24 @@ def stopped_at(text):
 
 
 def run_record(folder, deck, steps=STEPS):
-    """Run the record, again from zero with the next maximum step after every stop; return its log and restarts."""
+    """Run the record, again from zero with the next maximum step after every stop.
+
+    Returns the last run's log, the number of restarts and the CPU seconds of every run.
+    """
     print(f"dc: restart rule: a record that stops is run again from zero with the next maximum step of "
           f"{', '.join(steps)}", file=sys.stderr, flush=True)
+    cpu = 0.0
     for restarts, step in enumerate(steps):
         name = "dc" if restarts == 0 else f"dc_{step}"
         try:
-            return blocks.simulate(folder, name, with_step(deck, step), nice=10), restarts
+            text = blocks.simulate(folder, name, with_step(deck, step), nice=10)
+            return text, restarts, cpu + blocks.cpu_seconds(text)
         except blocks.BlockError:
             text = (Path(folder) / f"{name}.log").read_text()
             instant = stopped_at(text)
             if instant is None:
                 raise
+            cpu += blocks.cpu_seconds(text)
         print(f"dc: the record with a {step} maximum step stopped at {instant:.5g} s", file=sys.stderr, flush=True)
     raise blocks.BlockError(f"the record stopped with every maximum step of {', '.join(steps)}")
 
@@ -107,8 +113,7 @@ def main():
     started = time.monotonic()
     # Run at a lower priority, so that the sine record, the longest run of a sign-off, keeps a whole core while
     # the eight dc records share the rest
-    text, restarts = run_record(folder, deck)
-    cpu = blocks.cpu_seconds(text)
+    _, restarts, cpu = run_record(folder, deck)
 
     # Mean code over the record after start-up
     columns = wave.read(folder / "dc.txt", ["time", *codes.BITS])

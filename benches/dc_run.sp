@@ -20,6 +20,7 @@ run
 let last = time[length(time)-1]
 if last < 0.9999u
   echo progress: the simulation stopped at $&last s in the start-up and no data is written
+  rusage time
   quit
 end
 echo progress: start-up simulated
@@ -47,6 +48,7 @@ while tenth < 10
   let last = time[length(time)-1]
   if last < mark*0.9999
     echo progress: the simulation stopped at $&last s before the end of this tenth and no data is written
+    rusage time
     quit
   end
   echo progress: $&tenth of 10 tenths of the record simulated

@@ -55,7 +55,7 @@ class Simulator:
         step = next(line for line in deck if line.startswith(".tran")).split()[4]
         self.steps.append(step)
         if step in self.stops:
-            text = f"progress: the simulation stopped at {self.stops[step]} s\n"
+            text = f"progress: the simulation stopped at {self.stops[step]} s\nTotal analysis time (seconds) = 10\n"
             (self.folder / f"{name}.log").write_text(text)
             raise blocks.BlockError("stopped")
         if step == "garbled":
@@ -67,9 +67,9 @@ class Simulator:
 def test_a_stopped_record_runs_again_with_the_next_step_and_is_counted(tmp_path, monkeypatch):
     simulator = Simulator(tmp_path, {"2.5n": "2.065e-05"})
     monkeypatch.setattr(dc.blocks, "simulate", simulator)
-    text, restarts = dc.run_record(tmp_path, DECK)
+    text, restarts, cpu = dc.run_record(tmp_path, DECK)
     assert simulator.steps == ["2.5n", "2.4n"] and restarts == 1
-    assert blocks.cpu_seconds(text) == 12
+    assert "record done" in text and cpu == 22
 
 
 def test_a_record_that_runs_through_is_not_restarted(tmp_path, monkeypatch):
