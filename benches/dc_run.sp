@@ -8,7 +8,7 @@ vinn inn_source 0 {vcm - 0.4*input_fs}
 rinp inp_source inp 100
 rinn inn_source inn 100
 
-.save v(t0) v(t1) v(t2) v(t3)
+.save v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
 .tran 0.1n 21.7u 0 2.5n uic
 
 .control
@@ -20,6 +20,7 @@ run
 let last = time[length(time)-1]
 if last < 0.9999u
   echo progress: the simulation stopped at $&last s in the start-up and no data is written
+  rusage time
   quit
 end
 echo progress: start-up simulated
@@ -47,12 +48,13 @@ while tenth < 10
   let last = time[length(time)-1]
   if last < mark*0.9999
     echo progress: the simulation stopped at $&last s before the end of this tenth and no data is written
+    rusage time
     quit
   end
   echo progress: $&tenth of 10 tenths of the record simulated
 end
 echo progress: record done
 rusage time
-wrdata dc.txt v(t0) v(t1) v(t2) v(t3)
+wrdata dc.txt v(t0) v(t1) v(t2) v(t3) v(xdut.x1p) v(xdut.x1n)
 quit
 .endc
