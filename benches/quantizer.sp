@@ -139,6 +139,7 @@ save v(vdd) i(vdd) v(latch) v(t0) v(t1) v(t2) v(t3) v(xq.rh2) v(xq.rh1) v(xq.rl1
 * ngspice finds, even by its transient fallback, and the first half period
 * (p2) is not judged anyway.
 tran 20p 4200n 0 50p uic
+rusage time
 
 * Set the logic threshold
 let half = v(vdd)[0] / 2

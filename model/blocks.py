@@ -49,8 +49,17 @@ def corner_deck(body, header, netlist, extra=()):
     return [body[0], f".include {header}", f".include {netlist}", *body[1:], *extra, ".end"]
 
 
-def simulate(folder, name, deck, nice=0):
-    """Run one deck in its own folder and return its log; progress lines are echoed."""
+def failures(text, may_fail=()):
+    """Error lines of an ngspice log, less the failed measurements that the deck allows by name."""
+    allowed = re.compile(rf"\s*Error:\s*measure\s+({'|'.join(map(re.escape, may_fail))})\s", re.I)
+    return [line.strip() for line in text if FAILED.match(line) and not (may_fail and allowed.match(line))]
+
+
+def simulate(folder, name, deck, nice=0, may_fail=()):
+    """Run one deck in its own folder and return its log; progress lines are echoed.
+
+    may_fail names measurements that may fail, as a search's delay probe does when no code line toggles.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
@@ -65,7 +74,7 @@ def simulate(folder, name, deck, nice=0):
             if PROGRESS.match(line):
                 print(f"{name}: {line.strip()}", file=sys.stderr, flush=True)
     (folder / f"{name}.log").write_text("".join(text))
-    errors = [line.strip() for line in text if FAILED.match(line)]
+    errors = failures(text, may_fail)
     if process.returncode and not errors:
         errors = [f"exit code {process.returncode}"]
     if errors:
@@ -351,7 +360,8 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
 
     # Search each comparator's threshold through the quantizer, then draw the random parts
     run_folder = folder / "quantizer"
-    text = simulate(run_folder, "quantizer", corner_deck(inline(BENCHES / "quantizer.sp"), header, netlist), nice)
+    text = simulate(run_folder, "quantizer", corner_deck(inline(BENCHES / "quantizer.sp"), header, netlist), nice,
+                    may_fail=("crossing",))
     cpu += cpu_seconds(text)
     gain = held_gain(text)
     thresholds = circuit.quantizer_thresholds(loop.THRESHOLDS + threshold_table(text))

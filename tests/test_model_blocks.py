@@ -194,3 +194,11 @@ def test_process_of_a_corner_is_the_kits():
     assert blocks.process_of("tt") == "tt"
     with pytest.raises(blocks.BlockError):
         blocks.process_of("nokit_cold")
+
+
+def test_failures_let_only_the_named_measurement_fail():
+    log = ["Error: measure  crossing  when(WHEN) : out of interval\n", "note: fine\n"]
+    assert blocks.failures(log, ("crossing",)) == []
+    assert blocks.failures(log) == ["Error: measure  crossing  when(WHEN) : out of interval"]
+    other = ["Error: measure  held1  find(AT) : out of interval\n", "Error: unknown subckt: comparator\n"]
+    assert len(blocks.failures(other, ("crossing",))) == 2
