@@ -154,3 +154,133 @@ First cut and the plan for the drawn integrator and the model
        extracted ota1 and integrator1; ``tests/test_model_circuit.py`` (an unstable sign pattern gives a figure),
        ``tests/test_model_blocks.py``, ``tests/test_dc_agree.py``, ``tests/test_flow.py``,
        ``tests/test_routed_spice.py`` and ``tests/test_outputs.py``.
+
+Second quantizer
+----------------
+
+The comparators' offsets under mismatch were ten to twenty times what the loop tolerates, while the model left the
+comparators ideal. A static preamplifier ahead of the latch was the first answer, and one reviewer who had no part in
+it found the five faults 20 to 24 below, with two more on the model and the long records. The quantizer was then
+chosen between offset-stored comparators and an active summer by measurement (design notes, Second quantizer).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 20. At ss_cold a reference pair holding the outer tap difference is fully steered, so a 1.5% tail
+       difference moves the outer threshold by 83 mV referred to V.
+     - serious
+     - No static preamplifier. The chosen comparator subtracts the threshold on capacitors: each threshold line
+       reaches the gates through one 10 fF unit against two from the summing node, and the line steps between
+       taps.
+     - ``quantizer`` bench at ss_cold without mismatch, worst threshold 6.0 mV (run outside CI on commit 876e0be),
+       and at every corner in CI; row ``quantizer_thresholds`` over 8 mismatch samples.
+   * - 21. A preamplifier with shared loads has no room for its gain at 1.08 V, and its output common mode falls
+       under the latch's input threshold.
+     - serious
+     - One pair with 120 kOhm loads and a tail on vbn from the bias block. At ss_cold the output common mode is
+       0.81 V, the tail keeps 0.21 V and the pair 0.37 V of drain margin, and the gain is 5.4.
+     - ``comparator`` bench (operating point and gain) at tt, ss_cold and ff_cold, run outside CI on commit
+       1379762, because no row reads it. Figures in the datasheet's Quantizer section.
+   * - 22. The offset budget was not written per contribution.
+     - serious
+     - The budget per contribution is in the design notes, from the kit's mismatch data, and the model takes every
+       comparator's threshold of each draw from the comparator offset deck.
+     - ``quantizer`` bench, 8 mismatch samples at tt (σ over the 32 thresholds, design notes); ``model`` at every
+       corner prints ``threshold_sigma_mv``, and its ``sndr`` row includes the thresholds.
+   * - 23. A triode or resistor tail makes the threshold follow the common mode of sp and sn against the taps, and
+       sp and sn were only shorted together.
+     - serious
+     - Tails mirrored from vbn. The preamplifier is capacitively coupled and zeroed, so its input common mode is
+       its own. Each summer set is reset to vcm while the other tracks.
+     - ``quantizer`` bench prints ``input_cm_a_mv`` and ``input_cm_b_mv`` (summing nodes against the taps' middle)
+       at every corner in CI. Finding 5 of the review below asks for a better figure.
+   * - 24. Preamplifier gates on sp and sn with the drawn summer's wiring take the held gain to 0.13 to 0.18.
+     - serious
+     - The gates see the summing nodes through 20 fF in series with the gate, and the ladder is cut to the
+       measured trip points (g = 0.2024). The summer is designed again once it is drawn with the comparators.
+     - ``quantizer`` bench prints the held gain (``gain``) and the carry-over (``memory``, ``memory_set``) at every
+       corner in CI. The drawn quantizer is not built yet (signoff/pending).
+   * - 25. signoff passes mismatch models only to rows with samples, so the model bench would draw no comparator
+       offsets.
+     - minor
+     - The model's comparator offset deck writes its own header with the kit's mismatch section of the corner's
+       process and the draw's number as its seed.
+     - ``tests/test_model_blocks.py`` (the header takes the mismatch section and the seed, and refuses a wrong
+       one); ``tests/test_model_thresholds.py``; ``model`` prints ``threshold_sigma_mv`` at every corner.
+   * - 26. A segment restart of a long record must restore every node and start on a clock period.
+     - minor
+     - No segment restart. ``snload`` followed by ``resume`` crashes ngspice 45 whenever ``rshunt`` is set, so a
+       stopped record runs again from zero with the next maximum step (2.4 ns, then 2.3 ns). Every node then starts
+       as in an unbroken record.
+     - ``tests/test_dc_restart.py``; ``tools/dc_check.py`` compares the 2.5 ns and 2.4 ns records at tt and
+       ss_cold, -0.45 FS (design notes, Long records).
+
+Review of the chosen quantizer
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+One reviewer who had no part in the quantizer read it against the specification and the architecture's Quantizer
+section, with the circuit and its benches, before it went into the modulator. Two of its findings rest partly on
+its own short runs (the comparator bench at ss_cold, and four comparators with the decision cell at ss_cold with
+overdrives of 1 mV down to 1 µV referred to V). The rest come from reading. A test that is not built yet is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1. At ss_cold latcha falls about 0.15 ns after p2 starts to rise, and decisions within 100 µV of a
+       threshold (referred to V) reach the code line only after that, 2.0 to 2.7 ns after latch. The DAC takes the
+       code at p2.
+     - serious
+     - Not mended yet. A decision lost to the precharge leaves the last code, which is a valid thermometer code on
+       either side of a threshold that V sits on, but a code line at mid-rail when p2 rises reaches dac_driver.
+     - Reviewer's run at ss_cold (overdrives of 1 mV to 1 µV, every decision right in the end). The quantizer bench
+       at ss_cold with X placed 1 mV to 10 µV from a searched threshold and the clock from clockgen is not built
+       (signoff/pending).
+   * - 2. The threshold gain depends on how much of the input switches' step the preamplifier passes before the
+       latch, so on latch timing, and the ladder cut was checked at two corners.
+     - serious
+     - The ladder cut holds at the corners run so far (worst 6.0 mV ss_cold, 2.0 mV ff_cold, without mismatch).
+     - ``quantizer`` bench at every corner in CI reads the systematic thresholds. The latch delayed by 0.3 and
+       0.6 ns is not run (signoff/pending).
+   * - 3. Referred to V the latch offset is multiplied by about 1.8, not divided: the gain from V to the latch
+       input is 0.211 x 0.49 x 5.4 = 0.56.
+     - serious
+     - Recorded in the budget per contribution (design notes). The measured spread is the figure that counts.
+     - ``quantizer`` bench, 8 mismatch samples at tt; ``model`` prints ``threshold_sigma_mv`` at every corner. The
+       runs with mismatch switched off device by device are not built (signoff/pending).
+   * - 4. The 10% CPU budget looked out of reach from the device count.
+     - serious
+     - Measured instead.
+     - ``outputs`` bench at tt: 573.8 s of analysis with this quantizer against 590.7 s with the previous one
+       (design notes, Second quantizer).
+   * - 5. ``input_cm_a_mv`` compares the summing nodes with the taps' middle, which does not matter to a
+       capacitively coupled comparator. The common mode of x1, x2 and w3 is never moved.
+     - minor
+     - The figure stays, since the plan asks for it. The common-mode step at the gates is the better figure.
+     - Not built: the quantizer bench with the common mode of x1, x2 and w3 moved by ±100 mV (signoff/pending).
+   * - 6. The offset deck drives each comparator from its own source, steps the sum on p2 falling instead of p1
+       rising, and no bench sees noise (about 4 to 5 mV rms referred to V from zeroing kT/C, by estimate).
+     - minor
+     - The deck gives the random part only, as the difference of each draw from its own nominal run, and the
+       quantizer bench gives the systematic part with the real summer.
+     - Not built: one draw through a shared 240 fF node against the present deck, and a noise estimate
+       (signoff/pending).
+   * - 7. Charge injection of the single-PMOS zero switches and their opening order against the summer's reset.
+     - minor
+     - Estimated at 2 to 3 mV σ referred to V, inside the budget.
+     - Not built: the quantizer bench with p1b and p2b moved 100 ps either way (signoff/pending).
+   * - 8. Held gain, thresholds and power were given at tt, ss_cold and ff_cold only, and the power leaves out the
+       ladder and the bias share.
+     - minor
+     - The quantizer bench runs at every corner in CI. The ladder draws 17 µA from vrefp (about 14 µW).
+     - ``quantizer`` bench at every corner in CI, and the sine bench's power row.

@@ -23,9 +23,9 @@ inp,inn --+--> integrator1 --x1--> integrator2 --x2--> nyquist_section --w3--+
           |    (ota1, paths A/B,   (ota2)              (ota2, path B crossed) |
           |     4-unit DAC each)                                              |
           +---------------------> summer (sets A, B: X + x1 + x2 - x3) <------+
-                                        | sp, sn
-                     ladder --taps--> 4 x comparator --t[3:0]--> dac_driver --> DAC switches
-                                                          +--> output logic --> y_a, y_b
+                                        | sap, san (set A), sbp, sbn (set B)
+   ladder --taps--> thresholds --> 2 banks of 4 comparators --> decision --t[3:0]--> dac_driver --> DAC switches
+                                                                                +--> output logic --> y_a, y_b
 clk, rst_n --> clockgen (sg13g2 cells) --> p1, p2, p1d, p2d and complements, latch, rst
 ibias --> bias --> vbp, vbn, vcmlo
 ```
@@ -36,9 +36,12 @@ ibias --> bias --> vbp, vbn, vcmlo
 | integrator1 | `cells/integrator1.spice`, `layout/integrator1.py` | Paths A and B of 4 + 4 units of 0.1 pF a side, shared by input sampling and the DAC; CI1 = 0.4 pF; differential reset; drawn around ota1 |
 | integrator2 | `cells/integrator2.spice` | Cs2 = CI2 = 0.1 pF, bottom plates to vcm while integrating |
 | nyquist_section | `cells/nyquist_section.spice` | integrator2 with path B crossed, the fs/2 zero |
-| summer | `cells/summer.spice` | Two passive sets of 4 x 50 fF a side, gain 4/19, w3 straight in set A and crossed in set B |
-| comparator | `cells/comparator.spice` | Latched comparator with a signal pair and a reference pair, NAND SR latch |
-| ladder | `cells/ladder.spice` | rppd string from vrefp to vrefn with four taps cut to the summer gain |
+| quantizer | `cells/quantizer.spice` | Summer, ladder, threshold lines, one bank of four comparators on each summer set, decision latches |
+| summer | `cells/summer.spice` | Two passive sets of 4 x 50 fF a side, each with its own output pair, reset to vcm while the other set tracks; w3 straight in set A and crossed in set B |
+| comparator | `cells/comparator.spice` | Offset-stored comparator: a resistor-loaded preamplifier zeroed on its input capacitors, its tail on vbn, then a StrongARM latch |
+| thresholds | `cells/thresholds.spice` | Threshold lines that step between a pair of taps at each phase, so the comparators subtract the threshold on their capacitors |
+| decision | `cells/decision.spice` | Splits latch between the banks by clk and holds each code bit in a set-reset latch |
+| ladder | `cells/ladder.spice` | rppd string from vrefp to vrefn with four taps at 0.2 and 0.6 of g = 0.2024, cut to the comparators' trip points |
 | bias | `cells/bias.spice`, `layout/bias.py` | Mirrors of the 10 uA input, vcmlo at 0.23 vdd; drawn |
 | clockgen, dac_driver | `rtl/clockgen.sv`, `rtl/dac_driver.sv` | SystemVerilog on sg13g2_stdcell cells, every cell kept; synthesised by Yosys into `build/logic/` and routed by `make flow` into `build/flow/` |
 | output logic | `rtl/output_logic.sv` | Thermometer to binary, y_a and y_b registered on rising clk; routed by `make flow` |
@@ -185,13 +188,18 @@ margin of the SNDR rows comes from the model's 65536-sample records, never from 
 extracted first integrator, a unit capacitor (for kT/C), loop1 to loop3 (each OTA's DC gain) and each OTA's network
 closed under `.noise` (its output noise, an estimate, since ngspice has no periodic noise analysis), settle1 (slew
 rate and time constant of the first integrator) and the impulse bench (sign and gain of the fs/2 branch in each
-path and each summer set). `model/circuit.py` then runs the difference equations with those parameters, 0.5% path
-mismatch in every integrator and 0.2% unit mismatch in the 16 DAC units over 20 fixed seeds, and states clipped at
-0.3 V a side. Nothing is trimmed. The comparators are ideal in the model, which leaves out the largest error known
-today (see Results).
+path and each summer set). It then searches the eight comparator thresholds of its corner on the quantizer bench,
+which gives the systematic part and the summer's held gain, and runs the comparator offset deck
+(`benches/comparator_offsets.sp`) once on the corner's plain models and once for each of the 20 draws on the kit's
+mismatch section of the same process, with the draw's number as the seed. Each draw's thresholds are the systematic
+ones plus its difference from the plain run. `model/circuit.py` then runs the difference equations with those
+parameters, 0.5% path mismatch in every integrator, 0.2% unit mismatch in the 16 DAC units and the comparator
+thresholds of each of the 20 draws, and states clipped at 0.3 V a side. Nothing is trimmed. The bench prints the
+systematic thresholds (`threshold0_a_mv` to `threshold3_b_mv`) and the σ of the random parts
+(`threshold_sigma_mv`).
 
 The dc bench runs the same block simulations and the model at its corner and input, with no noise and no mismatch
-as in the transistor record, and prints agree_pct. The planted fault `fs2_uncrossed` (path B of the fs/2 section
+as in the transistor record, so its model takes the systematic thresholds alone, and prints agree_pct. The planted fault `fs2_uncrossed` (path B of the fs/2 section
 taken straight) reaches the model through the impulse bench and drops model.sndr_db to about 38 dB.
 
 ## Maximum stable input

@@ -18,8 +18,9 @@ not part of this IP, turns the codes into samples at the band's rate.
 | integrator1 | Two sampling paths of 4 + 4 cap_cmim units of 0.1 pF (0.4 pF a side a path), shared by the input and the 4-unit DAC; CI1 = 0.4 pF; two-stage Miller OTA (ota1) with a PMOS input pair at vcmlo and switched-capacitor CMFB. Drawn in common centroid and extracted |
 | integrator2 | 0.1 pF paths and CI2, ota2 at half ota1's current |
 | nyquist_section | integrator2 with path B crossed and read straight in summer set A and crossed in set B: the fs/2 zero |
-| summer | Two passive sets of 4 x 50 fF a side (set A samples at the end of p1, set B at the end of p2), gain 0.21 |
-| ladder, comparator | rppd ladder with taps cut to the summer gain; four latched comparators with a signal pair and a reference pair |
+| summer | Two passive sets of 4 x 50 fF a side (set A samples at the end of p1, set B at the end of p2), held gain 0.21, each set reset to vcm while the other tracks |
+| quantizer | One bank of four offset-stored comparators on each summer set: a resistor-loaded preamplifier with its tail on vbn, zeroed on its input capacitors while its set resets, then a StrongARM latch. The threshold lines step between ladder taps, so each threshold is subtracted on capacitors. Decision latches hold the code until the other bank decides |
+| ladder | rppd string with taps at 0.2 and 0.6 of g = 0.2024, cut to the comparators' trip points |
 | clockgen, dac_driver | sg13g2_stdcell gates: non-overlapping phases with bottom-plate copies, latch clock; DAC switch controls with a break-before-make interlock. Placed and routed with OpenROAD |
 | output logic | Thermometer to binary, y_a and y_b registered on rising clk, on its own supply pin vddo |
 | bias | Mirrors of the 10 uA input, vcmlo at 0.23 vdd |
@@ -161,9 +162,11 @@ dummies, the switches in the strip between the rows, and ota1 to the right (`mak
   1 kHz to 10 GHz and added as white noise to each sample. kT/C is computed from the simulated unit capacitor.
 - A long spectrum on transistors. The transistor record is 1024 samples at the typical corner; the margins of the
   SNDR rows come from the model's 65536-sample records.
-- Comparator offsets in the loop. The model uses the ideal thresholds, and the dc and sine records carry no
-  mismatch. The quantizer bench's mismatch samples put the comparator offsets far beyond the loop's tolerance (see
-  Open items).
+- Comparator offsets on transistors in the loop. The dc and sine records carry no mismatch. The model carries each
+  comparator's threshold from the quantizer bench and the comparator offset deck, drawn anew for each of its 20
+  draws.
+- Noise of the comparators. Zeroing kT/C on the comparators' input capacitors adds about 4 to 5 mV rms referred to V
+  by estimate, which no bench simulates.
 - Mismatch in the whole modulator. Mismatch is simulated in the first integrator's paths and in the quantizer.
 
 ## Open items

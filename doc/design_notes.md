@@ -75,6 +75,55 @@ Each design failure met on the way, with its cause and the fix. Figures come fro
 
 - **Static current of the preamplifiers.** The quantizer testbench draws 133.1 uW at tt against 7.1 uW at commit fc8e2e8, with five comparators (one of them the delay probe). Four comparators and the window generator in the modulator should add about 0.1 mW, which leaves the power row well inside 2.2 mW. This was not run in the whole modulator.
 
+### Second quantizer
+
+Both candidates of the architecture's table were built on the quantizer testbench (schematic): offset-stored
+comparators (A), and an active summer with its own OTA, ota2 at half its width and current, summing at a gain of 0.5
+onto one virtual ground per set, with the triode comparator at larger input and latch devices (B). A was chosen,
+because it meets the threshold budget and B does not, and A adds no CPU to the modulator's records. A's runs are on
+the tree of commit 876e0be and B's on commit 2520971 (branch `cand_b`, not merged), all with `signoff sim` outside
+CI, one thread a run, with up to ten runs on eight cores.
+
+| Quantizer testbench | A, offset-stored comparators | B, active summer |
+|---|---|---|
+| Threshold errors at tt, 32 over 8 samples: σ about zero | {A_RMS} mV | {B_RMS} mV |
+| The same: σ about each comparator's mean | {A_SIGMA} mV | {B_SIGMA} mV |
+| Worst threshold error over the 8 samples | {A_WORST} mV | {B_WORST} mV |
+| Worst threshold error without mismatch, ss_cold and ff_cold | 6.0 and 2.0 mV | 26.2 and 10.1 mV |
+| Held gain at ss_cold, tt (sample 1) and ff_cold | 0.2112, 0.2165, 0.2176 | 0.4953, 0.4868, 0.4790 |
+| Common mode at the comparator inputs against the taps' middle | +23.5 and +17.7 mV (ss_cold), +4.1 and -1.9 mV (tt sample 1), -14.6 and -18.7 mV (ff_cold), sets A and B | -85 to -87 mV (ss_cold), -74 to -79 mV (tt sample 1), -69 to -76 mV (ff_cold) |
+| Decision delay at ss_cold | 2.10 ns | 1.26 ns |
+| Quantizer supply at tt | 59.6 µW (sample 1) | 88.5 to 91.3 µW |
+| Code errors on the testbench's 18 samples | none in any run | 2 and 1 in samples 2 and 3 at tt |
+| outputs testbench at tt, analysis time | 573.8 s | 589.2 s |
+
+The previous quantizer's outputs testbench took 590.7 s at tt on a lightly loaded machine, so A adds no CPU within
+what the two runs can tell.
+
+- **B's comparators still set its thresholds.** The gain of 0.5 divides the comparator offsets referred to V by 2.4
+  against the passive summer, and the larger devices a little more, but the worst error of a sample still reaches
+  {B_WORST} mV at tt. Sets A and B of B share one bank of comparators, so their thresholds agree within 4 mV, and the
+  offsets are the comparators' own. B would need offset storage as well, on top of an OTA that costs 30 to 50 µW and
+  a summing phase that settles in 36 to 48 ns of the 47.5 ns phase at the cold corners. B is not merged.
+- **A's ladder is cut 3.8% under the held gain.** With taps at 4/19 the comparators tripped about 4% beyond each tap
+  step at ss_cold and tt, because the step that the input switches release as p1 falls reaches the latch through the
+  preamplifier's 6 ns output pole. A short trim unit at each end of the ladder takes the taps to g = 0.2024. The
+  worst threshold without mismatch fell from 22.2 to 6.0 mV at ss_cold and is 2.0 mV at ff_cold.
+- **A's budget per contribution.** Referred to V with the held gain of 0.21, the attenuation of 0.50 from the
+  summing nodes to the gates and the preamplifier's gain of 5.4 at ss_cold (comparator testbench), the latch's
+  offset is multiplied by about 1.8, not divided. From the kit's mismatch data it gives about 10 to 14 mV σ, the
+  preamplifier's remainder after offset storage about 11 mV, the 2:1 ratio of the 10 fF units about 3 mV on the outer
+  thresholds, the zero switches' charge 2 to 3 mV, and zeroing kT/C about 4 to 5 mV rms by estimate, which no bench
+  simulates. Together they are 16 to 20 mV against the budget of 30 mV σ, with at most 6 mV of systematic error.
+  These are estimates by reading; the measured spread is in the table above and in the model's
+  `threshold_sigma_mv`.
+- **The model's offset runs.** Each model run searches the eight thresholds of its corner on the quantizer
+  testbench (the systematic part), then runs a comparator offset deck without the summer, once on the plain models
+  and once for each of its 20 draws on the kit's mismatch section with the draw's number as the seed. A draw's
+  random part is the difference of its thresholds from the plain run's, so the deck's own systematic error drops
+  out. The deck searches all eight comparators at once in 870 ns. A 200 ps maximum step gave the same thresholds
+  within 0.1 mV as 50 ps at a third of the CPU (15 s against 44 s a run, tt, one draw and the plain run).
+
 ## Layout
 
 integrator1 is drawn by `layout/integrator1.py` around the ota1 cell of `layout/ota1.py`, and `make layout` writes both into `build/layout/`. The 16 sampling units and the 8 CI1 units form two rows of twelve, and a ring of 32 dummy units surrounds them. The upper row reads `ap bp cp cn bn an ap bp cp cn bn an` (a for path A, b for path B, c for CI1, then the side), and the lower row is its point reflection. Every group of four units therefore has its centroid at the centre of the array, so linear gradients cancel between the paths and between the sides, and the array is its own mirror image with p and n exchanged.
@@ -411,3 +460,22 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   record ran through in 4039 s of CPU with 63.43 dB and 0.846 mW, and the dc records took 2618 to 2725 s. The dc
   record at tt and -0.45 FS, which had stopped at 4.75 us, ran through with 0.125% FS, and the record at ss_hot and
   +0.3 FS stopped instead, at 20.65 us. The stop still moves with the step sequence, and dc_function stays open.
+- **A stopped dc record runs again with another maximum step.** The dc bench runs its record with the 2.5 ns
+  maximum step, and when ngspice stops short of the end it runs the whole record again from zero at 2.4 ns, and
+  after a second stop at 2.3 ns. A third stop fails the bench. The same rule holds at every corner and input, the
+  log prints it and every stop, and the bench reports the number of runs again as `restarts` and the CPU of every
+  run in `cpu_s`. A shorter maximum step moves every step that the maximum sets, about half of the simulated time,
+  so the stop, which follows the step sequence, does not come back at the same place. Restarting only the stopped
+  segment was tried first and is not possible with ngspice 45 here. `snsave` writes the state, but the first
+  `resume` after `snload` ends in a segmentation fault whenever the circuit has `rshunt`, which the configuration
+  sets for every simulation. A three-element RC deck shows it: it resumes after `snload` without `rshunt` and
+  crashes with `.option rshunt=1e12`, also when the option is set to 0 after the load. A restart from zero needs no
+  saved state, so every node, the stack nodes in the standard cells and the floating plates included, starts as in
+  an unbroken record. Its cost is the CPU of the stopped run, up to a whole record.
+- **The restart step checked against the first.** `tools/dc_check.py` ran the dc record at -0.45 FS whole with
+  the 2.5 ns and the 2.4 ns maximum step side by side, at tt and at ss_cold, on commit 3e6de45 (the schematic
+  triode quantizer, the extracted first integrator and the routed logic, outside CI). Neither record stopped. x1
+  differed by at most 0.0094 mV at tt and 0.020 mV at ss_cold over 401 sample instants, and all 400 codes were the
+  same at both corners. A record run again at 2.4 ns is therefore the same record within the 0.2 mV bound. The third
+  step, 2.3 ns, was not checked. The CPU of
+  the four records was 1677 to 1761 s each, with up to ten runs on eight cores.
