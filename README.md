@@ -142,7 +142,7 @@ routed with its extracted wire loads.
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
 | fs2_wiring (own) | at most 0.2 | 0.0085 | | | | schematic, impulse |
 | reset_release_cm (own) | at most 50 mV | | 25.3, 20.7, 18.4 (releases at 450, 475, 525 ns) | | | extracted, reset |
-| quantizer_thresholds (own) | at most 15 mV | 147 to 357 over 8 samples (open) | | | | schematic, quantizer |
+| quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
 | output race margin, ns | | 0.91 | 1.48 | 1.48 | 0.60 | extracted, routed logic, outputs |
 | output registers power, uW | | 7.35 | 5.55 | 6.37 | 9.15 | routed logic, outputs |
@@ -154,13 +154,15 @@ The open rows and the reason for each are in `signoff/pending`. In short: one of
 FS) ends in a time-step stop at vrefp 1 us before its end, where the Newton solution turns NaN on the first step
 after a clock edge. This convergence trouble of the long records moves with the step sequence, so that run gives
 neither dc_function nor model_agree a figure. int1_settle is met with every drawn cell extracted but held to the
-schematic while settle1 uses blocks that are not drawn into its configuration. The comparators' offsets under mismatch are ten to twenty times what the
-loop tolerates. An offset-cancelled comparator with two zeroed preamplifier stages brought the worst error to 62.6
-to 90.8 mV over the same 8 samples (quantizer bench, schematic), but it slows the modulator's simulation by 56%, so
-it is kept out of the design (design notes). The model's rows leave the comparators ideal.
-`tools/comparator_offsets.py` shows what that hides: at 100 mV sigma of offset referred to V, about today's spread,
-the model's median SNDR falls from 65.5 to 61.0 dB and the lowest of 8 draws to 48.1 dB (model, tt parameters). The
-comparator needs offset cancellation that the CI can simulate before this IP can be released.
+schematic while settle1 uses blocks that are not drawn into its configuration. The comparators are offset-stored: each zeroes its
+preamplifier on its input capacitors while its summer set resets. Over the 8 mismatch samples at tt their worst
+threshold error referred to V is 26.2 to 82.8 mV, with an rms of 22.7 mV over the 64 thresholds (quantizer bench,
+schematic, run outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the
+project's own row of 15 mV, which stays open with its analysis and its four attempts (design notes, Second
+quantizer). The previous triode comparator reached 147 to 357 mV, and the active summer that was tried against the
+chosen design 58.5 to 292.7 mV. The model's rows carry the thresholds: each of its 20 draws takes the systematic
+thresholds of its corner from the quantizer bench and a random part from the comparator offset deck on the kit's
+mismatch section, so the sndr and mismatch_loss rows above include them.
 
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 

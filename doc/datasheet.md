@@ -97,7 +97,7 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
 | fs2_wiring (own) | at most 0.2 | 0.0085 | | | | schematic, impulse |
 | reset_release_cm (own) | at most 50 mV | | 25.3, 20.7, 18.4 (releases at 450, 475, 525 ns) | | | extracted, reset |
-| quantizer_thresholds (own) | at most 15 mV | 147 to 357 over 8 samples (open) | | | | schematic, quantizer |
+| quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
 | output race margin, ns | | 0.91 | 1.48 | 1.48 | 0.60 | extracted, routed logic, outputs |
 | output registers power, uW | | 7.35 | 5.55 | 6.37 | 9.15 | routed logic, outputs |
@@ -173,12 +173,11 @@ dummies, the switches in the strip between the rows, and ota1 to the right (`mak
 
 The IP is not signed off. These items are open, each with its reason in `signoff/pending`:
 
-- Comparator offsets. The quantizer bench's 8 mismatch samples at tt put the worst threshold error referred to V
-  at 147 to 357 mV, against the 15 mV that the loop tolerates with under 0.5 dB of loss. At 100 mV sigma the model
-  loses about 5 dB in the median and reaches 48 dB in its lowest draw (`tools/comparator_offsets.py`, model). The
-  comparator needs offset cancellation. A trial with two zeroed preamplifier stages brought the worst error to
-  62.6 to 90.8 mV (quantizer bench, schematic) but slows the simulation of the modulator by 56%, so it is not in
-  this design. Until then, treat the SNDR figures above as those of a modulator with ideal comparators.
+- Comparator thresholds. The offset-stored comparators put the worst threshold error referred to V at 26.2 to
+  82.8 mV over the quantizer bench's 8 mismatch samples at tt (rms 22.7 mV over 64 thresholds; schematic, run
+  outside CI on commit 33655fa), inside the architecture's budget of 30 mV σ but over the project's own row of
+  15 mV. The model's SNDR figures above include each draw's thresholds. The analysis and the attempts are in
+  `signoff/pending` and the design notes.
 - One dc record (ss_hot, +0.3 FS) stops at 20.65 us with time step too small at vrefp, where the Newton solution
   turns NaN on the first step after a clock edge, so it gives dc_function and model_agree no figure there. The
   other seven records meet both rows.

@@ -82,19 +82,20 @@ comparators (A), and an active summer with its own OTA, ota2 at half its width a
 onto one virtual ground per set, with the triode comparator at larger input and latch devices (B). A was chosen,
 because it meets the threshold budget and B does not, and A adds no CPU to the modulator's records. A's runs are on
 the tree of commit 876e0be and B's on commit 2520971 (branch `cand_b`, not merged), all with `signoff sim` outside
-CI, one thread a run, with up to ten runs on eight cores.
+CI, one thread a run, with up to ten runs on eight cores. The rows at tt over 8 samples were run again side by side on commit 33655fa (A, the same
+quantizer as commit 876e0be) and commit 2520971 (B), four runs each.
 
 | Quantizer testbench | A, offset-stored comparators | B, active summer |
 |---|---|---|
-| Threshold errors at tt, 32 over 8 samples: σ about zero | {A_RMS} mV | {B_RMS} mV |
-| The same: σ about each comparator's mean | {A_SIGMA} mV | {B_SIGMA} mV |
-| Worst threshold error over the 8 samples | {A_WORST} mV | {B_WORST} mV |
+| Threshold errors at tt, 64 (4 comparators, 2 sets, 8 samples): rms about zero | 22.7 mV | 118.7 mV |
+| The same: σ about each comparator's mean | 22.0 mV | 111.6 mV |
+| Worst threshold error of each of the 8 samples | 26.2 to 82.8 mV | 58.5 to 292.7 mV |
 | Worst threshold error without mismatch, ss_cold and ff_cold | 6.0 and 2.0 mV | 26.2 and 10.1 mV |
 | Held gain at ss_cold, tt (sample 1) and ff_cold | 0.2112, 0.2165, 0.2176 | 0.4953, 0.4868, 0.4790 |
 | Common mode at the comparator inputs against the taps' middle | +23.5 and +17.7 mV (ss_cold), +4.1 and -1.9 mV (tt sample 1), -14.6 and -18.7 mV (ff_cold), sets A and B | -85 to -87 mV (ss_cold), -74 to -79 mV (tt sample 1), -69 to -76 mV (ff_cold) |
 | Decision delay at ss_cold | 2.10 ns | 1.26 ns |
-| Quantizer supply at tt | 59.6 µW (sample 1) | 88.5 to 91.3 µW |
-| Code errors on the testbench's 18 samples | none in any run | 2 and 1 in samples 2 and 3 at tt |
+| Quantizer supply at tt, 8 samples | 57.5 to 60.5 µW | 88.0 to 91.3 µW |
+| Code errors on the testbench's 18 samples | none in any run | 1 to 5 in seven of the 8 samples at tt |
 | outputs testbench at tt, analysis time | 573.8 s | 589.2 s |
 
 The previous quantizer's outputs testbench took 590.7 s at tt on a lightly loaded machine, so A adds no CPU within
@@ -102,7 +103,7 @@ what the two runs can tell.
 
 - **B's comparators still set its thresholds.** The gain of 0.5 divides the comparator offsets referred to V by 2.4
   against the passive summer, and the larger devices a little more, but the worst error of a sample still reaches
-  {B_WORST} mV at tt. Sets A and B of B share one bank of comparators, so their thresholds agree within 4 mV, and the
+  292.7 mV at tt. Sets A and B of B share one bank of comparators, so their thresholds agree within 4 mV, and the
   offsets are the comparators' own. B would need offset storage as well, on top of an OTA that costs 30 to 50 µW and
   a summing phase that settles in 36 to 48 ns of the 47.5 ns phase at the cold corners. B is not merged.
 - **A's ladder is cut 3.8% under the held gain.** With taps at 4/19 the comparators tripped about 4% beyond each tap
