@@ -245,7 +245,8 @@ with the largest passives, 15 ns into the supply ramp, because its x2 sources st
 still under 0.5 V; they now ramp with the supply, and the bench runs through. The loop, settle1 and impulse runs are
 from the tree between commits 17f3ae7 and 446bca5, before the 1 TOhm node ties (`build/crossings_a`); the impulse
 run at the fast, cold crossing is from commit c71142c (`build/crossings_b`); the quantizer and clockgen runs are
-from commit 1ad5a93 (`build/crossings_c`). They were not repeated on the commit of the sign-off run.
+from commit 1ad5a93 (`build/crossings_c`), so the quantizer rows are those of the previous triode comparator and its
+ladder. They were not repeated on the commit of the sign-off run.
 
 ## Simulation time
 
