@@ -480,3 +480,9 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   same at both corners. A record run again at 2.4 ns is therefore the same record within the 0.2 mV bound. The third
   step, 2.3 ns, was not checked. The CPU of
   the four records was 1677 to 1761 s each, with up to ten runs on eight cores.
+- **The stopped record with the offset-stored comparators.** The record at ss_hot and +0.3 FS, which stopped at
+  20.65 us in the sign-off runs of commits aab7900 and f0a2392, ran through at its first step of 2.5 ns with the
+  offset-stored comparators (`signoff sim` of the dc bench at ss_hot, input +0.3 FS, on commit 7a1b202, outside CI,
+  alone on the machine): `restarts = 0`, error 0.125% FS, agree_pct 0.125, 1907 s of CPU for the record. The new
+  comparators change the step sequence, so this says nothing about the cause of the stop, and the restart rule
+  stays for the records that may stop again.
