@@ -116,7 +116,8 @@ First cut and the plan for the drawn integrator and the model
      - minor
      - The claim is corrected: the gates set part of the gain. The threshold error that follows lies well inside the
        loop's tolerance, so the circuit is unchanged.
-     - ``quantizer`` bench at every corner, and row ``quantizer_thresholds`` over 8 mismatch samples, whose bound
+     - ``quantizer`` bench at every corner as a block run of the ``model`` bench (``blocks/quantizer``), and row
+       ``quantizer_thresholds`` over 8 mismatch samples at tt, whose bound
        comes from ``tools/threshold_tolerance.py``.
    * - The loop is stable only to about -1 dBFS at 1.08 V, and reset was released only at a clock edge.
      - minor
@@ -178,7 +179,8 @@ chosen between offset-stored comparators and an active summer by measurement (de
        reaches the gates through one 10 fF unit against two from the summing node, and the line steps between
        taps.
      - ``quantizer`` bench at ss_cold without mismatch, worst threshold 6.0 mV (run outside CI on commit 876e0be),
-       and at every corner in CI; row ``quantizer_thresholds`` over 8 mismatch samples.
+       and at every corner in CI as a block run of the ``model`` bench; row ``quantizer_thresholds`` over 8
+       mismatch samples at tt.
    * - 21. A preamplifier with shared loads has no room for its gain at 1.08 V, and its output common mode falls
        under the latch's input threshold.
      - serious
@@ -190,7 +192,7 @@ chosen between offset-stored comparators and an active summer by measurement (de
      - serious
      - The budget per contribution is in the design notes, from the kit's mismatch data, and the model takes every
        comparator's threshold of each draw from the comparator offset deck.
-     - ``quantizer`` bench, 8 mismatch samples at tt (σ over the 32 thresholds, design notes); ``model`` at every
+     - ``quantizer`` bench, 8 mismatch samples at tt (rms over the 64 thresholds, design notes); ``model`` at every
        corner prints ``threshold_sigma_mv``, and its ``sndr`` row includes the thresholds.
    * - 23. A triode or resistor tail makes the threshold follow the common mode of sp and sn against the taps, and
        sp and sn were only shorted together.
@@ -198,13 +200,14 @@ chosen between offset-stored comparators and an active summer by measurement (de
      - Tails mirrored from vbn. The preamplifier is capacitively coupled and zeroed, so its input common mode is
        its own. Each summer set is reset to vcm while the other tracks.
      - ``quantizer`` bench prints ``input_cm_a_mv`` and ``input_cm_b_mv`` (summing nodes against the taps' middle)
-       at every corner in CI. Finding 5 of the review below asks for a better figure.
+       at every corner in CI, in the ``model`` bench's block run. Finding 5 of the review below asks for a better
+       figure.
    * - 24. Preamplifier gates on sp and sn with the drawn summer's wiring take the held gain to 0.13 to 0.18.
      - serious
      - The gates see the summing nodes through 20 fF in series with the gate, and the ladder is cut to the
        measured trip points (g = 0.2024). The summer is designed again once it is drawn with the comparators.
      - ``quantizer`` bench prints the held gain (``gain``) and the carry-over (``memory``, ``memory_set``) at every
-       corner in CI. The drawn quantizer is not built yet (signoff/pending).
+       corner in CI, in the ``model`` bench's block run. The drawn quantizer is not built yet (signoff/pending).
    * - 25. signoff passes mismatch models only to rows with samples, so the model bench would draw no comparator
        offsets.
      - minor
@@ -250,8 +253,8 @@ signoff/pending.
        latch, so on latch timing, and the ladder cut was checked at two corners.
      - serious
      - The ladder cut holds at the corners run so far (worst 6.0 mV ss_cold, 2.0 mV ff_cold, without mismatch).
-     - ``quantizer`` bench at every corner in CI reads the systematic thresholds. The latch delayed by 0.3 and
-       0.6 ns is not run (signoff/pending).
+     - The ``model`` bench runs the quantizer bench at every corner in CI and reads the systematic thresholds.
+       The latch delayed by 0.3 and 0.6 ns is not run (signoff/pending).
    * - 3. Referred to V the latch offset is multiplied by about 1.8, not divided: the gain from V to the latch
        input is 0.211 x 0.49 x 5.4 = 0.56.
      - serious
@@ -282,5 +285,6 @@ signoff/pending.
    * - 8. Held gain, thresholds and power were given at tt, ss_cold and ff_cold only, and the power leaves out the
        ladder and the bias share.
      - minor
-     - The quantizer bench runs at every corner in CI. The ladder draws 17 µA from vrefp (about 14 µW).
-     - ``quantizer`` bench at every corner in CI, and the sine bench's power row.
+     - The quantizer bench runs at every corner in CI inside the ``model`` bench. The ladder draws 17 µA from
+       vrefp (about 14 µW).
+     - ``quantizer`` bench at every corner in CI (``model`` bench's block run), and the sine bench's power row.
