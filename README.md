@@ -103,21 +103,17 @@ made while drawing, and the failures met on the way.
 
 ## Results
 
-The sign-off run is `.ci/run` on commit f0a2392, in a fresh clone with an empty HOME, started at 15:10 on
-2026-12-24, which took 86 minutes (5143 s) on eight cores and exited 0. `make test` passed, and its log shows no
-error.
-signoff/int1.toml ended SIGNOFF OPEN: DRC, LVS and extraction pass on the four drawn cells (ota1, integrator1,
-ota2 and bias), the planted 2% unit is caught by LVS, ota1_gain is met with ota1 and bias extracted, and
-int1_settle is open only because settle1 also simulates the summer, clockgen and dac_driver, which are not drawn
-into that configuration. signoff/dsmod.toml
-ended SIGNOFF OPEN with 18 of 21 rows met, every planted fault caught and the three other rows on the open list. The
-clone had no reference lock beside it, so both configurations printed the lock check as not applicable. Every figure
-below is from that run. The modulator's figures are identical to those of the run on commit aab7900, whose decks and
-netlists were the same.
-
-The table follows the datasheet's electrical characteristics. "extracted" means that the bench simulated the
-extracted ota1 and integrator1 with the other blocks as schematics with estimated wire loads, and the logic as
-routed with its extracted wire loads.
+The sign-off run is `.ci/run` on commit 82c86f1, in a fresh clone with an empty HOME, started at 01:40 on
+2026-12-25, the first with the offset-stored comparators in every bench. It took CI_MINUTES minutes (CI_SECONDS s) on eight
+cores, over the 100 minutes that CI allows, and exited 1. `make test` passed.
+signoff/int1.toml ended SIGNOFF OPEN as before: DRC, LVS and extraction pass on the four drawn cells (ota1,
+integrator1, ota2 and bias), the planted 2% unit is caught by LVS, and int1_settle is open only because settle1 also
+simulates the summer, clockgen and dac_driver, which are not drawn into that configuration. signoff/dsmod.toml ended
+SIGNOFF FAIL: its spec check met 13 of 21 items, and six rows got no figure from some of their runs because the
+simulation stopped with time step too small (below). Those rows are now on the open list with their stops; no run
+with that list was made. The clone had no reference lock beside it, so both
+configurations printed the lock check as not applicable. Every figure below is from that run unless it names
+another.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -125,39 +121,46 @@ routed with its extracted wire loads.
 | ota1_pm | at least 60 deg | 70.64 | 68.41 | 69.67 | 70.22 | extracted, loop1 |
 | ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
-| int1_settle | at most 40 ns | 22.74 | 28.93 | 31.36 | 17.08 | extracted, settle1 |
-| int1_settle, first integrator's configuration | at most 40 ns | 23.27 | 29.17 | 31.19 | 17.46 | settle1 with ota2 and bias extracted too (open, see below) |
-| int1_paths | at most 0.5% | 0.0023 to 0.0435 over 8 samples | | | | extracted, paths |
-| dc_function, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | extracted, dc |
-| dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | stopped at 20.65 us (open) | 0.125 | extracted, dc |
-| model_agree, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | model against extracted, dc |
-| model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | no transistor figure (open) | 0.125 | model against extracted, dc |
-| tran_sndr | at least 62 dB | 63.43 (one draw of 1024 samples, see below) | | | | extracted, sine |
-| power (core) | at most 2.2 mW | 0.846 | | | | extracted, sine |
-| sndr, median of 20 draws | at least 62 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
-| sndr, lowest of 20 draws | | 64.93 | 64.98 | 64.28 | 64.90 | model |
-| sndr_stretch (stretch) | at least 66 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
-| mismatch_loss | at most 3 dB | 0.10 | 0.17 | 0.13 | -0.20 | model |
-| maximum stable input, dBFS | | -1.0 | -1.0 | -0.5 | -0.5 | model |
+| int1_settle | at most 40 ns | 22.63 | 28.77 | 31.30 | 17.45 | extracted, settle1 |
+| int1_paths | at most 0.5% | PATHS over 8 samples | | | | extracted, paths |
+| dc_function, -0.45 FS | at most 1% FS | 0.125 (after one restart) | stopped at every step (open) | 0 | 0.125 | extracted, dc |
+| dc_function, +0.3 FS | at most 1% FS | 0 | stopped at every step (open) | 0.125 | 0.125 | extracted, dc |
+| model_agree, -0.45 FS | at most 1% FS | 0.125 | no transistor figure (open) | 0 | 0.125 | model against extracted, dc |
+| model_agree, +0.3 FS | at most 1% FS | 0 | no transistor figure (open) | 0.125 | 0.125 | model against extracted, dc |
+| tran_sndr | at least 62 dB | stopped at 29.95 us (open) | | | | extracted, sine |
+| power (core) | at most 2.2 mW | stopped with the sine record (open) | | | | extracted, sine |
+| sndr, median of 20 draws | at least 62 dB | 65.76 | 65.84 | offset deck stopped (open) | 65.82 | model, comparator thresholds included |
+| sndr, lowest of 20 draws | | 63.18 | 63.74 | | 63.56 | model, comparator thresholds included |
+| sndr_stretch (stretch) | at least 66 dB | 65.76 | 65.84 | | 65.82 | model |
+| mismatch_loss | at most 3 dB | -0.12 | 0.08 | offset deck stopped (open) | -0.08 | model |
+| comparator threshold σ, mV | | 19.23 | 15.40 | | 18.09 | model's comparator offset deck, 20 draws |
+| maximum stable input, dBFS | | -0.5 | -1.0 | | -0.5 | model |
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
-| fs2_wiring (own) | at most 0.2 | 0.0085 | | | | schematic, impulse |
-| reset_release_cm (own) | at most 50 mV | | 25.3, 20.7, 18.4 (releases at 450, 475, 525 ns) | | | extracted, reset |
+| fs2_wiring (own) | at most 0.2 | WIRING | | | | schematic, impulse |
+| reset_release_cm (own) | at most 50 mV | | RESETCM | | | extracted, reset |
 | quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
-| output race margin, ns | | 0.91 | 1.48 | 1.48 | 0.60 | extracted, routed logic, outputs |
-| output registers power, uW | | 7.35 | 5.55 | 6.37 | 9.15 | routed logic, outputs |
+| output race margin, ns | | 1.11 | 1.84 | 1.82 | 0.71 | extracted, routed logic, outputs |
+| output registers power, uW | | 7.35 | 5.40 | 6.36 | 9.41 | routed logic, outputs |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | | Icarus, logic |
 | logic_setup, logic_hold | at least 0 ns | +0.089, +0.066 (slow and fast Liberty, 5% derate) | | | | routed, flow |
 | logic_route | 0 | 0 violations | | | | routed, flow |
 
-The open rows and the reason for each are in `signoff/pending`. In short: one of the eight dc records (ss_hot, +0.3
-FS) ends in a time-step stop at vrefp 1 us before its end, where the Newton solution turns NaN on the first step
-after a clock edge. This convergence trouble of the long records moves with the step sequence, so that run gives
-neither dc_function nor model_agree a figure. int1_settle is met with every drawn cell extracted but held to the
-schematic while settle1 uses blocks that are not drawn into its configuration. The comparators are offset-stored: each zeroes its
+The open rows and the reason for each are in `signoff/pending`. In short: with the offset-stored comparators the
+simulations stop with time step too small far more often than before. Both ss_cold dc records stopped at all three
+maximum steps of the restart rule, the tt record at -0.45 FS ran through at its second step, the sine record stopped
+at 29.95 us, the reset run with release at 450 ns at 550 ns, and the model's comparator offset deck at ss_hot in
+draw 6, so those runs give no figure. The last figures of the rows that lost them are from the sign-off run on commit
+f0a2392, with the previous triode comparator: tran_sndr 63.43 dB, core power 0.846 mW, the sndr median at ss_hot
+65.77 dB with ideal comparators, and every dc record at ss_cold within 0.125% FS. The stops fall on or just after a
+clock edge, any change of the step sequence moves them, and at the last point before one the stack nodes inside
+the dac_driver's standard cells stand 0.19 V over the supply and 0.18 V under ground (design notes, Time-step stops
+with the offset-stored comparators). The restarts are also what took the run over 100 minutes. int1_settle is met
+with every drawn cell extracted but held to the schematic while settle1 uses blocks that are not drawn into its
+configuration. The comparators are offset-stored: each zeroes its
 preamplifier on its input capacitors while its summer set resets. Over the 8 mismatch samples at tt their worst
 threshold error referred to V is 26.2 to 82.8 mV, with an rms of 22.7 mV over the 64 thresholds (quantizer bench,
-schematic, run outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the
+schematic, sign-off run on commit 82c86f1, the same as a run outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the
 project's own row of 15 mV, which stays open with its analysis and its four attempts (design notes, Second
 quantizer). The previous triode comparator reached 147 to 357 mV, and the active summer that was tried against the
 chosen design 58.5 to 292.7 mV. The model's rows carry the thresholds: each of its 20 draws takes the systematic
@@ -166,9 +169,10 @@ mismatch section, so the sndr and mismatch_loss rows above include them.
 
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 
-The spectrum above is from the sine record of the sign-off run. The noise rises at 40 dB a decade above the band and
-falls again towards 10 MHz, where the zero at fs/2 sits. Its 63.43 dB lies 1.4 standard deviations under the median
-of the estimator over the model's start states (next section), so it is a low draw and not the modulator's margin.
+The spectrum above is from the sine record of the sign-off run on commit f0a2392, with the previous triode
+comparator, because the record of the run on 82c86f1 stopped. The noise rises at 40 dB a decade above the band and
+falls again towards 10 MHz, where the zero at fs/2 sits. Its 63.43 dB lay 1.4 standard deviations under the median
+of the estimator over the model's start states in that run, so it was a low draw and not the modulator's margin.
 
 Five faults are planted as patches on a copy of the project: ota2's Miller capacitors at a tenth (loop2,
 ota2_pm), path B of the fs/2 section left uncrossed (the model's sndr row, through the impulse bench), one path B
@@ -180,8 +184,8 @@ layout fault in the drawn integrator's.
 
 A 1024-sample record has 16 in-band bins, so its SNDR is a draw. The estimator (`measure/spectrum.py`, Hann window)
 fills the DC bins and the three signal bins from their counted neighbours. The model bench reads it over 200 start
-states of the model with the circuit's errors at tt: median 66.28 dB, standard deviation 2.11 dB
-(sign-off run, model). Read the tran_sndr figure as such a draw, about ±2 dB around the modulator's real figure. The
+states of the model with the circuit's errors at tt: median 66.39 dB, standard deviation 1.92 dB
+(sign-off run on commit 82c86f1, model). Read the tran_sndr figure as such a draw, about ±2 dB around the modulator's real figure. The
 margin of the SNDR rows comes from the model's 65536-sample records, never from this figure.
 
 ## Model
@@ -206,8 +210,10 @@ taken straight) reaches the model through the impulse bench and drops model.sndr
 
 ## Maximum stable input
 
-The model's SNDR against input level (`doc/sndr_level.png`) peaks near -3 dBFS and stays within 6 dB of its
-peak up to -0.5 dBFS at ss_hot and ff_cold, the worst corner, and collapses above. Keep the input at or under -1 dBFS.
+The model's SNDR against input level (`doc/sndr_level.png`, from the run on commit f0a2392 with ideal comparators)
+peaks near -3 dBFS and collapses above the maximum stable input. With the comparators' thresholds in the model,
+the SNDR stays within 6 dB of its peak up to -0.5 dBFS at tt and ff_cold and up to -1.0 dBFS at ss_cold (sign-off
+run on commit 82c86f1, model); ss_hot gave no figure there. Keep the input at or under -1 dBFS.
 
 ## Logic and flow
 
@@ -250,24 +256,23 @@ ladder. They were not repeated on the commit of the sign-off run.
 
 ## Simulation time
 
-Each ngspice run uses one thread. The times below are the analysis times that each deck prints, from the run on
-commit aab7900, in which up to sixteen runs shared eight cores. The sign-off run named under Results simulated the
-same decks and netlists for the modulator, and this machine ran about 14% slower that day: the sine record took
-4600 s, the dc records 3090 to 3239 s, settle1 114 to 135 s and the outputs bench 660 to 726 s.
+Each ngspice run uses one thread. The times below are the analysis times that each deck prints, from the sign-off
+run on commit 82c86f1, in which up to sixteen runs shared eight cores, so they are larger than on an idle machine
+(the quantizer bench's nominal run took 278 s at tt alone and 1082 s inside that run's model bench).
 
 | Bench | Circuit | Simulated | CPU time |
 |---|---|---|---|
 | loop1, loop2, loop3 | one OTA in its network, AC | | about 1 s each |
-| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 92 to 109 s |
-| paths | the same fixture, one run a mismatch sample | 0.91 us | 105 to 119 s a sample |
-| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 60 s |
-| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 171 to 183 s |
-| quantizer | summer, ladder, comparators, one run a mismatch sample | 4.2 us | not printed by the deck (about 300 s wall a sample) |
+| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 104 to 113 s |
+| paths | the same fixture, one run a mismatch sample | 0.91 us | 116 to 137 s a sample |
+| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 66 s |
+| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 185 to 208 s (the stopped run 82 s) |
+| quantizer | summer, ladder, comparators, one run a mismatch sample | 4.2 us | 339 to 363 s a sample |
 | clockgen | clockgen and dac_driver as routed | | about 23 s (run outside CI, ss_cold) |
-| outputs | whole dsmod, output registers included | 2.7 us | 598 to 622 s |
-| model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, then the model | | 341 to 430 s of block runs at low priority, 376 to 466 s wall |
-| dc | the model's block runs, then dsmod_core, one run an input | 21.7 us | 2618 to 2725 s, after the block runs |
-| sine | dsmod_core | 52.9 us | 4039 s |
+| outputs | whole dsmod, output registers included | 2.7 us | 632 to 726 s |
+| model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, the quantizer's threshold search and 21 runs of the comparator offset deck, then the model | | 2703 to 2741 s of block runs at low priority, 2780 to 2819 s wall |
+| dc | the model's block runs without the offset deck, then dsmod_core, one run an input | 21.7 us | 2536 to 2607 s a record that runs through, 3929 s for the tt record with one restart |
+| sine | dsmod_core | 52.9 us | stopped at 29.95 us after 41 minutes; 4600 s whole in the run on commit f0a2392 |
 | flow | OpenROAD, three blocks side by side, in `make all` | | 32 to 41 s wall each |
 
 The sine record is the longest path and stays in CI, because no record is shortened to fit. In the run on aab7900 it

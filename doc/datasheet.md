@@ -65,10 +65,40 @@ gap after clk rises at the end of the period. The output registers take set A's 
 set B's on the falling edge after it, and present both as y_a and y_b on the next rising edge, so they add one clock
 period of latency after the period ends. After rst_n rises, the code is valid 4 samples after release.
 
+## Quantizer
+
+Each summer set drives its own bank of four offset-stored comparators. The preamplifier of each comparator is
+closed on itself while its set resets to vcm, so its input capacitors store its offset; the threshold lines then
+step between ladder taps, and the latch decides in the gap after the phase ends. The figures below are the
+quantizer bench's nominal run at each corner inside the model bench of the sign-off run on commit 82c86f1
+(schematic, no mismatch). The threshold search ends within about 2 mV referred to V of each threshold, so its
+figures of 2.0 and 6.0 mV carry that uncertainty.
+
+| Quantizer, no mismatch | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Held gain, sets A and B | 0.2168, 0.2168 | 0.2111, 0.2112 | 0.2137, 0.2137 | 0.2176, 0.2176 |
+| Worst threshold error referred to V, mV | 2.0 | 6.0 | 6.0 | 2.0 |
+| Carry-over of the last sample (memory, memory_set) | -1e-7, -8e-8 | 2e-7, 4.5e-4 | -3e-7, 1.7e-5 | -6e-8, -3e-8 |
+| Common mode of the summing nodes against the taps' middle, sets A and B, mV | +3.9, -2.3 | +23.5, +17.7 | +24.0, +18.0 | -14.6, -18.7 |
+| Decision delay, ns | 0.82 | 2.10 | 1.45 | 0.56 |
+| Supply, uW | 59.0 | 43.8 | 47.7 | 73.0 |
+| Code errors | 0 | 0 | 0 | 0 |
+
+With mismatch, the worst threshold error of each of the 8 samples at tt is 26.2 to 82.8 mV referred to V, rms
+22.7 mV over the 64 thresholds (quantizer bench, schematic, row quantizer_thresholds of the same run), over the
+project's own bound of 15 mV and inside the architecture's budget of 30 mV σ. The model's comparator offset deck
+gives a random part of 19.2 mV σ at tt, 15.4 mV at ss_cold and 18.1 mV at ff_cold over its 20 draws (same run,
+model). The comparator bench (preamplifier alone, schematic, run outside CI on commit 1379762) gives a tail
+current of 5.15 uA, an output common mode of 0.899 V and a gain of 4.49 at tt; 4.22 uA, 0.811 V and 5.40 at
+ss_cold; 5.79 uA, 1.018 V and 5.24 at ff_cold. The outputs bench at tt took 573.8 s of analysis with this quantizer
+against 590.7 s with the previous one (schematic quantizer, runs outside CI), so it adds no CPU that those runs can
+show.
+
 ## Electrical characteristics
 
-Every figure below is from the sign-off run (`.ci/run` on commit f0a2392, started at 15:10 on 2026-12-24), whose
-modulator figures are identical to those of the run on commit aab7900. The
+Every figure below is from the sign-off run (`.ci/run` on commit 82c86f1, started at 01:40 on 2026-12-25), the
+first with the offset-stored comparators, unless it names another. That run stopped with time step too small in
+some runs of six rows, which give no figure there and are open (Open items). The
 source column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1
 with the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with
 its extracted wire loads, and "model" that the figure is the model's, with parameters from block simulations at the
@@ -81,26 +111,27 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 | ota1_pm | at least 60 deg | 70.64 | 68.41 | 69.67 | 70.22 | extracted, loop1 |
 | ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
-| int1_settle | at most 40 ns | 22.74 | 28.93 | 31.36 | 17.08 | extracted, settle1 |
-| int1_paths | at most 0.5% | 0.0023 to 0.0435 over 8 samples | | | | extracted, paths |
-| dc_function, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | extracted, dc |
-| dc_function, +0.3 FS | at most 1% FS | 0 | 0.125 | stopped at 20.65 us (open) | 0.125 | extracted, dc |
-| model_agree, -0.45 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | model against extracted, dc |
-| model_agree, +0.3 FS | at most 1% FS | 0 | 0.125 | no transistor figure (open) | 0.125 | model against extracted, dc |
-| tran_sndr | at least 62 dB | 63.43 (one draw of 1024 samples) | | | | extracted, sine |
-| power (core) | at most 2.2 mW | 0.846 | | | | extracted, sine |
-| sndr, median of 20 draws | at least 62 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
-| sndr, lowest of 20 draws | | 64.93 | 64.98 | 64.28 | 64.90 | model |
-| sndr_stretch (stretch) | at least 66 dB | 65.88 | 66.11 | 65.77 | 66.33 | model |
-| mismatch_loss | at most 3 dB | 0.10 | 0.17 | 0.13 | -0.20 | model |
-| maximum stable input, dBFS | | -1.0 | -1.0 | -0.5 | -0.5 | model |
+| int1_settle | at most 40 ns | 22.63 | 28.77 | 31.30 | 17.45 | extracted, settle1 |
+| int1_paths | at most 0.5% | PATHS over 8 samples | | | | extracted, paths |
+| dc_function, -0.45 FS | at most 1% FS | 0.125 (after one restart) | stopped at every step (open) | 0 | 0.125 | extracted, dc |
+| dc_function, +0.3 FS | at most 1% FS | 0 | stopped at every step (open) | 0.125 | 0.125 | extracted, dc |
+| model_agree, -0.45 FS | at most 1% FS | 0.125 | no transistor figure (open) | 0 | 0.125 | model against extracted, dc |
+| model_agree, +0.3 FS | at most 1% FS | 0 | no transistor figure (open) | 0.125 | 0.125 | model against extracted, dc |
+| tran_sndr | at least 62 dB | stopped at 29.95 us (open) | | | | extracted, sine |
+| power (core) | at most 2.2 mW | stopped with the sine record (open) | | | | extracted, sine |
+| sndr, median of 20 draws | at least 62 dB | 65.76 | 65.84 | offset deck stopped (open) | 65.82 | model, comparator thresholds included |
+| sndr, lowest of 20 draws | | 63.18 | 63.74 | | 63.56 | model, comparator thresholds included |
+| sndr_stretch (stretch) | at least 66 dB | 65.76 | 65.84 | | 65.82 | model |
+| mismatch_loss | at most 3 dB | -0.12 | 0.08 | offset deck stopped (open) | -0.08 | model |
+| comparator threshold σ, mV | | 19.23 | 15.40 | | 18.09 | model's comparator offset deck, 20 draws |
+| maximum stable input, dBFS | | -0.5 | -1.0 | | -0.5 | model |
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
-| fs2_wiring (own) | at most 0.2 | 0.0085 | | | | schematic, impulse |
-| reset_release_cm (own) | at most 50 mV | | 25.3, 20.7, 18.4 (releases at 450, 475, 525 ns) | | | extracted, reset |
+| fs2_wiring (own) | at most 0.2 | WIRING | | | | schematic, impulse |
+| reset_release_cm (own) | at most 50 mV | | RESETCM | | | extracted, reset |
 | quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
-| output race margin, ns | | 0.91 | 1.48 | 1.48 | 0.60 | extracted, routed logic, outputs |
-| output registers power, uW | | 7.35 | 5.55 | 6.37 | 9.15 | routed logic, outputs |
+| output race margin, ns | | 1.11 | 1.84 | 1.82 | 0.71 | extracted, routed logic, outputs |
+| output registers power, uW | | 7.35 | 5.40 | 6.36 | 9.41 | routed logic, outputs |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | | Icarus, logic |
 | logic_setup, logic_hold | at least 0 ns | +0.089, +0.066 (slow and fast Liberty, 5% derate) | | | | routed, flow |
 | logic_route | 0 | 0 violations | | | | routed, flow |
@@ -109,20 +140,24 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 
 | Part | Power at tt, 1.2 V, 27 C | Source |
 |---|---|---|
-| Core: vdd, vrefp, vrefn, vcm and ibias, clock generator included | 0.846 mW | sine bench, -3 dBFS, extracted first integrator |
-| Output registers (vddo) | 7.35 uW | outputs bench, extracted first integrator, routed logic |
-| Total | 0.853 mW | against 2.2 mW in the specification |
+| Core: vdd, vrefp, vrefn, vcm and ibias, clock generator included, previous triode comparator | 0.846 mW | sine bench, -3 dBFS, extracted first integrator, run on commit f0a2392 |
+| Added by the offset-stored comparators | about 0.052 mW | quantizer bench supply, its delay probe included: 59.0 uW (run on commit 82c86f1) against 7.1 uW with the previous comparator (commit fc8e2e8), schematic |
+| Output registers (vddo) | 7.35 uW | outputs bench, extracted first integrator, routed logic, run on commit 82c86f1 |
+| Total, estimated | about 0.905 mW | against 2.2 mW in the specification |
 
-The output registers draw 9.15 uW at ff_cold and 5.55 uW at ss_cold (outputs bench).
+The sine record of the run on commit 82c86f1 stopped, so the core's power with the offset-stored comparators is
+the sum above and not a simulated figure. The quantizer bench draws 43.8 uW at ss_cold, 47.7 uW at ss_hot and
+73.0 uW at ff_cold. The output registers draw 9.41 uW at ff_cold and 5.40 uW at ss_cold (outputs bench).
 
 ## Maximum stable input
 
 ![SNDR against input level](sndr_level.png)
 
 The model bench sweeps a -60 to +1 dBFS sine over four mismatch draws at every corner, with every state clipped at
-0.3 V a side. The SNDR peaks near -3 dBFS and stays within 6 dB of its peak up to -0.5 dBFS at the
-worst corner (ss_hot and ff_cold), which this datasheet takes as the maximum stable input; above it the loop
-overloads and the SNDR collapses. Keep the input at or under -1 dBFS (-3 dBFS is 0.57 V differential peak, -1 dBFS
+0.3 V a side. The SNDR peaks near -3 dBFS and stays within 6 dB of its peak up to the maximum stable input, above
+which the loop overloads and the SNDR collapses. With the comparators' thresholds in the model that is -0.5 dBFS
+at tt and ff_cold and -1.0 dBFS at ss_cold (sign-off run on commit 82c86f1, model); ss_hot gave no figure in that
+run, and -0.5 dBFS in the run on commit f0a2392 with ideal comparators, which the plot above shows. Keep the input at or under -1 dBFS (-3 dBFS is 0.57 V differential peak, -1 dBFS
 0.71 V). After an overload of up to +3 dBFS that drops to
 -6 dBFS, the ideal loop shows no quantizer overload after a few hundred samples (`tools/stable_input.py`, model).
 
@@ -174,13 +209,21 @@ dummies, the switches in the strip between the rows, and ota1 to the right (`mak
 The IP is not signed off. These items are open, each with its reason in `signoff/pending`:
 
 - Comparator thresholds. The offset-stored comparators put the worst threshold error referred to V at 26.2 to
-  82.8 mV over the quantizer bench's 8 mismatch samples at tt (rms 22.7 mV over 64 thresholds; schematic, run
-  outside CI on commit 33655fa), inside the architecture's budget of 30 mV σ but over the project's own row of
+  82.8 mV over the quantizer bench's 8 mismatch samples at tt (rms 22.7 mV over 64 thresholds; schematic, sign-off
+  run on commit 82c86f1), inside the architecture's budget of 30 mV σ but over the project's own row of
   15 mV. The model's SNDR figures above include each draw's thresholds. The analysis and the attempts are in
   `signoff/pending` and the design notes.
-- One dc record (ss_hot, +0.3 FS) stops at 20.65 us with time step too small at vrefp, where the Newton solution
-  turns NaN on the first step after a clock edge, so it gives dc_function and model_agree no figure there. The
-  other seven records meet both rows.
+- Simulations that stop. In the sign-off run on commit 82c86f1 both ss_cold dc records stopped at all three
+  maximum steps of the restart rule, the sine record at 29.95 us, the reset run with release at 450 ns at 550 ns,
+  and the model's comparator offset deck at ss_hot in one draw, each with time step too small on or just after a
+  clock edge. dc_function, model_agree, tran_sndr, power, reset_release_cm, sndr and mismatch_loss lack those
+  figures. The other six dc records meet both dc rows, the tt record after one restart. Until the stops are mended
+  (design notes, Time-step stops with the offset-stored comparators), the transistor SNDR and the core power with
+  these comparators are not simulated.
+- The sign-off run took over 100 minutes, because the stopped dc records ran again from zero.
+- The quantizer is not drawn, and the review of the chosen quantizer left six tests not built (metastability near
+  a threshold at ss_cold, latch timing, the budget split by runs, the common mode moved, the offset deck through a
+  shared summing node with a noise estimate, and phase skew).
 - int1_settle is met, but settle1 also simulates the summer, clockgen and dac_driver, which are not drawn into the
   first integrator's configuration, so signoff holds the row to the schematic. A first drawing of the summer
   extracts at about eight times the estimated wiring on its summing nodes, and its held gain falls 27% under the

@@ -125,6 +125,46 @@ what the two runs can tell.
   out. The deck searches all eight comparators at once in 870 ns. A 200 ps maximum step gave the same thresholds
   within 0.1 mV as 50 ps at a third of the CPU (15 s against 44 s a run, tt, one draw and the plain run).
 
+### Time-step stops with the offset-stored comparators (open)
+
+The sign-off run on commit 82c86f1, the first with the offset-stored comparators in every bench, stopped with time
+step too small in far more simulations than any run before, where one dc record of eight stopped in each of the last
+sign-off runs:
+
+| Run | Stop |
+|---|---|
+| dc, ss_cold, -0.45 FS | 3.3016 us at 2.5 ns and at 2.4 ns, 15.301 us at 2.3 ns: no figure |
+| dc, ss_cold, +0.3 FS | 11.602 us at 2.5 ns, 2.9016 us at 2.4 ns, 13.402 us at 2.3 ns: no figure |
+| dc, tt, -0.45 FS | 18.85 us at 2.5 ns; ran through at 2.4 ns (0.125% FS) |
+| sine, tt | 29.951 us: no tran_sndr and no power |
+| reset, ss_cold, release at 450 ns | 550 ns: no figure for that release |
+| model, ss_hot | the comparator offset deck of draw 6, 798.76 ns: no sndr and no mismatch_loss at ss_hot |
+
+Every stop but the offset deck's names vrefp, and each falls on or 1.56 ns after a clock edge, as before. The
+restart rule brought one record through and lost two at all three steps. Seven dc runs stopped and five of them
+were run again from zero, which took the whole run over 100 minutes.
+
+What was run after it, outside CI, on scratch copies of the run's decks (schematic quantizer, extracted first
+integrator):
+
+- The offset deck alone, 20 draws at each of the four corners, with and without `rshunt` (152 runs, 26 s each):
+  the only stop is the one of the sign-off run, ss_hot draw 6, and that draw runs through without `rshunt` and with
+  a 190 ps maximum step.
+- The reset deck at ss_cold with release at 450 ns reproduces its stop at 550 ns in 81 s. It runs through without
+  `rshunt`, with `rshunt` at 1e11 or 1e13, with a 4.9 ns maximum step and with the trapezoidal method, so no single
+  option is the cause: any change of the step sequence moves the stop.
+- The same reset deck saving every node shows, at the last point before the stop (550 ns), stack nodes inside the
+  dac_driver's standard cells at 1.274 V, 0.19 V over the 1.08 V supply (`xdac.xunit_0_.u_b.u_lo.net3` and
+  `xunit_1_`), and at -0.180 V (`xunit_3_.u_a.u_hib.net3`). These are the nodes held only by junction leakage that
+  the earlier notes on the dc stops named. No other node of the modulator lies outside the rails by more than a
+  microvolt.
+
+So the stop is the old one, now met more often. Why the offset-stored comparators make it more frequent is not
+known: they add switched floating gates (gp and gn, held by capacitors while zerob is high) and resistor loads. The
+next steps are the ones listed before, a realistic leakage path for the standard cells' stack nodes and a
+Newton-limiting option or a damped model for the kit's PSP devices, and then a restart rule for the sine and reset
+decks as well, or a rule that survives a stop without a whole record of CPU.
+
 ## Layout
 
 integrator1 is drawn by `layout/integrator1.py` around the ota1 cell of `layout/ota1.py`, and `make layout` writes both into `build/layout/`. The 16 sampling units and the 8 CI1 units form two rows of twelve, and a ring of 32 dummy units surrounds them. The upper row reads `ap bp cp cn bn an ap bp cp cn bn an` (a for path A, b for path B, c for CI1, then the side), and the lower row is its point reflection. Every group of four units therefore has its centroid at the centre of the array, so linear gradients cancel between the paths and between the sides, and the array is its own mirror image with p and n exchanged.
