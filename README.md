@@ -104,13 +104,14 @@ made while drawing, and the failures met on the way.
 ## Results
 
 The sign-off run is `.ci/run` on commit 82c86f1, in a fresh clone with an empty HOME, started at 01:40 on
-2026-12-25, the first with the offset-stored comparators in every bench. It took CI_MINUTES minutes (CI_SECONDS s) on eight
+2026-12-25, the first with the offset-stored comparators in every bench. It took 128 minutes (7671 s) on eight
 cores, over the 100 minutes that CI allows, and exited 1. `make test` passed.
 signoff/int1.toml ended SIGNOFF OPEN as before: DRC, LVS and extraction pass on the four drawn cells (ota1,
 integrator1, ota2 and bias), the planted 2% unit is caught by LVS, and int1_settle is open only because settle1 also
 simulates the summer, clockgen and dac_driver, which are not drawn into that configuration. signoff/dsmod.toml ended
-SIGNOFF FAIL: its spec check met 13 of 21 items, and six rows got no figure from some of their runs because the
-simulation stopped with time step too small (below). Those rows are now on the open list with their stops; no run
+SIGNOFF FAIL: its spec check met 13 of 21 items, seven rows got no figure from some of their runs because the
+simulation stopped with time step too small (below), and the faults check caught three of its four planted faults.
+Those rows and the fault are now on the open list with their stops; no run
 with that list was made. The clone had no reference lock beside it, so both
 configurations printed the lock check as not applicable. Every figure below is from that run unless it names
 another.
@@ -122,7 +123,7 @@ another.
 | ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
 | int1_settle | at most 40 ns | 22.63 | 28.77 | 31.30 | 17.45 | extracted, settle1 |
-| int1_paths | at most 0.5% | PATHS over 8 samples | | | | extracted, paths |
+| int1_paths | at most 0.5% | 0.0027 to 0.0437 over 8 samples | | | | extracted, paths |
 | dc_function, -0.45 FS | at most 1% FS | 0.125 (after one restart) | stopped at every step (open) | 0 | 0.125 | extracted, dc |
 | dc_function, +0.3 FS | at most 1% FS | 0 | stopped at every step (open) | 0.125 | 0.125 | extracted, dc |
 | model_agree, -0.45 FS | at most 1% FS | 0.125 | no transistor figure (open) | 0 | 0.125 | model against extracted, dc |
@@ -136,8 +137,8 @@ another.
 | comparator threshold σ, mV | | 19.23 | 15.40 | | 18.09 | model's comparator offset deck, 20 draws |
 | maximum stable input, dBFS | | -0.5 | -1.0 | | -0.5 | model |
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
-| fs2_wiring (own) | at most 0.2 | WIRING | | | | schematic, impulse |
-| reset_release_cm (own) | at most 50 mV | | RESETCM | | | extracted, reset |
+| fs2_wiring (own) | at most 0.2 | 0.0072 | | | | schematic, impulse |
+| reset_release_cm (own) | at most 50 mV | | stopped (open), 23.2, 21.0 (releases at 450, 475, 525 ns) | | | extracted, reset |
 | quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
 | output race margin, ns | | 1.11 | 1.84 | 1.82 | 0.71 | extracted, routed logic, outputs |
@@ -178,7 +179,10 @@ Five faults are planted as patches on a copy of the project: ota2's Miller capac
 ota2_pm), path B of the fs/2 section left uncrossed (the model's sndr row, through the impulse bench), one path B
 unit of integrator1 drawn 2% large (lvs), the clockgen hold chain bypassed and y_a swapped with y_b (both
 logic_bench). The run on f0a2392 caught all five: four of four in the modulator's configuration (327 s) and the
-layout fault in the drawn integrator's.
+layout fault in the drawn integrator's. The run on 82c86f1 caught four: ota2_miller_tenth, clockgen_hold_bypass and
+output_swap in the modulator's configuration and the layout fault in the drawn integrator's. fs2_uncrossed is
+counted as not caught, because the sndr row it is caught by got no figure at ss_hot without the fault (the offset
+deck stopped), and its run of the model bench at all four corners took 2050 s; it is on the open list.
 
 ## Reading the transistor SNDR
 
@@ -284,8 +288,12 @@ so that the sine record keeps a whole core. The sine and dc decks keep the confi
 microsecond and then loosen the time-step control, which the design notes show moves x1 by at most 0.04 mV with the
 same codes. Before that change the same record took 6419 s, run outside CI on a loaded machine. Most steps of a
 record fall in the 5 ns after a clock edge, where the truncation-error control sets them, and 86% of the CPU goes
-into evaluating the PSP devices, so fewer steps are the only large saving. The whole run took 76 minutes on aab7900
-and 86 minutes on f0a2392, of which the planted faults after the spec check took 328 and 327 s. A machine of two cores could not hold this CI.
+into evaluating the PSP devices, so fewer steps are the only large saving. The whole run took 76 minutes on aab7900,
+86 minutes on f0a2392 and 128 minutes on 82c86f1, of which the planted faults after the spec check took 328, 327 and
+2051 s. The run on 82c86f1 is over the 100 minutes that CI allows: its dc records at ss_cold and tt ran again from
+zero after five of their seven stops, and the fault fs2_uncrossed now runs the model bench, with its threshold
+search and offset runs, at all four corners. Both are open (`signoff/pending`, ci_time). A machine of two cores
+could not hold this CI.
 
 ## Using it
 

@@ -98,7 +98,7 @@ show.
 
 Every figure below is from the sign-off run (`.ci/run` on commit 82c86f1, started at 01:40 on 2026-12-25), the
 first with the offset-stored comparators, unless it names another. That run stopped with time step too small in
-some runs of six rows, which give no figure there and are open (Open items). The
+some runs of seven rows, which give no figure there and are open (Open items). The
 source column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1
 with the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with
 its extracted wire loads, and "model" that the figure is the model's, with parameters from block simulations at the
@@ -112,7 +112,7 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 | ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
 | int1_settle | at most 40 ns | 22.63 | 28.77 | 31.30 | 17.45 | extracted, settle1 |
-| int1_paths | at most 0.5% | PATHS over 8 samples | | | | extracted, paths |
+| int1_paths | at most 0.5% | 0.0027 to 0.0437 over 8 samples | | | | extracted, paths |
 | dc_function, -0.45 FS | at most 1% FS | 0.125 (after one restart) | stopped at every step (open) | 0 | 0.125 | extracted, dc |
 | dc_function, +0.3 FS | at most 1% FS | 0 | stopped at every step (open) | 0.125 | 0.125 | extracted, dc |
 | model_agree, -0.45 FS | at most 1% FS | 0.125 | no transistor figure (open) | 0 | 0.125 | model against extracted, dc |
@@ -126,8 +126,8 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 | comparator threshold σ, mV | | 19.23 | 15.40 | | 18.09 | model's comparator offset deck, 20 draws |
 | maximum stable input, dBFS | | -0.5 | -1.0 | | -0.5 | model |
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
-| fs2_wiring (own) | at most 0.2 | WIRING | | | | schematic, impulse |
-| reset_release_cm (own) | at most 50 mV | | RESETCM | | | extracted, reset |
+| fs2_wiring (own) | at most 0.2 | 0.0072 | | | | schematic, impulse |
+| reset_release_cm (own) | at most 50 mV | | stopped (open), 23.2, 21.0 (releases at 450, 475, 525 ns) | | | extracted, reset |
 | quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
 | output race margin, ns | | 1.11 | 1.84 | 1.82 | 0.71 | extracted, routed logic, outputs |
