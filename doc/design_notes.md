@@ -158,6 +158,11 @@ integrator):
   `xunit_1_`), and at -0.180 V (`xunit_3_.u_a.u_hib.net3`). These are the nodes held only by junction leakage that
   the earlier notes on the dc stops named. No other node of the modulator lies outside the rails by more than a
   microvolt.
+- The same reset deck at 21 release times from 400 to 600 ns, with `rshunt` at 1e12 (as configured), 1e10 and
+  1e11 (63 runs, one thread each, eight at once): at 1e12 only the release at 450 ns stopped, at 550 ns; at 1e10
+  the releases at 560 to 600 ns stopped, all at 550 ns, which is a single case, because those five runs are the
+  same simulation until their release; at 1e11 none stopped. A stronger tie therefore does not remove the stop,
+  and one deck gives too few independent cases to rank the options.
 
 So the stop is the old one, now met more often. Why the offset-stored comparators make it more frequent is not
 known: they add switched floating gates (gp and gn, held by capacitors while zerob is high) and resistor loads. The
