@@ -214,7 +214,7 @@ taken straight) reaches the model through the impulse bench and drops model.sndr
 
 ## Maximum stable input
 
-The model's SNDR against input level (`doc/sndr_level.png`, from the run on commit f0a2392 with ideal comparators)
+The model's SNDR against input level (`doc/sndr_level.png`, at ss_cold from the run on commit 82c86f1)
 peaks near -3 dBFS and collapses above the maximum stable input. With the comparators' thresholds in the model,
 the SNDR stays within 6 dB of its peak up to -0.5 dBFS at tt and ff_cold and up to -1.0 dBFS at ss_cold (sign-off
 run on commit 82c86f1, model); ss_hot gave no figure there. Keep the input at or under -1 dBFS.

@@ -157,12 +157,14 @@ The model bench sweeps a -60 to +1 dBFS sine over four mismatch draws at every c
 0.3 V a side. The SNDR peaks near -3 dBFS and stays within 6 dB of its peak up to the maximum stable input, above
 which the loop overloads and the SNDR collapses. With the comparators' thresholds in the model that is -0.5 dBFS
 at tt and ff_cold and -1.0 dBFS at ss_cold (sign-off run on commit 82c86f1, model); ss_hot gave no figure in that
-run, and -0.5 dBFS in the run on commit f0a2392 with ideal comparators, which the plot above shows. Keep the input at or under -1 dBFS (-3 dBFS is 0.57 V differential peak, -1 dBFS
+run, and -0.5 dBFS in the run on commit f0a2392 with ideal comparators. The plot above is the model at ss_cold
+from the run on 82c86f1. Keep the input at or under -1 dBFS (-3 dBFS is 0.57 V differential peak, -1 dBFS
 0.71 V). After an overload of up to +3 dBFS that drops to
 -6 dBFS, the ideal loop shows no quantizer overload after a few hundred samples (`tools/stable_input.py`, model).
 
-The DC transfer below is the model's mean code over 400 samples against a DC input, with the circuit's errors at
-ss_hot, and the eight transistor records of the dc bench.
+The DC transfer below is the model's mean code over 400 samples against a DC input, with the circuit's errors and the
+comparators' systematic thresholds at ss_cold, without noise, and the six transistor records of the dc bench that ran through (tt,
+ss_hot and ff_cold), from the sign-off run on commit 82c86f1; its two ss_cold records stopped.
 
 ![DC transfer](dc_transfer.png)
 
@@ -171,9 +173,10 @@ ss_hot, and the eight transistor records of the dc bench.
 ![Output spectrum at -3 dBFS](sine_spectrum.png)
 
 The spectrum is the sine deck's 1024-sample record at tt on transistors, with the first integrator extracted and the
-logic routed, from the sign-off run. Its SNDR (63.43 dB) is one draw of a short record: the model bench reads the
-same estimator over 200 start states of the model at tt with a median of 66.28 dB and a standard deviation of 2.11
-dB, so read the transistor figure as about ±2 dB around the modulator's real figure, and this one as a low draw. The
+logic routed, from the sign-off run on commit f0a2392 with the previous triode comparator, because the record of
+the run on commit 82c86f1 stopped at 29.95 us. Its SNDR (63.43 dB) is one draw of a short record: the model bench
+read the same estimator over 200 start states of the model at tt with a median of 66.28 dB and a standard deviation
+of 2.11 dB in that run (66.39 and 1.92 dB with the comparators' thresholds in the run on 82c86f1), so read the transistor figure as about ±2 dB around the modulator's real figure, and this one as a low draw. The
 margins of the SNDR rows come from the model's 65536-sample records.
 
 ![ota1 loop gain](ota1_loop.png)
