@@ -168,6 +168,19 @@ chosen design 58.5 to 292.7 mV. The model's rows carry the thresholds: each of i
 thresholds of its corner from the quantizer bench and a random part from the comparator offset deck on the kit's
 mismatch section, so the sndr and mismatch_loss rows above include them.
 
+| Quantizer, no mismatch (model bench's block run of the quantizer bench, schematic) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Held gain | 0.2168 | 0.2111 | 0.2137 | 0.2176 |
+| Worst threshold error referred to V, mV (search within about 2 mV) | 2.0 | 6.0 | 6.0 | 2.0 |
+| Common mode of the summing nodes against the taps' middle, sets A and B, mV | +3.9, -2.3 | +23.5, +17.7 | +24.0, +18.0 | -14.6, -18.7 |
+| Decision delay, ns | 0.82 | 2.10 | 1.45 | 0.56 |
+| Quantizer bench supply, uW | 59.0 | 43.8 | 47.7 | 73.0 |
+
+These are from the sign-off run on commit 82c86f1; the datasheet's Quantizer section adds the carry-over. Against
+the previous triode comparator (7.1 uW on the same bench) the quantizer adds about 52 uW at tt. The outputs bench at
+tt took 573.8 s of analysis with it against 590.7 s with the previous one (runs outside CI), so it adds no CPU that
+those runs can show; it does make the long records stop more often (above).
+
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 
 The spectrum above is from the sine record of the sign-off run on commit f0a2392, with the previous triode
