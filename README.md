@@ -123,6 +123,7 @@ another.
 | ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
 | int1_settle | at most 40 ns | 22.63 | 28.77 | 31.30 | 17.45 | extracted, settle1 |
+| int1_settle, first integrator's configuration | at most 40 ns | 23.06 | 29.11 | 31.52 | 17.49 | settle1 with ota2 and bias extracted too (open, see below) |
 | int1_paths | at most 0.5% | 0.0027 to 0.0437 over 8 samples | | | | extracted, paths |
 | dc_function, -0.45 FS | at most 1% FS | 0.125 (after one restart) | stopped at every step (open) | 0 | 0.125 | extracted, dc |
 | dc_function, +0.3 FS | at most 1% FS | 0 | stopped at every step (open) | 0.125 | 0.125 | extracted, dc |
@@ -158,11 +159,13 @@ clock edge, any change of the step sequence moves them, and at the last point be
 the dac_driver's standard cells stand 0.19 V over the supply and 0.18 V under ground (design notes, Time-step stops
 with the offset-stored comparators). The restarts are also what took the run over 100 minutes. int1_settle is met
 with every drawn cell extracted but held to the schematic while settle1 uses blocks that are not drawn into its
-configuration. The comparators are offset-stored: each zeroes its
-preamplifier on its input capacitors while its summer set resets. Over the 8 mismatch samples at tt their worst
-threshold error referred to V is 26.2 to 82.8 mV, with an rms of 22.7 mV over the 64 thresholds (quantizer bench,
-schematic, sign-off run on commit 82c86f1, the same as a run outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the
-project's own row of 15 mV, which stays open with its analysis and its four attempts (design notes, Second
+configuration.
+
+The comparators are offset-stored: each zeroes its preamplifier on its input capacitors while its summer set
+resets. Over the 8 mismatch samples at tt their worst threshold error referred to V is 26.2 to 82.8 mV, with an rms
+of 22.7 mV over the 64 thresholds (quantizer bench, schematic, sign-off run on commit 82c86f1, the same as a run
+outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the project's
+own row of 15 mV, which stays open with its analysis and its four attempts (design notes, Second
 quantizer). The previous triode comparator reached 147 to 357 mV, and the active summer that was tried against the
 chosen design 58.5 to 292.7 mV. The model's rows carry the thresholds: each of its 20 draws takes the systematic
 thresholds of its corner from the quantizer bench and a random part from the comparator offset deck on the kit's
@@ -178,7 +181,8 @@ mismatch section, so the sndr and mismatch_loss rows above include them.
 
 These are from the sign-off run on commit 82c86f1; the datasheet's Quantizer section adds the carry-over. Against
 the previous triode comparator (7.1 uW on the same bench) the quantizer adds about 52 uW at tt. The outputs bench at
-tt took 573.8 s of analysis with it against 590.7 s with the previous one (runs outside CI), so it adds no CPU that
+tt took 573.8 s of analysis with it against 590.7 s with the previous one (schematic quantizer, runs outside CI,
+design notes, Second quantizer), so it adds no CPU that
 those runs can show; it does make the long records stop more often (above).
 
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
