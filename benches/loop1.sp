@@ -1,4 +1,4 @@
-loop1: ota1 loop gain in the first integrator's integration phase
+loop1: ota1 loop gain in both integration phases of the first integrator
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -9,14 +9,16 @@ vrefn vrefn 0 {vrefn}
 ibias vdd ibias 10u
 xbias ibias vbp vbn vcmlo vdd 0 bias
 
-* phases held with p1 high and p2 low
-vp1 p1s 0 {vdd}
+* phases held in one integration phase, p1 high (CMFB set A across the outputs) while vphase is 1 and p2 high
+* (set B) while it is 0
+vphase phase 0 1
+bp1 p1s 0 v = v(vdd)*v(phase)
 rp1 p1s p1 100
-vp1b p1bs 0 0
+bp1b p1bs 0 v = v(vdd)*(1 - v(phase))
 rp1b p1bs p1b 100
-vp2 p2s 0 0
+bp2 p2s 0 v = v(vdd)*(1 - v(phase))
 rp2 p2s p2 100
-vp2b p2bs 0 {vdd}
+bp2b p2bs 0 v = v(vdd)*v(phase)
 rp2b p2bs p2b 100
 
 xota vgp vgn ap an cmo cmi vbp vbn vcm p1 p1b p2 p2b vdd 0 ota1
@@ -78,54 +80,68 @@ rdcc fbc cmo 100Meg
 .control
 save v(ap) v(an) v(bp) v(bn) v(vgp) v(vgn) v(cmo) v(cmi) v(vcmlo) v(vcm) i(vinjp) i(vinjn) i(vcinj)
 
-* record the operating point for the post script's check
-op
-let outcm = 0.5*(v(ap) + v(an))
-let outdiff = v(ap) - v(an)
-let vgcm = 0.5*(v(vgp) + v(vgn))
-let vcmlo = v(vcmlo)
-let vcm = v(vcm)
-echo "outcm $&outcm" > op.txt
-echo "outdiff $&outdiff" >> op.txt
-echo "vgcm $&vgcm" >> op.txt
-echo "vcmlo $&vcmlo" >> op.txt
-echo "vcm $&vcm" >> op.txt
+* run every analysis in p1, then in p2
+foreach phase p1 p2
+  echo "progress: loop1 in $phase"
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  alter @vcinj[acmag] = 0
+  alter @icinj[acmag] = 0
 
-* differential loop, voltage injection
-alter @vinjp[acmag] = 0.5
-alter @vinjn[acmag] = 0.5
-alter @vinjn[acphase] = 180
-ac dec 20 10 10g
-let tv = -(v(ap) - v(an))/(v(bp) - v(bn))
-let gain = (v(ap) - v(an))/(v(vgp) - v(vgn))
-wrdata diff_tv.dat tv
-wrdata gain.dat gain
+  * record the operating point for the post script's check
+  op
+  let outcm = 0.5*(v(ap) + v(an))
+  let outdiff = v(ap) - v(an)
+  let vgcm = 0.5*(v(vgp) + v(vgn))
+  let vcmlo = v(vcmlo)
+  let vcm = v(vcm)
+  echo "outcm $&outcm" > {$phase}_op.txt
+  echo "outdiff $&outdiff" >> {$phase}_op.txt
+  echo "vgcm $&vgcm" >> {$phase}_op.txt
+  echo "vcmlo $&vcmlo" >> {$phase}_op.txt
+  echo "vcm $&vcm" >> {$phase}_op.txt
 
-* differential loop, current injection
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 0.5
-alter @iinjn[acmag] = 0.5
-alter @iinjn[acphase] = 180
-ac dec 20 10 10g
-let through = i(vinjn) - i(vinjp)
-let ti = -through/(through + 1)
-wrdata diff_ti.dat ti
+  * differential loop, voltage injection
+  alter @vinjp[acmag] = 0.5
+  alter @vinjn[acmag] = 0.5
+  alter @vinjn[acphase] = 180
+  ac dec 20 10 10g
+  let tv = -(v(ap) - v(an))/(v(bp) - v(bn))
+  let gain = (v(ap) - v(an))/(v(vgp) - v(vgn))
+  wrdata {$phase}_diff_tv.dat tv
+  wrdata {$phase}_gain.dat gain
 
-* common-mode loop, voltage injection
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-alter @vcinj[acmag] = 1
-ac dec 20 10 10g
-let tv = -v(cmo)/v(cmi)
-wrdata cm_tv.dat tv
+  * differential loop, current injection
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 0.5
+  alter @iinjn[acmag] = 0.5
+  alter @iinjn[acphase] = 180
+  ac dec 20 10 10g
+  let through = i(vinjn) - i(vinjp)
+  let ti = -through/(through + 1)
+  wrdata {$phase}_diff_ti.dat ti
 
-* common-mode loop, current injection
-alter @vcinj[acmag] = 0
-alter @icinj[acmag] = 1
-ac dec 20 10 10g
-let ti = i(vcinj)/(1 - i(vcinj))
-wrdata cm_ti.dat ti
+  * common-mode loop, voltage injection
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  alter @vcinj[acmag] = 1
+  ac dec 20 10 10g
+  let tv = -v(cmo)/v(cmi)
+  wrdata {$phase}_cm_tv.dat tv
+
+  * common-mode loop, current injection
+  alter @vcinj[acmag] = 0
+  alter @icinj[acmag] = 1
+  ac dec 20 10 10g
+  let ti = i(vcinj)/(1 - i(vcinj))
+  wrdata {$phase}_cm_ti.dat ti
+
+  * hold p2 high for the next pass
+  alter vphase dc = 0
+end
 .endc
 
 .end

@@ -109,40 +109,73 @@ def crossings(frequency, loop_gain):
     return found
 
 
-def analyse(folder):
-    """Return the figures of one run folder as a list of (name, value)."""
-    log(f"reading {folder}")
-    check_operating_point(read_operating_point(os.path.join(folder, "op.txt")))
+def analyse_phase(folder, prefix=""):
+    """Return the gain in dB and {loop: (phase margin, unity-gain frequency)} of one held phase."""
+    check_operating_point(read_operating_point(os.path.join(folder, f"{prefix}op.txt")))
 
     margins = {}
     for loop in LOOPS:
-        frequency, voltage_ratio = read_complex(os.path.join(folder, f"{loop}_tv.dat"))
-        other_frequency, current_ratio = read_complex(os.path.join(folder, f"{loop}_ti.dat"))
+        frequency, voltage_ratio = read_complex(os.path.join(folder, f"{prefix}{loop}_tv.dat"))
+        other_frequency, current_ratio = read_complex(os.path.join(folder, f"{prefix}{loop}_ti.dat"))
         if frequency.shape != other_frequency.shape or not np.allclose(frequency, other_frequency):
-            raise LoopError(f"{loop}: the two injections have different sweeps")
+            raise LoopError(f"{prefix}{loop}: the two injections have different sweeps")
         found = crossings(frequency, combine(voltage_ratio, current_ratio))
         margins[loop] = (min(margin for _, margin in found), found[0][0])
-        log(f"{loop} loop: {len(found)} unity crossing(s)")
+        log(f"{prefix}{loop} loop: {len(found)} unity crossing(s), {margins[loop][0]:.2f} deg")
 
-    frequency, gain = read_complex(os.path.join(folder, "gain.dat"))
+    frequency, gain = read_complex(os.path.join(folder, f"{prefix}gain.dat"))
     if not math.isclose(frequency[0], GAIN_FREQUENCY_HZ, rel_tol=1e-3):
         raise LoopError(f"gain sweep starts at {frequency[0]:g} Hz, not {GAIN_FREQUENCY_HZ:g} Hz")
+    return 20 * math.log10(abs(gain[0])), margins
 
-    figures = [("gain_db", 20 * math.log10(abs(gain[0]))),
-               ("pm_deg", min(margin for margin, _ in margins.values()))]
+
+def analyse(folder, phases=()):
+    """Return the figures of one run folder as a list of (name, value).
+
+    With phases, each phase's files carry its name as a prefix, and the main figures are the lowest over the phases.
+    """
+    log(f"reading {folder}")
+    if not phases:
+        gain_db, margins = analyse_phase(folder)
+        figures = [("gain_db", gain_db), ("pm_deg", min(margin for margin, _ in margins.values()))]
+        for loop in LOOPS:
+            figures.append((f"pm_{loop}_deg", margins[loop][0]))
+            figures.append((f"ugf_{loop}_mhz", margins[loop][1] / 1e6))
+        return figures
+
+    results = {phase: analyse_phase(folder, f"{phase}_") for phase in phases}
+    figures = [("gain_db", min(gain_db for gain_db, _ in results.values())),
+               ("pm_deg", min(margin for _, margins in results.values() for margin, _ in margins.values()))]
     for loop in LOOPS:
-        figures.append((f"pm_{loop}_deg", margins[loop][0]))
-        figures.append((f"ugf_{loop}_mhz", margins[loop][1] / 1e6))
+        figures.append((f"pm_{loop}_deg", min(margins[loop][0] for _, margins in results.values())))
+    for phase, (gain_db, margins) in results.items():
+        figures.append((f"gain_{phase}_db", gain_db))
+        for loop in LOOPS:
+            figures.append((f"pm_{loop}_{phase}_deg", margins[loop][0]))
+            figures.append((f"ugf_{loop}_{phase}_mhz", margins[loop][1] / 1e6))
     return figures
 
 
-def main():
+def parse_phases(arguments):
+    """Return the phase names of --phases p1,p2, or () without it."""
+    if not arguments:
+        return ()
+    if len(arguments) != 2 or arguments[0] != "--phases":
+        raise LoopError(f"usage: python3 -m measure.loop [--phases p1,p2], not {' '.join(arguments)}")
+    phases = tuple(arguments[1].split(","))
+    if not all(phase.isidentifier() for phase in phases) or len(set(phases)) != len(phases):
+        raise LoopError(f"bad phase list {arguments[1]!r}")
+    return phases
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         log("SIGNOFF_DIR is not set")
         return 2
     try:
-        figures = analyse(folder)
+        figures = analyse(folder, parse_phases(arguments))
     except LoopError as error:
         log(str(error))
         return 1

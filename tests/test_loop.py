@@ -50,15 +50,15 @@ def write_complex(path, values, frequency=FREQUENCY):
             handle.write(f" {point:.10e}  {value.real:.10e}  {value.imag:.10e} \n")
 
 
-def write_run(folder, diff, cm, gain=1000.0, op=None):
+def write_run(folder, diff, cm, gain=1000.0, op=None, prefix=""):
     for name, loop_gain in (("diff", diff), ("cm", cm)):
         voltage_ratio, current_ratio = injection_ratios(loop_gain)
-        write_complex(folder / f"{name}_tv.dat", voltage_ratio)
-        write_complex(folder / f"{name}_ti.dat", current_ratio)
-    write_complex(folder / "gain.dat", np.full(FREQUENCY.shape, gain, dtype=complex))
+        write_complex(folder / f"{prefix}{name}_tv.dat", voltage_ratio)
+        write_complex(folder / f"{prefix}{name}_ti.dat", current_ratio)
+    write_complex(folder / f"{prefix}gain.dat", np.full(FREQUENCY.shape, gain, dtype=complex))
     point = {"outcm": 0.6, "outdiff": 0.0, "vgcm": 0.3, "vcmlo": 0.3, "vcm": 0.6}
     point.update(op or {})
-    with open(folder / "op.txt", "w", encoding="ascii") as handle:
+    with open(folder / f"{prefix}op.txt", "w", encoding="ascii") as handle:
         for name, value in point.items():
             handle.write(f"{name} {value}\n")
 
@@ -187,13 +187,61 @@ def test_garbled_operating_point_fails(tmp_path):
         figures(tmp_path)
 
 
-def run_module(folder):
+@pytest.mark.parametrize("worse", ["p1", "p2"])
+def test_lower_phase_in_both_orders(tmp_path, worse):
+    print(f"two held phases, the lower common-mode margin and gain in {worse}")
+    low = two_pole(100, 1e6, 5e7)
+    high = two_pole(100, 1e6, 1e9)
+    low_margin = two_pole_answer(100, 1e6, 5e7)[1]
+    high_margin = two_pole_answer(100, 1e6, 1e9)[1]
+    diff_margin = two_pole_answer(1000, 1e5, 1e10)[1]
+    assert high_margin - low_margin > 10
+    other = "p2" if worse == "p1" else "p1"
+    write_run(tmp_path, two_pole(1000, 1e5, 1e10), low, gain=500.0, prefix=f"{worse}_")
+    write_run(tmp_path, two_pole(1000, 1e5, 1e10), high, gain=1000.0, prefix=f"{other}_")
+    result = dict(loop.analyse(str(tmp_path), ("p1", "p2")))
+    assert result["pm_deg"] == pytest.approx(low_margin, abs=0.2)
+    assert result["pm_cm_deg"] == pytest.approx(low_margin, abs=0.2)
+    assert result[f"pm_cm_{worse}_deg"] == pytest.approx(low_margin, abs=0.2)
+    assert result[f"pm_cm_{other}_deg"] == pytest.approx(high_margin, abs=0.2)
+    assert result["pm_diff_deg"] == pytest.approx(diff_margin, abs=0.2)
+    assert result["gain_db"] == pytest.approx(20 * math.log10(500.0), abs=0.01)
+    assert result[f"gain_{other}_db"] == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["p2_cm_tv.dat", "p2_op.txt", "p1_gain.dat"])
+def test_missing_phase_fails(tmp_path, name):
+    print(f"missing {name} of a held phase must fail")
+    for prefix in ("p1_", "p2_"):
+        write_run(tmp_path, single_pole(1000, 1e5), single_pole(100, 1e6), prefix=prefix)
+    os.remove(tmp_path / name)
+    with pytest.raises(loop.LoopError, match="missing"):
+        loop.analyse(str(tmp_path), ("p1", "p2"))
+
+
+def test_phase_operating_point_off_fails(tmp_path):
+    print("an operating point off in p2 alone must fail")
+    write_run(tmp_path, single_pole(1000, 1e5), single_pole(100, 1e6), prefix="p1_")
+    write_run(tmp_path, single_pole(1000, 1e5), single_pole(100, 1e6), op={"outcm": 0.75}, prefix="p2_")
+    with pytest.raises(loop.LoopError, match="not near"):
+        loop.analyse(str(tmp_path), ("p1", "p2"))
+
+
+@pytest.mark.parametrize("arguments", [["--phases"], ["--phase", "p1,p2"], ["--phases", "p1,p1"],
+                                       ["--phases", "p1,"], ["p1"]])
+def test_bad_phase_arguments_fail(arguments):
+    print(f"arguments {arguments} must fail")
+    with pytest.raises(loop.LoopError):
+        loop.parse_phases(arguments)
+
+
+def run_module(folder, arguments=()):
     environment = dict(os.environ)
     if folder is None:
         environment.pop("SIGNOFF_DIR", None)
     else:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "measure.loop", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, check=False)
 
 
@@ -213,3 +261,16 @@ def test_command_fails_without_data(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert run_module(None).returncode != 0
+
+
+def test_command_prints_both_phases(tmp_path):
+    print("post script with --phases p1,p2 prints the lower margin and each phase's")
+    write_run(tmp_path, single_pole(1000, 1e5), two_pole(1000, 1e5, 1e9), prefix="p1_")
+    write_run(tmp_path, single_pole(1000, 1e5), two_pole(1000, 1e5, 5e7), prefix="p2_")
+    result = run_module(tmp_path, ["--phases", "p1,p2"])
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(two_pole_answer(1000, 1e5, 5e7)[1], abs=0.2)
+    assert float(printed["pm_cm_p1_deg"]) == pytest.approx(two_pole_answer(1000, 1e5, 1e9)[1], abs=0.2)
+    assert "ugf_diff_p2_mhz" in printed
+    assert run_module(tmp_path).returncode != 0
