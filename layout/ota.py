@@ -28,8 +28,9 @@ SWITCHES = [
     ("sbpr", "sbp", "vcm", "p1", "p1b"), ("sbnr", "sbn", "vcm", "p1", "p1b"), ("sbcr", "sbc", "vbn", "p1", "p1b"),
 ]
 
-# switch row order, a side's switches mirrored about the middle tap
-SWITCH_ORDER = ["sapo", "sapr", "sbpo", "sbpr", "saco", "sacr", "tap", "sbcr", "sbco", "sbnr", "sbno", "sanr", "sano"]
+# switch row order, set A left of the middle tap and set B mirrored to its right, the shared plates' switches
+# outermost, next to their trunks
+SWITCH_ORDER = ["saco", "sacr", "sapo", "sapr", "sano", "sanr", "tap", "sbnr", "sbno", "sbpr", "sbpo", "sbcr", "sbco"]
 
 
 def switch_devices(width_n, width_p, length):
@@ -64,7 +65,7 @@ def pair_units(pattern):
 def row_plan(pair_row):
     return [
         ("caps", ["xcc1", "xcc2"]),
-        ("caps", ["xcsap", "xcsbp", "xcfa", "xcfb", "xcsbn", "xcsan"]),
+        ("caps", ["xcsap", "xcsan", "xcfa", "xcfb", "xcsbn", "xcsbp"]),
         ("sub", switch_row("n")),
         ("sub", ["ptap", "xrza", "xmra", "xmcca", "ptap", "xmccb", "xmrb", "xrzb", "ptap"]),
         ("sub", ["ptap", "xm2a", "xm3a", "xm3da", "ptap", "xm6", "ptap", "xm3db", "xm3b", "xm2b", "ptap"]),
@@ -80,13 +81,18 @@ FLIPPED = {"xmrb", "xmccb"}
 # trunk columns from the core outward, the halves of each pair at the same distance and the clocks outermost; the
 # port order also sets the jogs to the pins, where a supply runs between each input and its output to keep positive
 # feedback out
-LEFT = ["x1", "inp", "vss", "outp", "za", "vbn", "cmi", "tail", "g", "sap", "sbp", "sac", SHIELD, "p1", "p1b"]
-RIGHT = ["x2", "inn", "vdd", "outn", "zb", "vbp", "cmo", "h", "vcm", "san", "sbn", "sbc", SHIELD, "p2", "p2b"]
+# Each CMFB set keeps to one side. Its shared plate (sac, sbc) runs beside bias lines and cmi or cmo, never beside an
+# output plate, because 20 fF from sbc to sbn alone unbalanced the common-mode sense while set B was in use.
+LEFT = ["x1", "inp", "vss", "outp", "za", "vbn", "sac", "cmi", "g", "tail", "sap", "san", SHIELD, "p1", "p1b"]
+RIGHT = ["x2", "inn", "vdd", "outn", "zb", "vbp", "sbc", "cmo", "h", "vcm", "sbp", "sbn", SHIELD, "p2", "p2b"]
 
 # channel tracks from the bottom up: first-stage outputs and inputs apart, clocks last above a supply
-TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn", "cmo", "cmi", "vbn", "vbp", "vcm", "outp", "outn", "za", "zb", "h", "g",
-               "sap", "san", "sac", "sbp", "sbn", "sbc", "vss", "vdd", "p1", "p1b", "p2", "p2b"]
-SPACED = {"x2"}
+# The CMFB rows add a vss track over vbn, into which the outputs coupled. Set A's tracks end left of the middle and set
+# B's start right of it, so the tracks next to sac and sbc belong to the other set, to vcm or to cmo.
+TRACK_ORDER = ["x1", "x2", "inp", "tail", "inn", "cmi", "vbn", SHIELD, "vbp", "outp", "outn", "za", "zb", "h", "g",
+               "sap", "san", "sbp", "sbn", "vcm", "sac", "cmo", "sbc", "vss", "vdd", "p1", "p1b", "p2", "p2b"]
+SHIELDED = {"sac", "sbc"}
+SPACED = {"x2", "sbn"}
 
 
 def draw(name, output, devices, resistors, caps, rows, core_width, flipped=FLIPPED, left_side=LEFT,
@@ -159,8 +165,11 @@ def draw(name, output, devices, resistors, caps, rows, core_width, flipped=FLIPP
             box = db.DBox((core_width - width) / 2 - 1.0, y - 1.0, (core_width + width) / 2 + 1.0, row_top + 0.2)
             well_boxes.setdefault(well, []).append(box)
 
-        # stack the row's channel tracks above it, one Metal4 line per net
-        nets = sorted({net for stub_row, net, *_ in stubs if stub_row == row}, key=track_order.index)
+        # stack the row's channel tracks above it, one Metal4 line per net and a shield track in the CMFB rows
+        nets = {net for stub_row, net, *_ in stubs if stub_row == row}
+        if nets & SHIELDED and SHIELD in track_order:
+            nets.add(SHIELD)
+        nets = sorted(nets, key=track_order.index)
         track = row_top + 0.8
         for net in nets:
             tracks[(row, net)] = track
@@ -199,13 +208,13 @@ def draw(name, output, devices, resistors, caps, rows, core_width, flipped=FLIPP
         shield_x = [core_left - left_side.index(SHIELD) * TRUNK_PITCH,
                     core_right + right_side.index(SHIELD) * TRUNK_PITCH]
 
-    # draw the tracks from their stubs to the trunk, the vss tracks on to both shields
+    # draw the tracks from their stubs to the trunk, the vss and shield tracks on to both shields
     for (row, net), track in tracks.items():
         xs = [x for stub_row, n, x, *_ in stubs if stub_row == row and n == net]
         if net in trunk_x:
             xs.append(trunk_x[net])
             centred("Via3", trunk_x[net], track, CUT, CUT)
-        if net == "vss" and SHIELD in left_side:
+        if net in ("vss", SHIELD) and SHIELD in left_side:
             xs += shield_x
             for x in shield_x:
                 centred("Via3", x, track, CUT, CUT)
