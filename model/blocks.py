@@ -19,6 +19,9 @@ FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) 
 PROGRESS = re.compile(r"\s*progress:")
 NOISE_START_HZ, NOISE_STOP_HZ = 1e3, 10e9
 UNIT_FARAD = 0.1e-12
+
+# integration phases that each loop bench holds in turn, as its post script reads them
+LOOP_PHASES = {1: ("p1", "p2"), 2: (), 3: ()}
 IMPULSE_PULSE = 0.2
 THRESHOLD_DRAWS = 20
 MISMATCH_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -335,7 +338,7 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
         text = simulate(run_folder, f"loop{index}", corner_deck(body, header, netlist), nice)
         cpu += cpu_seconds(text)
         try:
-            figures = dict(loop_measure.analyse(str(run_folder)))
+            figures = dict(loop_measure.analyse(str(run_folder), LOOP_PHASES[index]))
         except loop_measure.LoopError as error:
             raise BlockError(f"loop{index}: {error}") from error
         gains.append(10 ** (figures["gain_db"] / 20))

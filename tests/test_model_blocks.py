@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,8 @@ import pytest
 
 from measure import impulse
 from model import blocks, circuit
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_section_branch_of_the_expected_wiring():
@@ -106,6 +109,18 @@ def test_noise_deck_closes_the_loop_bench_without_its_dc_paths_noise():
     assert "rdcp fbp vgp 100Meg noisy=0" in deck
     assert not any(line.startswith("ac ") for line in deck)
     assert any(line.startswith("noise v(ap,an) vinjp") for line in deck)
+
+
+def test_loop_phases_match_the_benches():
+    print("each loop bench's phases, as its deck runs them and its post script reads them")
+    config = (ROOT / "signoff" / "dsmod.toml").read_text(encoding="ascii")
+    for index, phases in blocks.LOOP_PHASES.items():
+        deck = (ROOT / "benches" / f"loop{index}.sp").read_text(encoding="ascii")
+        found = re.findall(r"^\s*foreach phase (.+)$", deck, re.M)
+        assert (tuple(found[0].split()) if found else ()) == phases
+        post = re.search(rf'name = "loop{index}"\ndeck = .*\npost = "(.*)"', config).group(1)
+        expected = "python3 -m measure.loop" + (f" --phases {','.join(phases)}" if phases else "")
+        assert post == expected
 
 
 def test_printed_figure_must_be_there():

@@ -66,8 +66,8 @@ def dc_transfer(model_folder, output, label, points):
 
 def loop_gain(loop_folder, output, label):
     folder = str(loop_folder)
-    frequency, voltage = loop_measure.read_complex(f"{folder}/diff_tv.dat")
-    _, current = loop_measure.read_complex(f"{folder}/diff_ti.dat")
+    frequency, voltage = loop_measure.read_complex(f"{folder}/p1_diff_tv.dat")
+    _, current = loop_measure.read_complex(f"{folder}/p1_diff_ti.dat")
     gain = loop_measure.combine(voltage, current)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True)
     top.semilogx(frequency, 20 * np.log10(np.abs(gain)))
@@ -77,7 +77,7 @@ def loop_gain(loop_folder, output, label):
     bottom.axhline(-120, color="grey", linestyle=":", linewidth=0.8)
     bottom.set_ylabel("Phase (deg)")
     bottom.set_xlabel("Frequency (Hz)")
-    top.set_title("ota1 differential loop gain in the integration phase", fontsize=9)
+    top.set_title("ota1 differential loop gain in the integration phase, p1 high", fontsize=9)
     for axes in (top, bottom):
         axes.grid(True, linewidth=0.3)
     finish(figure, output, label)
