@@ -155,6 +155,10 @@ First cut and the plan for the drawn integrator and the model
        extracted ota1 and integrator1; ``tests/test_model_circuit.py`` (an unstable sign pattern gives a figure),
        ``tests/test_model_blocks.py``, ``tests/test_dc_agree.py``, ``tests/test_flow.py``,
        ``tests/test_routed_spice.py`` and ``tests/test_outputs.py``.
+   * - loop1 held p1 only and missed 20 fF from sbc to sbn: 59.7 degrees in p2 at ss, cold, bcs.
+     - minor
+     - Each CMFB set on its own side, no shared plate beside an output plate.
+     - loop1 in both phases; crossings row ota1_cm_pm_p2.
 
 Second quantizer
 ----------------

@@ -97,7 +97,9 @@ TopMetal1, and the switch wiring stays on Metal1 to Metal4.
 
 The areas are those of the sign-off run named under Results (extracted layout). ota1 carries a vss shield between
 its switched CMFB capacitors and the phase trunks, and integrator1 runs each input bus between quiet buses, because
-the clock wiring of the first drawing held x1's common mode 50 to 75 mV under vcm. Magic extracts capacitance only, and
+the clock wiring of the first drawing held x1's common mode 50 to 75 mV under vcm. Each CMFB set of ota1 and ota2
+keeps to one side of the OTA, and its shared plate runs beside no output plate, so that the common-mode sense stays
+balanced whichever set is across the outputs. Magic extracts capacitance only, and
 signoff simulates that netlist wherever the cells are used. The design notes give the wiring figures, the checks
 made while drawing, and the failures met on the way.
 
@@ -253,8 +255,8 @@ schematics of the other blocks; the other benches hold no drawn cell and are sch
 
 | Bench and figure | ff, 1.08 V, 85 C | ss, 1.32 V, -40 C | tt, 1.08 V | tt, 1.32 V | ss cold, bcs passives | ff cold, wcs passives |
 |---|---|---|---|---|---|---|
-| loop1 gain_db (at least 50) | 57.76 | 60.42 | 59.03 | 59.96 | 59.54 | 61.54 |
-| loop1 pm_deg (at least 60) | 68.45 | 73.38 | 68.83 | 72.04 | 62.80 | 76.55 |
+| loop1 gain_db (at least 50), lower of both phases | 57.76 | 60.42 | 59.02 | 59.95 | 59.54 | 61.53 |
+| loop1 pm_deg (at least 60), lower of both phases | 68.43 | 72.98 | 68.55 | 71.93 | 61.78 | 76.40 |
 | loop2 pm_deg (at least 60) | 75.13 | 85.79 | 79.53 | 80.01 | 73.53 | 86.57 |
 | loop3 pm_deg (at least 60) | 79.12 | 87.14 | 82.45 | 84.21 | 73.77 | 90.64 |
 | settle1 settle_ns (at most 40) | 31.23 | 19.59 | 24.52 | 21.56 | 25.16 | 18.86 |
@@ -266,14 +268,18 @@ schematics of the other blocks; the other benches hold no drawn cell and are sch
 | clockgen integration window, ns | 47.7 | 48.1 | 47.4 | 48.2 | 47.0 | 48.6 |
 
 Every bench works at every crossing, and every figure that a row holds stays within its limit. The tightest is the
-common-mode phase margin of ota1 with slow transistors and the smallest passives (62.8 degrees), because the Miller
-and CMFB capacitors shrink while the transistors slow. The impulse bench first stopped at the fast, cold crossing
-with the largest passives, 15 ns into the supply ramp, because its x2 sources stood at 0.6 V while the supply was
-still under 0.5 V; they now ramp with the supply, and the bench runs through. The loop, settle1 and impulse runs are
-from the tree between commits 17f3ae7 and 446bca5, before the 1 TOhm node ties (`build/crossings_a`); the impulse
-run at the fast, cold crossing is from commit c71142c (`build/crossings_b`); the quantizer and clockgen runs are
-from commit 1ad5a93 (`build/crossings_c`), so the quantizer rows are those of the previous triode comparator and its
-ladder. They were not repeated on the commit of the sign-off run.
+common-mode phase margin of ota1 with slow transistors and the smallest passives, 61.78 degrees with p1 high and
+63.07 degrees with p2 high, because the Miller and CMFB capacitors shrink while the transistors slow. The crossings
+configuration holds that case as a row of its own (ota1_cm_pm_p2, p2 high). The impulse bench first stopped at the
+fast, cold crossing with the largest passives, 15 ns into the supply ramp, because its x2 sources stood at 0.6 V
+while the supply was still under 0.5 V; they now ramp with the supply, and the bench runs through. The loop1 runs
+are from commit caba993, with each integration phase held in turn (`signoff sim` of the crossings configuration,
+`build/crossings_loop1`). The loop2, loop3, settle1 and impulse runs are from the tree between commits 17f3ae7 and
+446bca5, before the 1 TOhm node ties and before ota1's CMFB sets were split between its sides
+(`build/crossings_a`); the impulse run at the fast, cold crossing is from commit c71142c (`build/crossings_b`); the
+quantizer and clockgen runs are from commit 1ad5a93 (`build/crossings_c`), so the quantizer rows are those of the
+previous triode comparator and its ladder. The runs other than loop1's were not repeated on the commit of the
+sign-off run.
 
 ## Simulation time
 
@@ -283,7 +289,7 @@ run on commit 82c86f1, in which up to sixteen runs shared eight cores, so they a
 
 | Bench | Circuit | Simulated | CPU time |
 |---|---|---|---|
-| loop1, loop2, loop3 | one OTA in its network, AC | | about 1 s each |
+| loop1, loop2, loop3 | one OTA in its network, AC, loop1 in both integration phases | | about 3 s for loop1 with the model load (run outside CI, commit caba993), about 1 s each for loop2 and loop3 |
 | settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 104 to 113 s |
 | paths | the same fixture, one run a mismatch sample | 0.91 us | 116 to 137 s a sample |
 | impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 66 s |

@@ -181,7 +181,8 @@ margins of the SNDR rows come from the model's 65536-sample records.
 
 ![ota1 loop gain](ota1_loop.png)
 
-ota1's differential loop gain in the integration-phase network of loop1, at tt, extracted.
+ota1's differential loop gain in the integration-phase network of loop1 with p1 high, at tt, extracted (`signoff sim`
+on commit caba993). With p2 high its margin differs by under 0.1 degree (77.27 and 77.21 degrees).
 
 ![First integrator settling](integrator1_settling.png)
 

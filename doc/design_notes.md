@@ -212,8 +212,8 @@ ota1 is drawn by `layout/ota1.py` as rows of the kit's PCells, each row with a c
 | Row | Devices |
 |---|---|
 | 1 | Miller capacitors xcc1 and xcc2 |
-| 2 | CMFB capacitors, the sense pair xcfa and xcfb in the middle |
-| 3 | NMOS CMFB switches, the p side mirrored onto the n side |
+| 2 | CMFB capacitors, set A's pair on the left, the sense pair xcfa and xcfb in the middle, set B's pair on the right |
+| 3 | NMOS CMFB switches, set A left of the middle tap and set B mirrored to its right |
 | 4 | nulling resistors, common-mode sense devices and cross-coupled pair |
 | 5 | second stage, first-stage current sources, common-mode loads and xm6 |
 | 6 | PMOS CMFB switches |
@@ -223,11 +223,12 @@ ota1 is drawn by `layout/ota1.py` as rows of the kit's PCells, each row with a c
 
 The input pair is twelve units of two fingers (8 um each) in the order `ABBAAB BAABBA`, so both halves have their centroid at the middle of the row. An n-well tap splits the row in the middle and ends it on both sides, with a shorted dummy unit beside each tap. LVS merges the units back into xm1a and xm1b, so the schematic keeps one device a side. Every other pair is mirrored about the vertical centre line. Every transistor row has taps (ntap1 1 um wide) at both ends and between its groups, so no device is more than 20 um from a tie (LU.a, LU.b).
 
-Each terminal rises on a Metal3 stub (Metal5 for a capacitor plate) to its net's track above the row. The tracks of a net meet on a Metal3 trunk to the left or right of the rows, and each port's trunk jogs on Metal4 to a 1 um Metal2 pin on the top edge. The pin is labelled with text on Metal2 pin (10/2), the layer that Magic's extraction reads as a port. Three things in the script matter electrically, so keep them when you change it:
+Each terminal rises on a Metal3 stub (Metal5 for a capacitor plate) to its net's track above the row. The tracks of a net meet on a Metal3 trunk to the left or right of the rows, and each port's trunk jogs on Metal4 to a 1 um Metal2 pin on the top edge. The pin is labelled with text on Metal2 pin (10/2), the layer that Magic's extraction reads as a port. Four things in the script matter electrically, so keep them when you change it:
 
 - At the pins, a supply jog runs between each input and the output on its side, because inp to outp is a non-inverting path (see the loop1 note below).
 - The clock trunks and tracks come last, away from cmo, cmi, vcm and the bias lines. The first order put 12 fF of clock coupling onto cmo and as much onto vcm. With the clocks moved out and a wider pitch at the pin jogs, the common-mode phase margin at ss_cold rose from 66.4 to 68.4 degrees (loop1, extracted, layouts of commits 4469a64 and c18f7c2).
-- A shield tied to vss runs between the CMFB trunks (sac, sbc) and the clock trunks, and between the jogs of cmi and p1 and of vcm and p2 (see the section on clock coupling below).
+- A shield tied to vss runs between the CMFB trunks and the clock trunks, and between the jogs of cmi and p1 and of vcm and p2 (see the section on clock coupling below).
+- Each CMFB set keeps to one side of the rows, and its shared plate (sac, sbc) runs beside no output plate. In the trunk columns sac lies between vbn and cmi and sbc between vbp and cmo. In the channel tracks the two shared plates lie above vcm with cmo between them, where the nearest tracks belong to the other set, and a vss track over vbn keeps the outputs off the bias line of the first-stage sources (see the entry on the common-mode margin in p2 below).
 
 Results on the extracted ota1 (layout script at commit d0f7a94, loop1 with the extracted netlist in the run folder's deck):
 
@@ -245,6 +246,7 @@ The worst phase margin is the common-mode loop's at every corner. The differenti
 - **Metal1 and Metal2 area errors (M1.d, M2.d).** The via landing on a 0.3 um switch strip and the drain bar of a two-finger unit, which has one drain strip, were under 0.09 and 0.144 um². Both landings are now longer.
 - **loop1 refused the differential loop ("phase leads by 257 degrees").** The pin jogs of outp and inp ran side by side, and so did those of outn and inn (5 to 6 fF each). That capacitance closed a positive loop from each output to the OTA's own non-inverting input, which the bench keeps when it breaks the loop at the output. The voltage-injection ratio then gained 180 degrees between 100 Hz and 100 kHz instead of dipping by 35, the mark of an open-loop pole in the right half plane, and the phase at crossover read a full circle ahead. vss and vdd now run between each input and its output, and the coupling is 0.01 fF.
 - **LU.a at the middle of the input pair row.** With a dummy unit at each end, the middle of the row was more than 20 um from an n-well tie. A tap now splits the row, with dummies beside it.
+- **Common-mode margin under 60 degrees with set B across the outputs.** loop1 held p1 high only, so no row saw set B in use. With p2 high at ss, 1.08 V, -40 C and bcs passives, the extracted ota1 read 59.67 degrees, against 62.82 with p1 high. The shared plates ran beside the other set's output plates in the trunks and tracks, so sbc coupled 19.9 fF to sbn and sac 18.8 fF to sbp. With set B in use that joined cmo to outn alone and unbalanced the common-mode sense. loop1 now holds each phase in turn, and the generator keeps each set to one side with its shared plate beside no output plate (the fourth point above). sac now couples 1.30 and 2.50 fF to sap and san, and sbc 1.14 and 0.98 fF to sbn and sbp. loop1 at that crossing reads 61.78 degrees in p1 and 63.07 in p2 (`signoff sim` of the crossings configuration, commit caba993, extracted). Two of the attempts on the way bear on any later change. Drawing a set's three tracks to one span balanced the couplings at 22 fF each, but that grew the switched capacitors by as much, and the margin fell to 54.7 degrees. Moving cmo and vcm away from vbn put outp beside vbn in the switch rows (19.9 fF), which alone cost 3.4 degrees, hence the vss track over vbn.
 
 ### ota2
 
@@ -261,6 +263,9 @@ Results on the extracted ota2:
 | Wiring capacitance | 595.4 fF | the same run |
 | loop2 at tt, extracted ota2 | phase margin 77.01 deg (differential 77.01, common mode 84.03), gain 59.31 dB | `signoff sim` of loop2 at commit 5f95555, with ota2's layout added to the modulator's configuration |
 | loop2 at tt, schematic | phase margin 79.77 deg (differential 79.77, common mode 85.29), gain 59.31 dB | `signoff sim signoff/dsmod.toml loop2 --corner tt`, commit 5f95555 |
+| DRC, LVS, wiring after the CMFB sets were split between the sides | no violation, 53 devices and 15 ports match, 647.8 fF | `signoff run signoff/int1.toml --only drc,lvs,pex`, commit caba993 |
+| loop2 holding each phase in turn, ss, 1.08 V, -40 C, bcs passives, extracted ota2 | common mode 70.38 deg in p1 and 71.46 deg in p2 (the previous drawing 69.96 and 62.09), differential 77.27 deg | a scratch copy of loop2 with loop1's phase sources and control, `signoff sim` of a scratch configuration that adds ota2's layout to the crossings configuration, commit caba993 |
+| the same at tt | common mode 85.70 and 86.50 deg (before 84.03 and 77.98), differential 75.49 deg (before 76.57) | the same runs |
 
 The modulator's configuration still simulates ota2's schematic. The first integrator's configuration lists ota2 with
 its layout, so settle1 there simulates the extraction.
