@@ -405,11 +405,11 @@ What remains onto sac, sbc and the other CMFB plates (0.1 to 0.8 fF) sits inside
 | int1_paths | 0.0022 to 0.0433% over 8 samples at tt (limit 0.5) | `signoff sim signoff/dsmod.toml paths --corner tt -j 1` | 61 to 76 s a sample |
 | cap_ratio | 0.00003% (path A 806.4418 fF, path B 806.4413 fF) | `signoff sim signoff/dsmod.toml capratio --corner tt -j 1` | |
 
-The shield adds two trunk pitches and one jog pitch to ota1, which is now 89.1 x 134.3 um (11,973 um², from 11,618), and integrator1 with ota1 covers 51,607 um² (from 50,959).
+The shield added two trunk pitches and one jog pitch to ota1, which became 89.1 x 134.3 um (11,973 um², from 11,618), and integrator1 with ota1 51,607 um² (from 50,959). Splitting the CMFB sets between the sides later took ota1 to 89.1 x 137.9 um (12,294 um²) and integrator1 to 52,595 um² (`signoff run signoff/int1.toml --only drc,lvs,pex`, commit caba993).
 
 The reset row still reads about 10 mV more than the schematic, from integrator2's virtual grounds. It is not clock coupling: on the 700 ns cut of the same deck, integrator2's virtual-ground common mode over 600 to 700 ns is 16.7 mV above vcmlo with the extraction of commit e755206, 17.9 mV with every remaining clock coupling deleted from it, and 8.5 mV with the schematic integrator1, while x1's common mode is 0.591, 0.589 and 0.592 V.
 
-The same cut locates the rest. Deleting the 148 couplings of the DAC control lines leaves integrator2's virtual-ground common mode at 16.7 mV, and deleting the 359 couplings between signal nets of the strip and the array gives 16.4 mV. Deleting the 128 couplings between signal nets that touch ota1's own nets (supplies and clocks left in) gives 7.7 mV, as low as the schematic. The largest of those are 19.9 fF from sbc to sbn, across xcsbn, and 18.8 fF from sac to sbp, between the two sets of the switched CMFB, 18.2 and 17.0 fF from vgp and vgn to the tail, and 13.9 fF from cm to vbn. x1's average common mode moves by only 1.4 mV between these runs, so the difference reaches integrator2 through x1's common mode at the sampling instants. Deleting only the two largest brings it to 11.8 mV, and deleting the tail, cm to vbn, cm to vcm and cm to vbp couplings instead gives 18.5 mV. The wiring around the CMFB capacitors is not balanced between the halves: sbn to sbc adds 19.9 fF across xcsbn, while sap to sac adds 5.1 fF across xcsap, san to sac 0.75 fF and sbp to sbc 0.96 fF, and the cross couplings are 18.8 fF from sac to sbp against 5.7 fF from san to sbn. A difference between the two halves of a set turns x1's differential swing into a common-mode error at the sampling instants. The row is met with this margin, so the CMFB capacitor row was left as drawn. Drawing that row as a mirror image about its centre, so that each half sees the same neighbours, is the next step if the margin is needed.
+The same cut locates the rest. Deleting the 148 couplings of the DAC control lines leaves integrator2's virtual-ground common mode at 16.7 mV, and deleting the 359 couplings between signal nets of the strip and the array gives 16.4 mV. Deleting the 128 couplings between signal nets that touch ota1's own nets (supplies and clocks left in) gives 7.7 mV, as low as the schematic. The largest of those are 19.9 fF from sbc to sbn, across xcsbn, and 18.8 fF from sac to sbp, between the two sets of the switched CMFB, 18.2 and 17.0 fF from vgp and vgn to the tail, and 13.9 fF from cm to vbn. x1's average common mode moves by only 1.4 mV between these runs, so the difference reaches integrator2 through x1's common mode at the sampling instants. Deleting only the two largest brings it to 11.8 mV, and deleting the tail, cm to vbn, cm to vcm and cm to vbp couplings instead gives 18.5 mV. The wiring around the CMFB capacitors is not balanced between the halves: sbn to sbc adds 19.9 fF across xcsbn, while sap to sac adds 5.1 fF across xcsap, san to sac 0.75 fF and sbp to sbc 0.96 fF, and the cross couplings are 18.8 fF from sac to sbp against 5.7 fF from san to sbn. A difference between the two halves of a set turns x1's differential swing into a common-mode error at the sampling instants. The row is met with this margin, so the CMFB capacitor row was left as drawn. Drawing that row as a mirror image about its centre, so that each half sees the same neighbours, is the next step if the margin is needed. Since then the CMFB sets have been split between the sides of ota1 for the common-mode margin in p2 (ota1 above), which brings each of these couplings under 3 fF.
 
 ## Model
 
