@@ -90,9 +90,9 @@ TopMetal1, and the switch wiring stays on Metal1 to Metal4.
 
 | Cell | Size | Area |
 |---|---|---|
-| ota1 | 89.1 x 134.3 um | 11,973 um2 |
-| integrator1, ota1 included | | 51,607 um2 |
-| ota2 | 89.3 x 131.3 um | 11,722 um2 |
+| ota1 | 89.1 x 137.9 um | 12,294 um2 |
+| integrator1, ota1 included | | 52,595 um2 |
+| ota2 | 89.3 x 134.9 um | 12,043 um2 |
 | bias | 41.4 x 143.5 um | 5,939 um2 |
 
 The areas are those of the sign-off run named under Results (extracted layout). ota1 carries a vss shield between
@@ -105,68 +105,74 @@ made while drawing, and the failures met on the way.
 
 ## Results
 
-The sign-off run is `.ci/run` on commit 82c86f1, in a fresh clone with an empty HOME, started at 01:40 on
-2026-12-25, the first with the offset-stored comparators in every bench. It took 128 minutes (7671 s) on eight
-cores, over the 100 minutes that CI allows, and exited 1. `make test` passed.
+The sign-off run is `.ci/run` on commit 64cfc78, in a fresh clone with an empty HOME, started at 14:35 on
+2026-12-25, the first with ota1's CMFB sets split between its sides and loop1 reading both integration phases. It
+took 192 minutes (11544 s) on eight cores, over the 100 minutes that CI allows, and exited 0. `make test` passed.
 signoff/int1.toml ended SIGNOFF OPEN as before: DRC, LVS and extraction pass on the four drawn cells (ota1,
 integrator1, ota2 and bias), the planted 2% unit is caught by LVS, and int1_settle is open only because settle1 also
 simulates the summer, clockgen and dac_driver, which are not drawn into that configuration. signoff/dsmod.toml ended
-SIGNOFF FAIL: its spec check met 13 of 21 items, seven rows got no figure from some of their runs because the
-simulation stopped with time step too small (below), and the faults check caught three of its four planted faults.
-Those rows and the fault are now on the open list with their stops; no run
-with that list was made. The clone had no reference lock beside it, so both
-configurations printed the lock check as not applicable. Every figure below is from that run unless it names
-another.
+SIGNOFF OPEN: its spec check met 14 of 21 items, six rows got no figure from some of their runs because the
+simulation stopped with time step too small or the model bench passed its time-out (below), and the faults check
+caught three of its four planted faults, with every failed item on the open list. The reset row, met in that run,
+left the open list afterwards, and the reasons of the open rows were brought up to that run; no run with that list
+was made. The clone had no reference lock beside it, so both configurations printed the lock check as not
+applicable. Every figure below is from that run unless it names another.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| ota1_gain | at least 50 dB | 59.57 | 59.55 | 57.58 | 61.53 | extracted, loop1 |
-| ota1_pm | at least 60 deg | 70.64 | 68.41 | 69.67 | 70.22 | extracted, loop1 |
+| ota1_gain | at least 50 dB | 59.57 | 59.55 | 57.58 | 61.53 | extracted, loop1, lower of both phases |
+| ota1_pm | at least 60 deg | 70.45 | 67.32 | 69.24 | 70.20 | extracted, loop1, lower of both phases |
 | ota2_pm | at least 60 deg | 79.77 | 78.48 | 78.92 | 80.96 | schematic, loop2 |
 | ota3_pm | at least 60 deg | 83.94 | 78.63 | 82.03 | 85.08 | schematic, loop3 |
-| int1_settle | at most 40 ns | 22.63 | 28.77 | 31.30 | 17.45 | extracted, settle1 |
-| int1_settle, first integrator's configuration | at most 40 ns | 23.06 | 29.11 | 31.52 | 17.49 | settle1 with ota2 and bias extracted too (open, see below) |
-| int1_paths | at most 0.5% | 0.0027 to 0.0437 over 8 samples | | | | extracted, paths |
-| dc_function, -0.45 FS | at most 1% FS | 0.125 (after one restart) | stopped at every step (open) | 0 | 0.125 | extracted, dc |
-| dc_function, +0.3 FS | at most 1% FS | 0 | stopped at every step (open) | 0.125 | 0.125 | extracted, dc |
+| int1_settle | at most 40 ns | 23.61 | 29.81 | 32.51 | 18.23 | extracted, settle1 |
+| int1_settle, first integrator's configuration | at most 40 ns | 23.65 | 29.63 | 32.55 | 18.12 | settle1 with ota2 and bias extracted too (open, see below) |
+| int1_paths | at most 0.5% | 0.0385 to 0.0803 over 8 samples | | | | extracted, paths |
+| dc_function, -0.45 FS | at most 1% FS | 0.125 | stopped at every step (open) | 0 | 0.125 | extracted, dc |
+| dc_function, +0.3 FS | at most 1% FS | 0.125 | 0 (after one restart) | 0 | 0.125 (after one restart) | extracted, dc |
 | model_agree, -0.45 FS | at most 1% FS | 0.125 | no transistor figure (open) | 0 | 0.125 | model against extracted, dc |
-| model_agree, +0.3 FS | at most 1% FS | 0 | no transistor figure (open) | 0.125 | 0.125 | model against extracted, dc |
-| tran_sndr | at least 62 dB | stopped at 29.95 us (open) | | | | extracted, sine |
+| model_agree, +0.3 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | model against extracted, dc |
+| tran_sndr | at least 62 dB | stopped at 4.65 us (open) | | | | extracted, sine |
 | power (core) | at most 2.2 mW | stopped with the sine record (open) | | | | extracted, sine |
-| sndr, median of 20 draws | at least 62 dB | 65.76 | 65.84 | offset deck stopped (open) | 65.82 | model, comparator thresholds included |
-| sndr, lowest of 20 draws | | 63.18 | 63.74 | | 63.56 | model, comparator thresholds included |
-| sndr_stretch (stretch) | at least 66 dB | 65.76 | 65.84 | | 65.82 | model |
-| mismatch_loss | at most 3 dB | -0.12 | 0.08 | offset deck stopped (open) | -0.08 | model |
+| sndr, median of 20 draws | at least 62 dB | 65.79 | past the time-out (open) | offset deck stopped (open) | 66.05 | model, comparator thresholds included |
+| sndr, lowest of 20 draws | | 62.91 | | | 63.46 | model, comparator thresholds included |
+| sndr_stretch (stretch) | at least 66 dB | 65.79 | | | 66.05 | model |
+| mismatch_loss | at most 3 dB | -0.07 | past the time-out (open) | offset deck stopped (open) | -0.07 | model |
 | comparator threshold σ, mV | | 19.23 | 15.40 | | 18.09 | model's comparator offset deck, 20 draws |
-| maximum stable input, dBFS | | -0.5 | -1.0 | | -0.5 | model |
+| maximum stable input, dBFS | | -1.0 | | | -0.5 | model |
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
 | fs2_wiring (own) | at most 0.2 | 0.0072 | | | | schematic, impulse |
-| reset_release_cm (own) | at most 50 mV | | stopped (open), 23.2, 21.0 (releases at 450, 475, 525 ns) | | | extracted, reset |
+| reset_release_cm (own) | at most 50 mV | | 8.8, 10.4, 12.3 (releases at 450, 475, 525 ns) | | | extracted, reset |
 | quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
-| output race margin, ns | | 1.11 | 1.84 | 1.82 | 0.71 | extracted, routed logic, outputs |
-| output registers power, uW | | 7.35 | 5.40 | 6.36 | 9.41 | routed logic, outputs |
+| output race margin, ns | | 1.11 | 1.82 | 1.82 | 0.71 | extracted, routed logic, outputs |
+| output registers power, uW | | 7.35 | 5.62 | 6.13 | 9.41 | routed logic, outputs |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | | Icarus, logic |
 | logic_setup, logic_hold | at least 0 ns | +0.089, +0.066 (slow and fast Liberty, 5% derate) | | | | routed, flow |
 | logic_route | 0 | 0 violations | | | | routed, flow |
 
 The open rows and the reason for each are in `signoff/pending`. In short: with the offset-stored comparators the
-simulations stop with time step too small far more often than before. Both ss_cold dc records stopped at all three
-maximum steps of the restart rule, the tt record at -0.45 FS ran through at its second step, the sine record stopped
-at 29.95 us, the reset run with release at 450 ns at 550 ns, and the model's comparator offset deck at ss_hot in
-draw 6, so those runs give no figure. The last figures of the rows that lost them are from the sign-off run on commit
-f0a2392, with the previous triode comparator: tran_sndr 63.43 dB, core power 0.846 mW, the sndr median at ss_hot
-65.77 dB with ideal comparators, and every dc record at ss_cold within 0.125% FS. The stops fall on or just after a
+simulations stop with time step too small far more often than before. The ss_cold dc record at -0.45 FS stopped at
+all three maximum steps of the restart rule, the ss_cold and ff_cold records at +0.3 FS ran through at their second
+step, the sine record stopped at 4.65 us, and the model's comparator offset deck at ss_hot in draw 6, so those runs
+give no figure. The model bench at ss_cold passed its 60-minute limit while up to sixteen runs shared the eight
+cores (tt and ff_cold took 3557 and 3560 s). The last figures of the rows that lost them are from earlier sign-off
+runs: with the previous triode comparator (commit f0a2392) tran_sndr 63.43 dB, core power 0.846 mW, the sndr median
+at ss_hot 65.77 dB with ideal comparators and every dc record at ss_cold within 0.125% FS, and with the
+offset-stored comparators (commit 82c86f1) the sndr median at ss_cold 65.84 dB. The stops fall on or just after a
 clock edge, any change of the step sequence moves them, and at the last point before one the stack nodes inside
 the dac_driver's standard cells stand 0.19 V over the supply and 0.18 V under ground (design notes, Time-step stops
 with the offset-stored comparators). The restarts are also what took the run over 100 minutes. int1_settle is met
 with every drawn cell extracted but held to the schematic while settle1 uses blocks that are not drawn into its
 configuration.
 
+The reset row reads 8.8 to 12.3 mV since ota1's CMFB sets were split between its sides, against 21.0 to 23.2 mV
+before. The design notes had traced part of that excess to the unbalanced wiring of the CMFB capacitors (Clock coupling
+in the drawn first integrator).
+
 The comparators are offset-stored: each zeroes its preamplifier on its input capacitors while its summer set
 resets. Over the 8 mismatch samples at tt their worst threshold error referred to V is 26.2 to 82.8 mV, with an rms
-of 22.7 mV over the 64 thresholds (quantizer bench, schematic, sign-off run on commit 82c86f1, the same as a run
-outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the project's
+of 22.7 mV over the 64 thresholds (quantizer bench, schematic, sign-off runs on commits 82c86f1 and 64cfc78, the
+same as a run outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the project's
 own row of 15 mV, which stays open with its analysis and its four attempts (design notes, Second
 quantizer). The previous triode comparator reached 147 to 357 mV, and the active summer that was tried against the
 chosen design 58.5 to 292.7 mV. The model's rows carry the thresholds: each of its 20 draws takes the systematic
@@ -190,7 +196,7 @@ those runs can show; it does make the long records stop more often (above).
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 
 The spectrum above is from the sine record of the sign-off run on commit f0a2392, with the previous triode
-comparator, because the record of the run on 82c86f1 stopped. The noise rises at 40 dB a decade above the band and
+comparator, because the records of the runs on 82c86f1 and 64cfc78 stopped. The noise rises at 40 dB a decade above the band and
 falls again towards 10 MHz, where the zero at fs/2 sits. Its 63.43 dB lay 1.4 standard deviations under the median
 of the estimator over the model's start states in that run, so it was a low draw and not the modulator's margin.
 
@@ -198,17 +204,18 @@ Five faults are planted as patches on a copy of the project: ota2's Miller capac
 ota2_pm), path B of the fs/2 section left uncrossed (the model's sndr row, through the impulse bench), one path B
 unit of integrator1 drawn 2% large (lvs), the clockgen hold chain bypassed and y_a swapped with y_b (both
 logic_bench). The run on f0a2392 caught all five: four of four in the modulator's configuration (327 s) and the
-layout fault in the drawn integrator's. The run on 82c86f1 caught four: ota2_miller_tenth, clockgen_hold_bypass and
-output_swap in the modulator's configuration and the layout fault in the drawn integrator's. fs2_uncrossed is
-counted as not caught, because the sndr row it is caught by got no figure at ss_hot without the fault (the offset
-deck stopped), and its run of the model bench at all four corners took 2050 s; it is on the open list.
+layout fault in the drawn integrator's. The runs on 82c86f1 and 64cfc78 caught four: ota2_miller_tenth,
+clockgen_hold_bypass and output_swap in the modulator's configuration and the layout fault in the drawn
+integrator's. fs2_uncrossed is counted as not caught, because the sndr row it is caught by got no figure at ss_hot
+without the fault (the offset deck stopped), and its run of the model bench at all four corners took 2050 and
+2629 s; it is on the open list.
 
 ## Reading the transistor SNDR
 
 A 1024-sample record has 16 in-band bins, so its SNDR is a draw. The estimator (`measure/spectrum.py`, Hann window)
 fills the DC bins and the three signal bins from their counted neighbours. The model bench reads it over 200 start
-states of the model with the circuit's errors at tt: median 66.39 dB, standard deviation 1.92 dB
-(sign-off run on commit 82c86f1, model). Read the tran_sndr figure as such a draw, about ±2 dB around the modulator's real figure. The
+states of the model with the circuit's errors at tt: median 66.18 dB, standard deviation 2.08 dB
+(sign-off run on commit 64cfc78, model). Read the tran_sndr figure as such a draw, about ±2 dB around the modulator's real figure. The
 margin of the SNDR rows comes from the model's 65536-sample records, never from this figure.
 
 ## Model
@@ -235,8 +242,9 @@ taken straight) reaches the model through the impulse bench and drops model.sndr
 
 The model's SNDR against input level (`doc/sndr_level.png`, at ss_cold from the run on commit 82c86f1)
 peaks near -3 dBFS and collapses above the maximum stable input. With the comparators' thresholds in the model,
-the SNDR stays within 6 dB of its peak up to -0.5 dBFS at tt and ff_cold and up to -1.0 dBFS at ss_cold (sign-off
-run on commit 82c86f1, model); ss_hot gave no figure there. Keep the input at or under -1 dBFS.
+the SNDR stays within 6 dB of its peak up to -1.0 dBFS at tt and -0.5 dBFS at ff_cold (sign-off run on commit
+64cfc78, model); ss_cold and ss_hot gave no figure there, and the run on commit 82c86f1 gave -1.0 dBFS at ss_cold.
+Keep the input at or under -1 dBFS.
 
 ## Logic and flow
 
@@ -312,11 +320,12 @@ microsecond and then loosen the time-step control, which the design notes show m
 same codes. Before that change the same record took 6419 s, run outside CI on a loaded machine. Most steps of a
 record fall in the 5 ns after a clock edge, where the truncation-error control sets them, and 86% of the CPU goes
 into evaluating the PSP devices, so fewer steps are the only large saving. The whole run took 76 minutes on aab7900,
-86 minutes on f0a2392 and 128 minutes on 82c86f1, of which the planted faults after the spec check took 328, 327 and
-2051 s. The run on 82c86f1 is over the 100 minutes that CI allows: its dc records at ss_cold and tt ran again from
-zero after five of their seven stops, and the fault fs2_uncrossed now runs the model bench, with its threshold
-search and offset runs, at all four corners. Both are open (`signoff/pending`, ci_time). A machine of two cores
-could not hold this CI.
+86 minutes on f0a2392, 128 minutes on 82c86f1 and 192 minutes (11544 s, 961 CPU-minutes) on 64cfc78, of which the
+planted faults after the spec check took 328, 327, 2051 and 2629 s. The runs on 82c86f1 and 64cfc78 are over the 100
+minutes that CI allows. Their dc records ran again from zero after five and four stops, the fault fs2_uncrossed
+runs the model bench, with its threshold search and offset runs, at all four corners, and in the run on 64cfc78 the
+decks took 1.6 to 1.8 times the CPU they take alone (settle1 at ss_hot 95 s alone, 150 to 172 s in that run). This
+is open (`signoff/pending`, ci_time). A machine of two cores could not hold this CI.
 
 ## Using it
 

@@ -144,6 +144,11 @@ Every stop but the offset deck's names vrefp, and each falls on or 1.56 ns after
 restart rule brought one record through and lost two at all three steps. Seven dc runs stopped and five of them
 were run again from zero, which took the whole run over 100 minutes.
 
+The sign-off run on commit 64cfc78, after ota1's CMFB sets were split between its sides, changed every extracted
+netlist, and the stops moved: the dc record at ss_cold and -0.45 FS stopped at 1.2016, 3.3016 and 14.102 us (no
+figure), those at ss_cold and ff_cold and +0.3 FS at 14.802 and 2.45 us with 2.5 ns and ran through at 2.4 ns, the
+sine record at 4.65 us, and the offset deck at ss_hot in draw 6 as before. The reset runs ran through.
+
 What was run after it, outside CI, on scratch copies of the run's decks (schematic quantizer, extracted first
 integrator):
 
