@@ -97,8 +97,8 @@ show.
 ## Electrical characteristics
 
 Every figure below is from the sign-off run (`.ci/run` on commit 64cfc78, started at 14:35 on 2026-12-25), the
-first with ota1's CMFB sets split between its sides, unless it names another. In that run some simulations of five
-rows stopped with time step too small and the model bench at ss_cold passed its time-out, so six rows have no
+first with ota1's CMFB sets split between its sides, unless it names another. In that run some simulations of six
+rows stopped with time step too small and the model bench at ss_cold passed its time-out, so those rows have no
 figure there and are open (Open items). The
 source column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1
 with the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with
