@@ -21,8 +21,8 @@ RELEASE_SAMPLES = 8
 # A record that stops is run again from zero with the next maximum step, which changes the whole step sequence.
 # Newton's stops move with the step sequence, and a snapshot restart is not possible here (design notes).
 STEPS = ("2.5n", "2.4n", "2.3n")
-TRAN = re.compile(r"(\s*\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.I)
 STOPPED = re.compile(r"\s*progress: the simulation stopped at (\S+) s")
+INPUT = re.compile(r"\s*\.param\s+input_fs\s*=", re.I)
 
 
 def input_fs():
@@ -57,14 +57,13 @@ def agree_pct(model_fs, transistor_fs):
     return 100.0 * abs(model_fs - transistor_fs)
 
 
-def with_step(deck, step):
-    """The deck with the given maximum step on its one .tran line."""
-    found = [index for index, line in enumerate(deck) if TRAN.match(line)]
-    if len(found) != 1:
-        raise blocks.BlockError(f"the dc deck holds {len(found)} .tran lines with uic, not one")
-    changed = list(deck)
-    changed[found[0]] = TRAN.sub(lambda match: match[1] + step + match[3], deck[found[0]])
-    return changed
+def without_input(header):
+    """The corner's header less the line that sets the dc input."""
+    lines = header.splitlines(keepends=True)
+    kept = [line for line in lines if not INPUT.match(line)]
+    if len(kept) != len(lines) - 1:
+        raise blocks.BlockError(f"the header sets the dc input {len(lines) - len(kept)} times, expected once")
+    return "".join(kept)
 
 
 def stopped_at(text):
@@ -84,7 +83,7 @@ def run_record(folder, deck, steps=STEPS):
     for restarts, step in enumerate(steps):
         name = "dc" if restarts == 0 else f"dc_{step}"
         try:
-            text = blocks.simulate(folder, name, with_step(deck, step), nice=10)
+            text = blocks.simulate(folder, name, blocks.with_max_step(deck, step))
             return text, restarts, cpu + blocks.cpu_seconds(text)
         except blocks.BlockError:
             text = (Path(folder) / f"{name}.log").read_text()
@@ -103,8 +102,12 @@ def main():
     print(f"dc: input {value:+.2f} FS at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr, flush=True)
 
     # Run the model at the same corner and input, its parameters from the block benches
-    # The transistor record has no mismatch, so the model takes the systematic thresholds without offset runs
-    parameters = blocks.parameters(folder / "blocks", nice=10, draws=0)
+    # The transistor record has no mismatch, so the model takes the systematic thresholds without offset runs. The
+    # block runs take the header without the dc input, which none of their decks reads, so that the other dc run
+    # and the model bench at this corner take them from whichever run made them first.
+    header = folder / "corner.spice"
+    header.write_text(without_input(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    parameters = blocks.parameters(folder / "blocks", draws=0, header=header)
     model_fs = model_mean_fs(parameters, value)
     print(f"dc: model mean code {model_fs:+.5f} FS", file=sys.stderr, flush=True)
 
@@ -113,8 +116,6 @@ def main():
     deck = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
             *body[1:], f".param input_fs={value}", ".end"]
     started = time.monotonic()
-    # Run at a lower priority, so that the sine record, the longest run of a sign-off, keeps a whole core while
-    # the eight dc records share the rest
     _, restarts, cpu = run_record(folder, deck)
 
     # Mean code over the record after start-up

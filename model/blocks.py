@@ -1,8 +1,12 @@
 """Parameters of the model from short block simulations at one corner."""
 
+import fcntl
+import functools
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,11 +21,18 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", re.I)
 PROGRESS = re.compile(r"\s*progress:")
+INCLUDE = re.compile(r"\s*\.include\s+(\S+)", re.I)
+TRAN = re.compile(r"(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.I)
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STORE = ROOT / "build" / "blocks"
+REUSED = "* reused from "
 NOISE_START_HZ, NOISE_STOP_HZ = 1e3, 10e9
 UNIT_FARAD = 0.1e-12
 
 # integration phases that each loop bench holds in turn, as its post script reads them
 LOOP_PHASES = {1: ("p1", "p2"), 2: (), 3: ()}
+# The threshold search reads only thresholds and the held gain, which a 200 ps step gives as the bench's 50 ps does
+SEARCH_STEP = "200p"
 IMPULSE_PULSE = 0.2
 THRESHOLD_DRAWS = 20
 MISMATCH_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -58,6 +69,78 @@ def failures(text, may_fail=()):
     return [line.strip() for line in text if FAILED.match(line) and not (may_fail and allowed.match(line))]
 
 
+def with_max_step(deck, step):
+    """The deck with the given maximum step on its one transient line that starts from zero."""
+    found = [index for index, line in enumerate(deck) if TRAN.match(line)]
+    if len(found) != 1:
+        raise BlockError(f"the deck holds {len(found)} tran lines with uic, not one")
+    changed = list(deck)
+    changed[found[0]] = TRAN.sub(lambda match: match[1] + step + match[3], deck[found[0]])
+    return changed
+
+
+def expanded(lines, parent=None):
+    """The deck's lines with the project files that it includes read in and their comments dropped.
+
+    The kit's files are read-only and stay as their include lines.
+    """
+    flat = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        path = Path(parent or ".", match[1]) if match and not match[1].startswith("$") else None
+        if path and not path.is_relative_to(KIT):
+            flat += expanded(path.read_text(errors="replace").splitlines(), path.parent)
+        elif not line.startswith("*"):
+            flat.append(line)
+    return flat
+
+
+@functools.cache
+def ngspice_version():
+    return subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+
+
+def run_key(name, deck, may_fail=()):
+    """Digest of all that sets a run's result: its name, ngspice and its start-up file, and the deck with the
+    project files that it includes.
+
+    Project files enter by their contents less comments, so the same header and netlist in two run folders give the
+    same key. The kit's files are read-only and enter by their paths.
+    """
+    digest = hashlib.sha256(f"{name}\n{sorted(may_fail)}\n{ngspice_version()}\n".encode())
+    spiceinit = Path.home() / ".spiceinit"
+    if spiceinit.is_file():
+        digest.update(spiceinit.read_bytes())
+    for line in expanded(deck):
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:32]
+
+
+def reuse(folder, name, deck, nice=0, may_fail=()):
+    """Run a block deck, or take its files from the store where the same deck and files ran before.
+
+    The model bench and both dc runs at a corner simulate the same blocks. A lock on the key makes a later run wait
+    for the first one and then copy its files, so each block is simulated once a corner. A planted fault that
+    changes a deck or a file that it includes changes the key, so that block is simulated again. A run that fails
+    stores nothing. The log returned for a copied run starts with a line that keeps its CPU out of this run's count.
+    """
+    key = run_key(name, deck, may_fail)
+    entry = STORE / key
+    STORE.mkdir(parents=True, exist_ok=True)
+    with open(STORE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (entry / f"{name}.log").is_file():
+            text = simulate(folder, name, deck, nice, may_fail)
+            partial = STORE / f"{key}.partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            shutil.copytree(folder, partial)
+            partial.rename(entry)
+            return text
+    shutil.copytree(entry, folder, dirs_exist_ok=True)
+    log(f"{name}: the same deck and files ran before, its results are taken from {entry}")
+    return f"{REUSED}{entry}\n" + (entry / f"{name}.log").read_text()
+
+
 def simulate(folder, name, deck, nice=0, may_fail=()):
     """Run one deck in its own folder and return its log; progress lines are echoed.
 
@@ -86,6 +169,8 @@ def simulate(folder, name, deck, nice=0, may_fail=()):
 
 
 def cpu_seconds(text):
+    if text.startswith(REUSED):
+        return 0.0
     found = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
     return float(found[-1]) if found else 0.0
 
@@ -288,7 +373,7 @@ def threshold_draws(folder, header, netlist, corner, gain, draws=THRESHOLD_DRAWS
     """
     body = inline(BENCHES / "comparator_offsets.sp")
     extra = [f".param held_gain={gain:.6g}"]
-    text = simulate(folder / "nominal", "offsets", corner_deck(body, header, netlist, extra), nice)
+    text = reuse(folder / "nominal", "offsets", corner_deck(body, header, netlist, extra), nice)
     nominal, cpu = threshold_table(text), cpu_seconds(text)
     plain = Path(header).read_text()
     tables = []
@@ -296,8 +381,7 @@ def threshold_draws(folder, header, netlist, corner, gain, draws=THRESHOLD_DRAWS
         run_folder = folder / f"draw{seed}"
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "header.spice").write_text(mismatch_header(plain, process_of(corner), seed))
-        text = simulate(run_folder, "offsets", corner_deck(body, str(run_folder / "header.spice"), netlist, extra),
-                        nice)
+        text = reuse(run_folder, "offsets", corner_deck(body, str(run_folder / "header.spice"), netlist, extra), nice)
         tables.append(threshold_table(text) - nominal)
         cpu += cpu_seconds(text)
         log(f"comparator offsets: draw {seed} of {draws}, largest {np.abs(tables[-1]).max() * 1e3:.1f} mV")
@@ -312,19 +396,20 @@ def corner_environment():
     return {name: os.environ[name] for name in names}
 
 
-def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
+def parameters(folder, nice=0, draws=THRESHOLD_DRAWS, header=None):
     """Run the block simulations in folder at the corner that signoff gives and return the model's Circuit.
 
     draws is the number of comparator offset runs; with none the circuit carries the systematic thresholds only.
+    header replaces the corner's header that signoff gives.
     """
     environment = corner_environment()
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    header, netlist = header or environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     temperature, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
     folder = Path(folder)
     notes, cpu = {}, 0.0
 
     # Measure the unit capacitor for kT/C
-    text = simulate(folder / "unitcap", "unitcap", corner_deck(unit_capacitor_deck(), header, netlist), nice)
+    text = reuse(folder / "unitcap", "unitcap", corner_deck(unit_capacitor_deck(), header, netlist), nice)
     unit = printed(text, "farad")
     if not 0.05e-12 < unit < 0.2e-12:
         raise BlockError(f"unit capacitor {unit:.3g} F is far from 0.1 pF")
@@ -335,14 +420,14 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
     for index in (1, 2, 3):
         body = inline(BENCHES / f"loop{index}.sp")
         run_folder = folder / f"loop{index}"
-        text = simulate(run_folder, f"loop{index}", corner_deck(body, header, netlist), nice)
+        text = reuse(run_folder, f"loop{index}", corner_deck(body, header, netlist), nice)
         cpu += cpu_seconds(text)
         try:
             figures = dict(loop_measure.analyse(str(run_folder), LOOP_PHASES[index]))
         except loop_measure.LoopError as error:
             raise BlockError(f"loop{index}: {error}") from error
         gains.append(10 ** (figures["gain_db"] / 20))
-        text = simulate(folder / f"noise{index}", f"noise{index}",
+        text = reuse(folder / f"noise{index}", f"noise{index}",
                         corner_deck(noise_deck(body), header, netlist), nice)
         noises.append(onoise_total(text))
         notes[f"gain{index}_db"] = figures["gain_db"]
@@ -351,7 +436,7 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
 
     # Fit the first integrator's settling
     run_folder = folder / "settle1"
-    text = simulate(run_folder, "settle1", corner_deck(inline(BENCHES / "settle1.sp"), header, netlist), nice)
+    text = reuse(run_folder, "settle1", corner_deck(inline(BENCHES / "settle1.sp"), header, netlist), nice)
     cpu += cpu_seconds(text)
     columns = wave.read(run_folder / "settle.txt", ["time", "v(p1)", "v(p2)", "v(x1p)", "v(x1n)"])
     output = columns["v(x1p)"] - columns["v(x1n)"]
@@ -363,8 +448,8 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
 
     # Search each comparator's threshold through the quantizer, then draw the random parts
     run_folder = folder / "quantizer"
-    text = simulate(run_folder, "quantizer", corner_deck(inline(BENCHES / "quantizer.sp"), header, netlist), nice,
-                    may_fail=("crossing",))
+    search = with_max_step(inline(BENCHES / "quantizer.sp"), SEARCH_STEP)
+    text = reuse(run_folder, "quantizer", corner_deck(search, header, netlist), nice, may_fail=("crossing",))
     cpu += cpu_seconds(text)
     gain = held_gain(text)
     thresholds = circuit.quantizer_thresholds(loop.THRESHOLDS + threshold_table(text))
@@ -383,7 +468,7 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS):
 
     # Read the fs/2 branch's sign and gain from the impulse bench
     run_folder = folder / "impulse"
-    text = simulate(run_folder, "impulse", corner_deck(inline(BENCHES / "impulse.sp"), header, netlist), nice)
+    text = reuse(run_folder, "impulse", corner_deck(inline(BENCHES / "impulse.sp"), header, netlist), nice)
     cpu += cpu_seconds(text)
     columns = wave.read(run_folder / "impulse.txt", ["time", "v(sp)", "v(sn)"])
     terms = wave.at(columns["time"], columns["v(sp)"] - columns["v(sn)"], impulse.read_times())

@@ -26,16 +26,16 @@ DECK = ["* Modulator at a DC input", "r1 a 0 1k", ".tran 0.1n 21.7u 0 2.5n uic",
 
 # Maximum step of the deck
 def test_the_step_replaces_only_the_maximum_step_of_the_tran_line():
-    changed = dc.with_step(DECK, "2.4n")
+    changed = blocks.with_max_step(DECK, "2.4n")
     assert changed[2] == ".tran 0.1n 21.7u 0 2.4n uic"
     assert changed[:2] == DECK[:2] and changed[3:] == DECK[3:]
 
 
 def test_a_deck_without_one_tran_line_fails():
     with pytest.raises(blocks.BlockError):
-        dc.with_step([line for line in DECK if not line.startswith(".tran")], "2.4n")
+        blocks.with_max_step([line for line in DECK if not line.startswith(".tran")], "2.4n")
     with pytest.raises(blocks.BlockError):
-        dc.with_step([*DECK, ".tran 0.1n 1u 0 1n uic"], "2.4n")
+        blocks.with_max_step([*DECK, ".tran 0.1n 1u 0 1n uic"], "2.4n")
 
 
 # Reading a stop from the log
@@ -129,3 +129,16 @@ def test_the_record_is_cut_in_the_tran_line_and_the_control():
     assert cut[2] == ".tran 0.1n 12u 0 2.5n uic" and cut[4] == "let record = 12u"
     with pytest.raises(blocks.BlockError):
         check.shortened(DECK[:3], 12)
+
+
+# The block runs' header
+def test_the_block_runs_header_drops_only_the_dc_input():
+    header = "* tt input_fs=0.3\n.temp 27\n.param vdd=1.2\n.param input_fs=0.3\n"
+    assert dc.without_input(header) == "* tt input_fs=0.3\n.temp 27\n.param vdd=1.2\n"
+
+
+def test_a_header_without_one_dc_input_fails():
+    with pytest.raises(blocks.BlockError):
+        dc.without_input("* tt\n.temp 27\n")
+    with pytest.raises(blocks.BlockError):
+        dc.without_input(".param input_fs=0.3\n.param input_fs=-0.45\n")

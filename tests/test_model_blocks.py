@@ -1,5 +1,7 @@
 import math
+import multiprocessing
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -217,3 +219,119 @@ def test_failures_let_only_the_named_measurement_fail():
     assert blocks.failures(log) == ["Error: measure  crossing  when(WHEN) : out of interval"]
     other = ["Error: measure  held1  find(AT) : out of interval\n", "Error: unknown subckt: comparator\n"]
     assert len(blocks.failures(other, ("crossing",))) == 2
+
+
+# The threshold search deck
+def test_the_search_takes_the_quantizer_bench_with_its_own_maximum_step():
+    bench = blocks.inline(ROOT / "benches" / "quantizer.sp")
+    search = blocks.with_max_step(bench, blocks.SEARCH_STEP)
+    changed = [(old, new) for old, new in zip(bench, search) if old != new]
+    assert changed == [("tran 20p 4200n 0 50p uic", "tran 20p 4200n 0 200p uic")]
+    assert len(search) == len(bench)
+
+
+# Block runs shared through the store
+def corner_files(folder, header="* tt\n.temp 27\n", netlist=".subckt unit a b\nr1 a b 1k\n.ends\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    return blocks.corner_deck(["unit run", "x1 a 0 unit", ".op"], folder / "header.spice", folder / "cells.spice")
+
+
+def test_the_key_follows_the_contents_of_the_included_files_not_their_paths(tmp_path):
+    first = blocks.run_key("unit", corner_files(tmp_path / "dc"))
+    assert blocks.run_key("unit", corner_files(tmp_path / "model")) == first
+    assert blocks.run_key("unit", corner_files(tmp_path / "hot", header="* tt\n.temp 85\n")) != first
+    assert blocks.run_key("unit", corner_files(tmp_path / "cell", netlist=".subckt unit a b\n.ends\n")) != first
+    assert blocks.run_key("other", corner_files(tmp_path / "dc")) != first
+    assert blocks.run_key("unit", corner_files(tmp_path / "dc"), may_fail=("crossing",)) != first
+    assert blocks.run_key("unit", corner_files(tmp_path / "noted", header="* tt input_fs=0.3\n.temp 27\n")) == first
+    noted = "* The cells of bench dc\n.subckt unit a b\nr1 a b 1k\n.ends\n"
+    assert blocks.run_key("unit", corner_files(tmp_path / "cells", netlist=noted)) == first
+
+
+def test_a_missing_included_file_fails(tmp_path):
+    deck = corner_files(tmp_path / "dc")
+    (tmp_path / "dc" / "cells.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        blocks.run_key("unit", deck)
+
+
+class Simulator:
+    """Stands in for ngspice: writes a log and a data file, or fails."""
+
+    def __init__(self, fail=False):
+        self.runs, self.fail = 0, fail
+
+    def __call__(self, folder, name, deck, nice=0, may_fail=()):
+        self.runs += 1
+        folder.mkdir(parents=True, exist_ok=True)
+        if self.fail:
+            raise blocks.BlockError(f"{name} failed")
+        (folder / "data.txt").write_text(f"run {self.runs}\n")
+        text = "farad = 1.0e-13\nTotal analysis time (seconds) = 12.5\n"
+        (folder / f"{name}.log").write_text(text)
+        return text
+
+
+def test_a_second_run_of_the_same_deck_takes_the_first_ones_files(tmp_path, monkeypatch):
+    simulator = Simulator()
+    monkeypatch.setattr(blocks, "simulate", simulator)
+    monkeypatch.setattr(blocks, "STORE", tmp_path / "store")
+    first = blocks.reuse(tmp_path / "dc" / "unit", "unit", corner_files(tmp_path / "dc"))
+    second = blocks.reuse(tmp_path / "model" / "unit", "unit", corner_files(tmp_path / "model"))
+    assert simulator.runs == 1
+    assert (tmp_path / "model" / "unit" / "data.txt").read_text() == "run 1\n"
+    assert blocks.printed(second, "farad") == blocks.printed(first, "farad")
+    assert blocks.cpu_seconds(first) == 12.5 and blocks.cpu_seconds(second) == 0.0
+
+
+def test_a_run_of_other_files_is_simulated_again(tmp_path, monkeypatch):
+    simulator = Simulator()
+    monkeypatch.setattr(blocks, "simulate", simulator)
+    monkeypatch.setattr(blocks, "STORE", tmp_path / "store")
+    blocks.reuse(tmp_path / "tt" / "unit", "unit", corner_files(tmp_path / "tt"))
+    blocks.reuse(tmp_path / "hot" / "unit", "unit", corner_files(tmp_path / "hot", header="* tt\n.temp 85\n"))
+    assert simulator.runs == 2
+    assert (tmp_path / "hot" / "unit" / "data.txt").read_text() == "run 2\n"
+
+
+def test_a_failed_run_stores_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", Simulator(fail=True))
+    monkeypatch.setattr(blocks, "STORE", tmp_path / "store")
+    with pytest.raises(blocks.BlockError):
+        blocks.reuse(tmp_path / "dc" / "unit", "unit", corner_files(tmp_path / "dc"))
+    simulator = Simulator()
+    monkeypatch.setattr(blocks, "simulate", simulator)
+    blocks.reuse(tmp_path / "model" / "unit", "unit", corner_files(tmp_path / "model"))
+    assert simulator.runs == 1
+
+
+class SlowSimulator(Simulator):
+    """A stand-in that takes a while and counts its runs in a file that both processes see."""
+
+    def __init__(self, count):
+        super().__init__()
+        self.count = count
+
+    def __call__(self, folder, name, deck, nice=0, may_fail=()):
+        with open(self.count, "a") as handle:
+            handle.write("run\n")
+        time.sleep(0.5)
+        return super().__call__(folder, name, deck, nice, may_fail)
+
+
+def test_two_runs_at_once_simulate_the_block_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "simulate", SlowSimulator(tmp_path / "count"))
+    monkeypatch.setattr(blocks, "STORE", tmp_path / "store")
+    decks = {name: corner_files(tmp_path / name) for name in ("dc", "model")}
+    context = multiprocessing.get_context("fork")
+    workers = [context.Process(target=blocks.reuse, args=(tmp_path / name / "unit", "unit", deck))
+               for name, deck in decks.items()]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join(timeout=30)
+    assert [worker.exitcode for worker in workers] == [0, 0]
+    assert (tmp_path / "count").read_text() == "run\n"
+    assert (tmp_path / "dc" / "unit" / "data.txt").read_text() == (tmp_path / "model" / "unit" / "data.txt").read_text()
