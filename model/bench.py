@@ -105,7 +105,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     started = time.monotonic()
     log(f"block simulations at {os.environ.get('SIGNOFF_CORNER', '?')}")
-    parameters = blocks.parameters(folder / "blocks", nice=10)
+    parameters = blocks.parameters(folder / "blocks")
     for name, value in parameters.notes.items():
         log(f"parameter {name} = {value:.6g}")
 

@@ -31,8 +31,6 @@ UNIT_FARAD = 0.1e-12
 
 # integration phases that each loop bench holds in turn, as its post script reads them
 LOOP_PHASES = {1: ("p1", "p2"), 2: (), 3: ()}
-# The threshold search reads only thresholds and the held gain, which a 200 ps step gives as the bench's 50 ps does
-SEARCH_STEP = "200p"
 IMPULSE_PULSE = 0.2
 THRESHOLD_DRAWS = 20
 MISMATCH_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -116,7 +114,7 @@ def run_key(name, deck, may_fail=()):
     return digest.hexdigest()[:32]
 
 
-def reuse(folder, name, deck, nice=0, may_fail=()):
+def reuse(folder, name, deck, may_fail=()):
     """Run a block deck, or take its files from the store where the same deck and files ran before.
 
     The model bench and both dc runs at a corner simulate the same blocks. A lock on the key makes a later run wait
@@ -130,7 +128,7 @@ def reuse(folder, name, deck, nice=0, may_fail=()):
     with open(STORE / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not (entry / f"{name}.log").is_file():
-            text = simulate(folder, name, deck, nice, may_fail)
+            text = simulate(folder, name, deck, may_fail=may_fail)
             partial = STORE / f"{key}.partial"
             shutil.rmtree(partial, ignore_errors=True)
             shutil.copytree(folder, partial)
@@ -364,7 +362,7 @@ def process_of(corner):
     return process
 
 
-def threshold_draws(folder, header, netlist, corner, gain, draws=THRESHOLD_DRAWS, nice=0):
+def threshold_draws(folder, header, netlist, corner, gain, draws=THRESHOLD_DRAWS):
     """Random part of every comparator's threshold referred to V, one 2 x 4 table a draw, and the runs' CPU.
 
     The offset deck runs once on the corner's plain models and once a draw on the kit's mismatch section of the
@@ -373,7 +371,7 @@ def threshold_draws(folder, header, netlist, corner, gain, draws=THRESHOLD_DRAWS
     """
     body = inline(BENCHES / "comparator_offsets.sp")
     extra = [f".param held_gain={gain:.6g}"]
-    text = reuse(folder / "nominal", "offsets", corner_deck(body, header, netlist, extra), nice)
+    text = reuse(folder / "nominal", "offsets", corner_deck(body, header, netlist, extra))
     nominal, cpu = threshold_table(text), cpu_seconds(text)
     plain = Path(header).read_text()
     tables = []
@@ -381,7 +379,7 @@ def threshold_draws(folder, header, netlist, corner, gain, draws=THRESHOLD_DRAWS
         run_folder = folder / f"draw{seed}"
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "header.spice").write_text(mismatch_header(plain, process_of(corner), seed))
-        text = reuse(run_folder, "offsets", corner_deck(body, str(run_folder / "header.spice"), netlist, extra), nice)
+        text = reuse(run_folder, "offsets", corner_deck(body, str(run_folder / "header.spice"), netlist, extra))
         tables.append(threshold_table(text) - nominal)
         cpu += cpu_seconds(text)
         log(f"comparator offsets: draw {seed} of {draws}, largest {np.abs(tables[-1]).max() * 1e3:.1f} mV")
@@ -396,7 +394,7 @@ def corner_environment():
     return {name: os.environ[name] for name in names}
 
 
-def parameters(folder, nice=0, draws=THRESHOLD_DRAWS, header=None):
+def parameters(folder, draws=THRESHOLD_DRAWS, header=None):
     """Run the block simulations in folder at the corner that signoff gives and return the model's Circuit.
 
     draws is the number of comparator offset runs; with none the circuit carries the systematic thresholds only.
@@ -409,7 +407,7 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS, header=None):
     notes, cpu = {}, 0.0
 
     # Measure the unit capacitor for kT/C
-    text = reuse(folder / "unitcap", "unitcap", corner_deck(unit_capacitor_deck(), header, netlist), nice)
+    text = reuse(folder / "unitcap", "unitcap", corner_deck(unit_capacitor_deck(), header, netlist))
     unit = printed(text, "farad")
     if not 0.05e-12 < unit < 0.2e-12:
         raise BlockError(f"unit capacitor {unit:.3g} F is far from 0.1 pF")
@@ -420,15 +418,14 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS, header=None):
     for index in (1, 2, 3):
         body = inline(BENCHES / f"loop{index}.sp")
         run_folder = folder / f"loop{index}"
-        text = reuse(run_folder, f"loop{index}", corner_deck(body, header, netlist), nice)
+        text = reuse(run_folder, f"loop{index}", corner_deck(body, header, netlist))
         cpu += cpu_seconds(text)
         try:
             figures = dict(loop_measure.analyse(str(run_folder), LOOP_PHASES[index]))
         except loop_measure.LoopError as error:
             raise BlockError(f"loop{index}: {error}") from error
         gains.append(10 ** (figures["gain_db"] / 20))
-        text = reuse(folder / f"noise{index}", f"noise{index}",
-                        corner_deck(noise_deck(body), header, netlist), nice)
+        text = reuse(folder / f"noise{index}", f"noise{index}", corner_deck(noise_deck(body), header, netlist))
         noises.append(onoise_total(text))
         notes[f"gain{index}_db"] = figures["gain_db"]
         notes[f"ota{index}_noise_v2"] = noises[-1]
@@ -436,7 +433,7 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS, header=None):
 
     # Fit the first integrator's settling
     run_folder = folder / "settle1"
-    text = reuse(run_folder, "settle1", corner_deck(inline(BENCHES / "settle1.sp"), header, netlist), nice)
+    text = reuse(run_folder, "settle1", corner_deck(inline(BENCHES / "settle1.sp"), header, netlist))
     cpu += cpu_seconds(text)
     columns = wave.read(run_folder / "settle.txt", ["time", "v(p1)", "v(p2)", "v(x1p)", "v(x1n)"])
     output = columns["v(x1p)"] - columns["v(x1n)"]
@@ -448,8 +445,8 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS, header=None):
 
     # Search each comparator's threshold through the quantizer, then draw the random parts
     run_folder = folder / "quantizer"
-    search = with_max_step(inline(BENCHES / "quantizer.sp"), SEARCH_STEP)
-    text = reuse(run_folder, "quantizer", corner_deck(search, header, netlist), nice, may_fail=("crossing",))
+    text = reuse(run_folder, "quantizer", corner_deck(inline(BENCHES / "quantizer.sp"), header, netlist),
+                 may_fail=("crossing",))
     cpu += cpu_seconds(text)
     gain = held_gain(text)
     thresholds = circuit.quantizer_thresholds(loop.THRESHOLDS + threshold_table(text))
@@ -461,14 +458,14 @@ def parameters(folder, nice=0, draws=THRESHOLD_DRAWS, header=None):
     offsets = None
     if draws:
         offsets, offset_cpu = threshold_draws(folder / "offsets", header, netlist, environment["SIGNOFF_CORNER"],
-                                              gain, draws, nice)
+                                              gain, draws)
         cpu += offset_cpu
         notes["threshold_sigma_mv"] = float(np.std(offsets)) * 1e3
         log(f"quantizer: random part {notes['threshold_sigma_mv']:.2f} mV sigma over {draws} draws")
 
     # Read the fs/2 branch's sign and gain from the impulse bench
     run_folder = folder / "impulse"
-    text = reuse(run_folder, "impulse", corner_deck(inline(BENCHES / "impulse.sp"), header, netlist), nice)
+    text = reuse(run_folder, "impulse", corner_deck(inline(BENCHES / "impulse.sp"), header, netlist))
     cpu += cpu_seconds(text)
     columns = wave.read(run_folder / "impulse.txt", ["time", "v(sp)", "v(sn)"])
     terms = wave.at(columns["time"], columns["v(sp)"] - columns["v(sn)"], impulse.read_times())

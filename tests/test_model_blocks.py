@@ -221,15 +221,6 @@ def test_failures_let_only_the_named_measurement_fail():
     assert len(blocks.failures(other, ("crossing",))) == 2
 
 
-# The threshold search deck
-def test_the_search_takes_the_quantizer_bench_with_its_own_maximum_step():
-    bench = blocks.inline(ROOT / "benches" / "quantizer.sp")
-    search = blocks.with_max_step(bench, blocks.SEARCH_STEP)
-    changed = [(old, new) for old, new in zip(bench, search) if old != new]
-    assert changed == [("tran 20p 4200n 0 50p uic", "tran 20p 4200n 0 200p uic")]
-    assert len(search) == len(bench)
-
-
 # Block runs shared through the store
 def corner_files(folder, header="* tt\n.temp 27\n", netlist=".subckt unit a b\nr1 a b 1k\n.ends\n"):
     folder.mkdir(parents=True, exist_ok=True)
