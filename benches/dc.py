@@ -101,22 +101,23 @@ def main():
     value = input_fs()
     print(f"dc: input {value:+.2f} FS at {os.environ.get('SIGNOFF_CORNER', '?')}", file=sys.stderr, flush=True)
 
-    # Run the model at the same corner and input, its parameters from the block benches
-    # The transistor record has no mismatch, so the model takes the systematic thresholds without offset runs. The
-    # block runs take the header without the dc input, which none of their decks reads, so that the other dc run
-    # and the model bench at this corner take them from whichever run made them first.
-    header = folder / "corner.spice"
-    header.write_text(without_input(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
-    parameters = blocks.parameters(folder / "blocks", draws=0, header=header)
-    model_fs = model_mean_fs(parameters, value)
-    print(f"dc: model mean code {model_fs:+.5f} FS", file=sys.stderr, flush=True)
-
-    # Build the deck with the corner's header and netlist
+    # Run the record first, the longest run of its corner
     body = blocks.inline(ROOT / "benches" / "dc_run.sp")
     deck = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
             *body[1:], f".param input_fs={value}", ".end"]
     started = time.monotonic()
     _, restarts, cpu = run_record(folder, deck)
+    wall = time.monotonic() - started
+
+    # Run the model at the same corner and input, its parameters from the block benches
+    # The transistor record has no mismatch, so the model takes the systematic thresholds without offset runs. The
+    # block runs take the header without the dc input, which none of their decks reads, so that they are the ones
+    # that the model bench and the other dc run at this corner make, and are taken from whichever made them first.
+    header = folder / "corner.spice"
+    header.write_text(without_input(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+    parameters = blocks.parameters(folder / "blocks", draws=0, header=header)
+    model_fs = model_mean_fs(parameters, value)
+    print(f"dc: model mean code {model_fs:+.5f} FS", file=sys.stderr, flush=True)
 
     # Mean code over the record after start-up
     columns = wave.read(folder / "dc.txt", ["time", *codes.BITS])
@@ -128,7 +129,7 @@ def main():
     wave.report("model_error_pct", 100.0 * (model_fs - value))
     wave.report("restarts", restarts)
     wave.report("cpu_s", cpu)
-    wave.report("wall_s", time.monotonic() - started)
+    wave.report("wall_s", wall)
 
 
 if __name__ == "__main__":
