@@ -92,11 +92,12 @@ First cut and the plan for the drawn integrator and the model
      - The configurations run side by side, and every ngspice process is one that signoff schedules: the dc bench
        runs the one input that signoff gives it. A tolerance is loosened only where a run outside CI shows x1
        within 0.2 mV at the sample instants and the same codes over 2 us at tt and ss_cold. The sine and dc decks
-       loosen reltol and trtol after their first microsecond on that evidence, and the modulator's configuration
-       runs fifteen simulations at once so that its short benches run beside the dc records.
-     - ``.ci/run`` prints its CPU and wall time; the README gives the CPU of every bench and of the whole CI
-       (76 minutes in the run of commit aab7900, and 86 minutes with the same decks in the sign-off run of commit
-       f0a2392, on a slower day of the machine). The option checks are in the design notes.
+       loosen reltol and trtol after their first microsecond on that evidence. The modulator's configuration runs
+       sixteen simulations at once so that its short benches run beside the dc records, and the model bench and
+       both dc runs at a corner simulate each block once, through a store of block runs keyed by their decks.
+     - ``.ci/run`` prints its CPU and wall time; the README gives the analysis time of every bench and the time of
+       the whole CI (84 minutes in the sign-off run of commit b444172, after 192 minutes on commit 64cfc78 before
+       the block runs were shared). The option checks are in the design notes.
    * - dc_function had no figure at ss_cold and ss_hot, because ngspice stopped with "timestep too small" at
        vrefp.
      - serious

@@ -105,18 +105,16 @@ made while drawing, and the failures met on the way.
 
 ## Results
 
-The sign-off run is `.ci/run` on commit 64cfc78, in a fresh clone with an empty HOME, started at 14:35 on
-2026-12-25, the first with ota1's CMFB sets split between its sides and loop1 reading both integration phases. It
-took 192 minutes (11544 s) on eight cores, over the 100 minutes that CI allows, and exited 0. `make test` passed.
-signoff/int1.toml ended SIGNOFF OPEN as before: DRC, LVS and extraction pass on the four drawn cells (ota1,
-integrator1, ota2 and bias), the planted 2% unit is caught by LVS, and int1_settle is open only because settle1 also
-simulates the summer, clockgen and dac_driver, which are not drawn into that configuration. signoff/dsmod.toml ended
-SIGNOFF OPEN: its spec check met 14 of 21 items, six rows got no figure from some of their runs because the
-simulation stopped with time step too small or the model bench passed its time-out (below), and the faults check
-caught three of its four planted faults, with every failed item on the open list. The reset row, met in that run,
-left the open list afterwards, and the reasons of the open rows were brought up to that run; no run with that list
-was made. The clone had no reference lock beside it, so both configurations printed the lock check as not
-applicable. Every figure below is from that run unless it names another.
+The sign-off run is `.ci/run` on commit b444172, in a fresh clone with an empty HOME, started at 22:05 on
+2026-12-25, the first with the block runs shared at each corner. It took 84 minutes (5058 s, 509 CPU-minutes) on
+eight cores and exited 0. `make test` passed. signoff/int1.toml ended SIGNOFF OPEN as before: DRC, LVS and extraction
+pass on the four drawn cells (ota1, integrator1, ota2 and bias), the planted 2% unit is caught by LVS, and
+int1_settle is open only because settle1 also simulates the summer, clockgen and dac_driver, which are not drawn
+into that configuration. signoff/dsmod.toml ended SIGNOFF OPEN: its spec check met 16 of 21 items, four rows got no
+figure from some of their runs because the simulation stopped with time step too small (below), and the faults
+check caught all four planted faults. Every failed item is on the open list. The clone had no reference lock beside
+it, so both configurations printed the lock check as not applicable. Every figure below is from that run unless it
+names another.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -133,16 +131,16 @@ applicable. Every figure below is from that run unless it names another.
 | model_agree, +0.3 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | model against extracted, dc |
 | tran_sndr | at least 62 dB | stopped at 4.65 us (open) | | | | extracted, sine |
 | power (core) | at most 2.2 mW | stopped with the sine record (open) | | | | extracted, sine |
-| sndr, median of 20 draws | at least 62 dB | 65.79 | past the time-out (open) | offset deck stopped (open) | 66.05 | model, comparator thresholds included |
-| sndr, lowest of 20 draws | | 62.91 | | | 63.46 | model, comparator thresholds included |
-| sndr_stretch (stretch) | at least 66 dB | 65.79 | | | 66.05 | model |
-| mismatch_loss | at most 3 dB | -0.07 | past the time-out (open) | offset deck stopped (open) | -0.07 | model |
-| comparator threshold σ, mV | | 19.23 | 15.40 | | 18.09 | model's comparator offset deck, 20 draws |
-| maximum stable input, dBFS | | -1.0 | | | -0.5 | model |
+| sndr, median of 20 draws | at least 62 dB | 65.73 | 66.04 | 65.62 | 65.86 | model, comparator thresholds included |
+| sndr, lowest of 20 draws | | 62.73 | 64.08 | 62.80 | 63.47 | model, comparator thresholds included |
+| sndr_stretch (stretch) | at least 66 dB | 65.73 | 66.04 | 65.62 | 65.86 | model |
+| mismatch_loss | at most 3 dB | 0.03 | 0.02 | -0.22 | 0.10 | model |
+| comparator threshold σ, mV | | 19.23 | 15.42 | 20.60 | 18.11 | model's comparator offset deck, 20 draws |
+| maximum stable input, dBFS | | -0.5 | -1.0 | -1.0 | -0.5 | model |
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
 | fs2_wiring (own) | at most 0.2 | 0.0072 | | | | schematic, impulse |
 | reset_release_cm (own) | at most 50 mV | | 8.8, 10.4, 12.3 (releases at 450, 475, 525 ns) | | | extracted, reset |
-| quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
+| quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.7 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
 | output race margin, ns | | 1.11 | 1.82 | 1.82 | 0.71 | extracted, routed logic, outputs |
 | output registers power, uW | | 7.35 | 5.62 | 6.13 | 9.41 | routed logic, outputs |
@@ -153,26 +151,25 @@ applicable. Every figure below is from that run unless it names another.
 The open rows and the reason for each are in `signoff/pending`. In short: with the offset-stored comparators the
 simulations stop with time step too small far more often than before. The ss_cold dc record at -0.45 FS stopped at
 all three maximum steps of the restart rule, the ss_cold and ff_cold records at +0.3 FS ran through at their second
-step, the sine record stopped at 4.65 us, and the model's comparator offset deck at ss_hot in draw 6, so those runs
-give no figure. The model bench at ss_cold passed its 60-minute limit while up to sixteen runs shared the eight
-cores (tt and ff_cold took 3557 and 3560 s). The last figures of the rows that lost them are from earlier sign-off
-runs: with the previous triode comparator (commit f0a2392) tran_sndr 63.43 dB, core power 0.846 mW, the sndr median
-at ss_hot 65.77 dB with ideal comparators and every dc record at ss_cold within 0.125% FS, and with the
-offset-stored comparators (commit 82c86f1) the sndr median at ss_cold 65.84 dB. The stops fall on or just after a
-clock edge, any change of the step sequence moves them, and at the last point before one the stack nodes inside
-the dac_driver's standard cells stand 0.19 V over the supply and 0.18 V under ground (design notes, Time-step stops
-with the offset-stored comparators). The restarts are also what took the run over 100 minutes. int1_settle is met
-with every drawn cell extracted but held to the schematic while settle1 uses blocks that are not drawn into its
-configuration.
+step, and the sine record stopped at 4.65 us, so those runs give no figure. The stops are the same as in the run on
+commit 64cfc78, because neither the decks nor the netlists of those records changed. The last figures of the rows
+that lost them are from earlier sign-off runs: with the previous triode comparator (commit f0a2392) tran_sndr
+63.43 dB, core power 0.846 mW and every dc record at ss_cold within 0.125% FS. The stops fall on or just after a
+clock edge, any change of the step sequence moves them, and at the last point before one the stack nodes inside the
+dac_driver's standard cells stand 0.19 V over the supply and 0.18 V under ground (design notes, Time-step stops with
+the offset-stored comparators). The model's comparator offset deck, which had stopped at ss_hot in draw 6, ran
+through in this run, since its held gain now comes from the threshold search at a 200 ps step and any change of the
+deck moves the stop. int1_settle is met with every drawn cell extracted but held to the schematic while settle1 uses
+blocks that are not drawn into its configuration.
 
 The reset row reads 8.8 to 12.3 mV since ota1's CMFB sets were split between its sides, against 21.0 to 23.2 mV
 before. The design notes had traced part of that excess to the unbalanced wiring of the CMFB capacitors (Clock coupling
 in the drawn first integrator).
 
 The comparators are offset-stored: each zeroes its preamplifier on its input capacitors while its summer set
-resets. Over the 8 mismatch samples at tt their worst threshold error referred to V is 26.2 to 82.8 mV, with an rms
-of 22.7 mV over the 64 thresholds (quantizer bench, schematic, sign-off runs on commits 82c86f1 and 64cfc78, the
-same as a run outside CI on commit 33655fa). That is inside the architecture's budget of 30 mV σ, but not inside the project's
+resets. Over the 8 mismatch samples at tt their worst threshold error referred to V is 26.2 to 82.7 mV, with an rms
+of 22.7 mV over the 64 thresholds (quantizer bench, schematic, sign-off run on commit b444172; 26.2 to 82.8 mV with
+the bench's earlier 50 ps step in the runs on commits 82c86f1 and 64cfc78). That is inside the architecture's budget of 30 mV σ, but not inside the project's
 own row of 15 mV, which stays open with its analysis and its four attempts (design notes, Second
 quantizer). The previous triode comparator reached 147 to 357 mV, and the active summer that was tried against the
 chosen design 58.5 to 292.7 mV. The model's rows carry the thresholds: each of its 20 draws takes the systematic
@@ -196,7 +193,7 @@ those runs can show; it does make the long records stop more often (above).
 ![Output spectrum at -3 dBFS](doc/sine_spectrum.png)
 
 The spectrum above is from the sine record of the sign-off run on commit f0a2392, with the previous triode
-comparator, because the records of the runs on 82c86f1 and 64cfc78 stopped. The noise rises at 40 dB a decade above the band and
+comparator, because the records of the runs on 82c86f1, 64cfc78 and b444172 stopped. The noise rises at 40 dB a decade above the band and
 falls again towards 10 MHz, where the zero at fs/2 sits. Its 63.43 dB lay 1.4 standard deviations under the median
 of the estimator over the model's start states in that run, so it was a low draw and not the modulator's margin.
 
@@ -204,18 +201,18 @@ Five faults are planted as patches on a copy of the project: ota2's Miller capac
 ota2_pm), path B of the fs/2 section left uncrossed (the model's sndr row, through the impulse bench), one path B
 unit of integrator1 drawn 2% large (lvs), the clockgen hold chain bypassed and y_a swapped with y_b (both
 logic_bench). The run on f0a2392 caught all five: four of four in the modulator's configuration (327 s) and the
-layout fault in the drawn integrator's. The runs on 82c86f1 and 64cfc78 caught four: ota2_miller_tenth,
-clockgen_hold_bypass and output_swap in the modulator's configuration and the layout fault in the drawn
-integrator's. fs2_uncrossed is counted as not caught, because the sndr row it is caught by got no figure at ss_hot
-without the fault (the offset deck stopped), and its run of the model bench at all four corners took 2050 and
-2629 s; it is on the open list.
+layout fault in the drawn integrator's. The run on b444172 caught all five again: the modulator's four in 88 s
+and the layout fault in the drawn integrator's. With fs2_uncrossed the impulse bench reads path B at +0.996 to
++0.998 of path A and the model's sndr median falls to 38.19 to 38.23 dB at the four corners. Its model runs took
+80 to 84 s each, because every block run but the impulse bench's has the same deck and files as in the spec check
+and was copied from it.
 
 ## Reading the transistor SNDR
 
 A 1024-sample record has 16 in-band bins, so its SNDR is a draw. The estimator (`measure/spectrum.py`, Hann window)
 fills the DC bins and the three signal bins from their counted neighbours. The model bench reads it over 200 start
-states of the model with the circuit's errors at tt: median 66.18 dB, standard deviation 2.08 dB
-(sign-off run on commit 64cfc78, model). Read the tran_sndr figure as such a draw, about ±2 dB around the modulator's real figure. The
+states of the model with the circuit's errors at tt: median 66.12 dB, standard deviation 2.06 dB
+(sign-off run on commit b444172, model). Read the tran_sndr figure as such a draw, about ±2 dB around the modulator's real figure. The
 margin of the SNDR rows comes from the model's 65536-sample records, never from this figure.
 
 ## Model
@@ -234,17 +231,20 @@ thresholds of each of the 20 draws, and states clipped at 0.3 V a side. Nothing 
 systematic thresholds (`threshold0_a_mv` to `threshold3_b_mv`) and the σ of the random parts
 (`threshold_sigma_mv`).
 
-The dc bench runs the same block simulations and the model at its corner and input, with no noise and no mismatch
-as in the transistor record, so its model takes the systematic thresholds alone, and prints agree_pct. The planted fault `fs2_uncrossed` (path B of the fs/2 section
+The dc bench runs its record first, then the same block simulations and the model at its corner and input, with no
+noise and no mismatch as in the transistor record, so its model takes the systematic thresholds alone, and prints
+agree_pct. The model bench and both dc runs at a corner simulate each block once: every block run is kept in
+`build/blocks` under a digest of its deck, the contents of the files that it includes and ngspice's version and
+start-up file, and a later run with the same digest waits for the first and copies its files. The dc runs give their
+block runs the corner's header without the dc input, which none of those decks reads. The planted fault `fs2_uncrossed` (path B of the fs/2 section
 taken straight) reaches the model through the impulse bench and drops model.sndr_db to about 38 dB.
 
 ## Maximum stable input
 
 The model's SNDR against input level (`doc/sndr_level.png`, at ss_cold from the run on commit 82c86f1)
 peaks near -3 dBFS and collapses above the maximum stable input. With the comparators' thresholds in the model,
-the SNDR stays within 6 dB of its peak up to -1.0 dBFS at tt and -0.5 dBFS at ff_cold (sign-off run on commit
-64cfc78, model); ss_cold and ss_hot gave no figure there, and the run on commit 82c86f1 gave -1.0 dBFS at ss_cold.
-Keep the input at or under -1 dBFS.
+the SNDR stays within 6 dB of its peak up to -0.5 dBFS at tt and ff_cold and -1.0 dBFS at ss_cold and ss_hot
+(sign-off run on commit b444172, model). Keep the input at or under -1 dBFS.
 
 ## Logic and flow
 
@@ -292,40 +292,38 @@ sign-off run.
 ## Simulation time
 
 Each ngspice run uses one thread. The times below are the analysis times that each deck prints, from the sign-off
-run on commit 82c86f1, in which up to sixteen runs shared eight cores, so they are larger than on an idle machine
-(the quantizer bench's nominal run took 278 s at tt alone and 1082 s inside that run's model bench).
+run on commit b444172. They are elapsed times, not CPU: for the first 45 minutes of that run sixteen runs shared the
+eight cores, so most of them are about twice what the same deck takes alone (settle1 at ss_hot took 64 s alone, 77
+to 80 s with eight copies at once and 151 to 160 s with sixteen, design notes, Sign-off time).
 
-| Bench | Circuit | Simulated | CPU time |
+| Bench | Circuit | Simulated | Analysis time |
 |---|---|---|---|
-| loop1, loop2, loop3 | one OTA in its network, AC, loop1 in both integration phases | | about 3 s for loop1 with the model load (run outside CI, commit caba993), about 1 s each for loop2 and loop3 |
-| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 104 to 113 s |
-| paths | the same fixture, one run a mismatch sample | 0.91 us | 116 to 137 s a sample |
-| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 66 s |
-| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 185 to 208 s (the stopped run 82 s) |
-| quantizer | summer, ladder, comparators, one run a mismatch sample | 4.2 us | 339 to 363 s a sample |
+| loop1, loop2, loop3 | one OTA in its network, AC, loop1 in both integration phases | | 1 to 6 s each |
+| settle1 | integrator1 (extracted), clockgen, dac_driver, integrator2 and summer as load | 0.81 us | 165 to 176 s |
+| paths | the same fixture, one run a mismatch sample | 0.91 us | 189 to 199 s a sample |
+| impulse | nyquist_section, summer, comparators, clockgen | 1.16 us | 157 s |
+| reset | whole modulator, one run a release time | 1.35 to 1.43 us | 406 to 449 s |
+| quantizer | summer, ladder, comparators, one run a mismatch sample | 4.2 us | 237 to 345 s a sample |
 | clockgen | clockgen and dac_driver as routed | | about 23 s (run outside CI, ss_cold) |
-| outputs | whole dsmod, output registers included | 2.7 us | 632 to 726 s |
-| model | unit capacitor, loop1 to loop3, three noise runs, settle1, impulse, the quantizer's threshold search and 21 runs of the comparator offset deck, then the model | | 2703 to 2741 s of block runs at low priority, 2780 to 2819 s wall |
-| dc | the model's block runs without the offset deck, then dsmod_core, one run an input | 21.7 us | 2536 to 2607 s a record that runs through, 3929 s for the tt record with one restart |
-| sine | dsmod_core | 52.9 us | stopped at 29.95 us after 41 minutes; 4600 s whole in the run on commit f0a2392 |
-| flow | OpenROAD, three blocks side by side, in `make all` | | 32 to 41 s wall each |
+| outputs | whole dsmod, output registers included | 2.7 us | 1349 to 1664 s |
+| model | unit capacitor, loop1 to loop3, three noise runs, settle1, the quantizer's threshold search, 21 runs of the comparator offset deck and impulse, each simulated once a corner and shared with the dc runs, then the model | | 1911 to 2016 s of block runs, 1998 to 2102 s wall |
+| dc | dsmod_core, one run an input, then the model from the shared block runs | 21.7 us | 3423 to 3489 s a record that runs through, 3639 and 4880 s for the ff_cold and ss_cold records at +0.3 FS with one restart |
+| sine | dsmod_core | 52.9 us | stopped at 4.65 us after 1182 s; 4600 s whole in the run on commit f0a2392 |
+| flow | OpenROAD, three blocks side by side, in `make all` | | 46 to 58 s wall each |
 
-The sine record is the longest path and stays in CI, because no record is shortened to fit. In the run on aab7900 it
-started 113 s into the modulator's benches and ended the spec check at 4155 s, while every other bench had ended by
-3243 s. signoff starts its runs in the order of the rows, so the eight dc records start with the sine. `.ci/run`
-gives the modulator fifteen runs at once, so that the short benches run beside the dc records instead of waiting for
-them, and runs the dc records, the model's block runs and the drawn integrator's configuration at a lower priority,
-so that the sine record keeps a whole core. The sine and dc decks keep the configuration's tolerances for the first
-microsecond and then loosen the time-step control, which the design notes show moves x1 by at most 0.04 mV with the
-same codes. Before that change the same record took 6419 s, run outside CI on a loaded machine. Most steps of a
-record fall in the 5 ns after a clock edge, where the truncation-error control sets them, and 86% of the CPU goes
-into evaluating the PSP devices, so fewer steps are the only large saving. The whole run took 76 minutes on aab7900,
-86 minutes on f0a2392, 128 minutes on 82c86f1 and 192 minutes (11544 s, 961 CPU-minutes) on 64cfc78, of which the
-planted faults after the spec check took 328, 327, 2051 and 2629 s. The runs on 82c86f1 and 64cfc78 are over the 100
-minutes that CI allows. Their dc records ran again from zero after five and four stops, the fault fs2_uncrossed
-runs the model bench, with its threshold search and offset runs, at all four corners, and in the run on 64cfc78 the
-decks took 1.6 to 1.8 times the CPU they take alone (settle1 at ss_hot 95 s alone, 150 to 172 s in that run). This
-is open (`signoff/pending`, ci_time). A machine of two cores could not hold this CI.
+The dc records are the longest runs. The bench starts its record at once and reads the model after it, by when the
+model bench at the same corner has stored the block runs, and the model bench and both dc runs at a corner simulate
+each block once (Model, above). `.ci/run` gives the modulator sixteen runs at once, so that the short benches run
+beside the dc records, and runs the drawn integrator's configuration at a lower priority. The sine and dc decks keep
+the configuration's tolerances for the first microsecond and then loosen the time-step control, which the design
+notes show moves x1 by at most 0.04 mV with the same codes. Most steps of a record fall in the 5 ns after a clock
+edge, where the truncation-error control sets them, and 86% of the CPU goes into evaluating the PSP devices, so fewer
+steps are the only large saving. In the run on b444172 the spec check of the modulator ended at 4900 s with the
+ss_cold record at +0.3 FS, which ran 14.8 us before its stop and then the whole record again, and the planted faults
+took 88 s after it. The whole run took 84 minutes (5058 s, 509 CPU-minutes), against 76 minutes on aab7900,
+86 minutes on f0a2392, 128 minutes on 82c86f1 and 192 minutes on 64cfc78, before the block runs were shared. The
+last sine record that ran through took 4600 s, in the run on f0a2392, so a sine record that runs through again will
+set the length of the run. A machine of two cores could not hold this CI.
 
 ## Using it
 

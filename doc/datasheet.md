@@ -96,10 +96,9 @@ show.
 
 ## Electrical characteristics
 
-Every figure below is from the sign-off run (`.ci/run` on commit 64cfc78, started at 14:35 on 2026-12-25), the
-first with ota1's CMFB sets split between its sides, unless it names another. In that run some simulations of six
-rows stopped with time step too small and the model bench at ss_cold passed its time-out, so those rows have no
-figure there and are open (Open items). The
+Every figure below is from the sign-off run (`.ci/run` on commit b444172, started at 22:05 on 2026-12-25), the
+first with the block runs shared at each corner, unless it names another. In that run some simulations of four rows
+stopped with time step too small, so those rows have no figure there and are open (Open items). The
 source column says what was simulated: "extracted" means that the bench simulated the extracted ota1 and integrator1
 with the other blocks as schematics with estimated wire loads, "routed" that the logic was the routed netlist with
 its extracted wire loads, and "model" that the figure is the model's, with parameters from block simulations at the
@@ -120,16 +119,16 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 | model_agree, +0.3 FS | at most 1% FS | 0.125 | 0 | 0 | 0.125 | model against extracted, dc |
 | tran_sndr | at least 62 dB | stopped at 4.65 us (open) | | | | extracted, sine |
 | power (core) | at most 2.2 mW | stopped with the sine record (open) | | | | extracted, sine |
-| sndr, median of 20 draws | at least 62 dB | 65.79 | past the time-out (open) | offset deck stopped (open) | 66.05 | model, comparator thresholds included |
-| sndr, lowest of 20 draws | | 62.91 | | | 63.46 | model, comparator thresholds included |
-| sndr_stretch (stretch) | at least 66 dB | 65.79 | | | 66.05 | model |
-| mismatch_loss | at most 3 dB | -0.07 | past the time-out (open) | offset deck stopped (open) | -0.07 | model |
-| comparator threshold σ, mV | | 19.23 | 15.40 | | 18.09 | model's comparator offset deck, 20 draws |
-| maximum stable input, dBFS | | -1.0 | | | -0.5 | model |
+| sndr, median of 20 draws | at least 62 dB | 65.73 | 66.04 | 65.62 | 65.86 | model, comparator thresholds included |
+| sndr, lowest of 20 draws | | 62.73 | 64.08 | 62.80 | 63.47 | model, comparator thresholds included |
+| sndr_stretch (stretch) | at least 66 dB | 65.73 | 66.04 | 65.62 | 65.86 | model |
+| mismatch_loss | at most 3 dB | 0.03 | 0.02 | -0.22 | 0.10 | model |
+| comparator threshold σ, mV | | 19.23 | 15.42 | 20.60 | 18.11 | model's comparator offset deck, 20 draws |
+| maximum stable input, dBFS | | -0.5 | -1.0 | -1.0 | -0.5 | model |
 | cap_ratio (stretch) | at most 0.1% | 0.00003 | 0.00003 | 0.00003 | 0.00003 | extracted, capratio (printed by the bench; signoff notes the stretch row as not measured, because the same figure at every corner shows that no corner bears on it) |
 | fs2_wiring (own) | at most 0.2 | 0.0072 | | | | schematic, impulse |
 | reset_release_cm (own) | at most 50 mV | | 8.8, 10.4, 12.3 (releases at 450, 475, 525 ns) | | | extracted, reset |
-| quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.8 over 8 samples (open) | | | | schematic, quantizer |
+| quantizer_thresholds (own) | at most 15 mV | 26.2 to 82.7 over 8 samples (open) | | | | schematic, quantizer |
 | output_codes (own) | 0 | 0 | 0 | 0 | 0 | extracted, routed logic, outputs |
 | output race margin, ns | | 1.11 | 1.82 | 1.82 | 0.71 | extracted, routed logic, outputs |
 | output registers power, uW | | 7.35 | 5.62 | 6.13 | 9.41 | routed logic, outputs |
@@ -146,7 +145,7 @@ same corner in the same run. The dc and sine records carry no mismatch. Corners:
 | Output registers (vddo) | 7.35 uW | outputs bench, extracted first integrator, routed logic, run on commit 64cfc78 |
 | Total, estimated | about 0.905 mW | against 2.2 mW in the specification |
 
-The sine records of the runs on commits 82c86f1 and 64cfc78 stopped, so the core's power with the offset-stored
+The sine records of the runs on commits 82c86f1, 64cfc78 and b444172 stopped, so the core's power with the offset-stored
 comparators is the sum above and not a simulated figure. The quantizer bench draws 43.8 uW at ss_cold, 47.7 uW at
 ss_hot and 73.0 uW at ff_cold (run on commit 82c86f1). The output registers draw 9.41 uW at ff_cold and 5.62 uW at
 ss_cold (outputs bench, run on commit 64cfc78).
@@ -157,10 +156,9 @@ ss_cold (outputs bench, run on commit 64cfc78).
 
 The model bench sweeps a -60 to +1 dBFS sine over four mismatch draws at every corner, with every state clipped at
 0.3 V a side. The SNDR peaks near -3 dBFS and stays within 6 dB of its peak up to the maximum stable input, above
-which the loop overloads and the SNDR collapses. With the comparators' thresholds in the model that is -1.0 dBFS
-at tt and -0.5 dBFS at ff_cold (sign-off run on commit 64cfc78, model), and -1.0 dBFS at ss_cold in the run on
-commit 82c86f1. ss_hot gave no figure in either run, and -0.5 dBFS in the run on commit f0a2392 with ideal
-comparators. The plot above is the model at ss_cold
+which the loop overloads and the SNDR collapses. With the comparators' thresholds in the model that is -0.5 dBFS
+at tt and ff_cold and -1.0 dBFS at ss_cold and ss_hot (sign-off run on commit b444172, model). The plot above is
+the model at ss_cold
 from the run on 82c86f1. Keep the input at or under -1 dBFS (-3 dBFS is 0.57 V differential peak, -1 dBFS
 0.71 V). After an overload of up to +3 dBFS that drops to
 -6 dBFS, the ideal loop shows no quantizer overload after a few hundred samples (`tools/stable_input.py`, model).
@@ -177,10 +175,10 @@ ss_hot and ff_cold), from the sign-off run on commit 82c86f1; its two ss_cold re
 
 The spectrum is the sine deck's 1024-sample record at tt on transistors, with the first integrator extracted and the
 logic routed, from the sign-off run on commit f0a2392 with the previous triode comparator, because the records of
-the runs on commits 82c86f1 and 64cfc78 stopped at 29.95 and 4.65 us. Its SNDR (63.43 dB) is one draw of a short record: the model bench
+the runs on commits 82c86f1, 64cfc78 and b444172 stopped at 29.95, 4.65 and 4.65 us. Its SNDR (63.43 dB) is one draw of a short record: the model bench
 read the same estimator over 200 start states of the model at tt with a median of 66.28 dB and a standard deviation
-of 2.11 dB in that run (66.39 and 1.92 dB with the comparators' thresholds in the run on 82c86f1, 66.18 and 2.08 dB in the run on
-64cfc78), so read the transistor figure as about ±2 dB around the modulator's real figure, and this one as a low draw. The
+of 2.11 dB in that run (66.39 and 1.92 dB with the comparators' thresholds in the run on 82c86f1, 66.12 and 2.06 dB in the run on
+b444172), so read the transistor figure as about ±2 dB around the modulator's real figure, and this one as a low draw. The
 margins of the SNDR rows come from the model's 65536-sample records.
 
 ![ota1 loop gain](ota1_loop.png)
@@ -217,19 +215,16 @@ dummies, the switches in the strip between the rows, and ota1 to the right (`mak
 The IP is not signed off. These items are open, each with its reason in `signoff/pending`:
 
 - Comparator thresholds. The offset-stored comparators put the worst threshold error referred to V at 26.2 to
-  82.8 mV over the quantizer bench's 8 mismatch samples at tt (rms 22.7 mV over 64 thresholds; schematic, sign-off
-  runs on commits 82c86f1 and 64cfc78), inside the architecture's budget of 30 mV σ but over the project's own row of
+  82.7 mV over the quantizer bench's 8 mismatch samples at tt (rms 22.7 mV over 64 thresholds; schematic, sign-off
+  run on commit b444172), inside the architecture's budget of 30 mV σ but over the project's own row of
   15 mV. The model's SNDR figures above include each draw's thresholds. The analysis and the attempts are in
   `signoff/pending` and the design notes.
-- Simulations that stop. In the sign-off run on commit 64cfc78 the ss_cold dc record at -0.45 FS stopped at all
-  three maximum steps of the restart rule, the sine record at 4.65 us and the model's comparator offset deck at
-  ss_hot in one draw, each with time step too small on or just after a clock edge, and the model bench at ss_cold
-  passed its 60-minute limit. dc_function, model_agree, tran_sndr, power, sndr and mismatch_loss lack those
-  figures. The other seven dc records meet both dc rows, those at ss_cold and ff_cold and +0.3 FS after one
-  restart. Until the stops are mended (design notes, Time-step stops with the offset-stored comparators), the
-  transistor SNDR and the core power with these comparators are not simulated.
-- The sign-off run took over 100 minutes, because the stopped dc records ran again from zero and the decks shared
-  eight cores sixteen at a time.
+- Simulations that stop. In the sign-off run on commit b444172 the ss_cold dc record at -0.45 FS stopped at all
+  three maximum steps of the restart rule and the sine record at 4.65 us, each with time step too small on or just
+  after a clock edge. dc_function, model_agree, tran_sndr and power lack those figures. The other seven dc records
+  meet both dc rows, those at ss_cold and ff_cold and +0.3 FS after one restart. Until the stops are mended (design
+  notes, Time-step stops with the offset-stored comparators), the transistor SNDR and the core power with these
+  comparators are not simulated.
 - The quantizer is not drawn, and the review of the chosen quantizer left six tests not built (metastability near
   a threshold at ss_cold, latch timing, the budget split by runs, the common mode moved, the offset deck through a
   shared summing node with a noise estimate, and phase skew).

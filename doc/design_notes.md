@@ -175,6 +175,12 @@ next steps are the ones listed before, a realistic leakage path for the standard
 Newton-limiting option or a damped model for the kit's PSP devices, and then a restart rule for the sine and reset
 decks as well, or a rule that survives a stop without a whole record of CPU.
 
+- **The offset deck's stop at ss_hot moved away.** Draw 6 of the model's comparator offset deck at ss_hot, which
+  stopped at 798.76 ns in the runs on commits 82c86f1 and 64cfc78, ran through in the sign-off run of commit
+  b444172. The deck takes the held gain as a parameter, and the held gain now comes from the threshold search at
+  a 200 ps step, so the deck and its step sequence changed. This is no mend of the cause, only one more case of a
+  stop that moves with the step sequence.
+
 ## Layout
 
 integrator1 is drawn by `layout/integrator1.py` around the ota1 cell of `layout/ota1.py`, and `make layout` writes both into `build/layout/`. The 16 sampling units and the 8 CI1 units form two rows of twelve, and a ring of 32 dummy units surrounds them. The upper row reads `ap bp cp cn bn an ap bp cp cn bn an` (a for path A, b for path B, c for CI1, then the side), and the lower row is its point reflection. Every group of four units therefore has its centroid at the centre of the array, so linear gradients cancel between the paths and between the sides, and the array is its own mirror image with p and n exchanged.
@@ -541,3 +547,37 @@ The same cut locates the rest. Deleting the 148 couplings of the DAC control lin
   alone on the machine): `restarts = 0`, error 0.125% FS, agree_pct 0.125, 1907 s of CPU for the record. The new
   comparators change the step sequence, so this says nothing about the cause of the stop, and the restart rule
   stays for the records that may stop again.
+
+## Sign-off time
+
+- **The sign-off run took 192 minutes.** `.ci/run` on commit 64cfc78 took 11544 s on eight cores, and CI stops a run
+  at 7200 s. Three causes were found in its logs. Each corner simulated the same block runs three times, in the
+  model bench and in both dc runs, and each dc record began only after them. The quantizer's threshold search, the
+  longest block run, took 278 s alone at tt with the bench's 50 ps maximum step and 1538 s inside that run. The
+  planted fault fs2_uncrossed ran three of its four model runs at once and the fourth after them, 2629 s after the
+  spec check. The times that ngspice prints are elapsed times, not CPU: settle1 at ss_hot took 64 s alone, 77 to 80 s
+  with eight copies at once and 151 to 160 s with sixteen (scratch copies of that run's deck), so sixteen runs on
+  the eight cores do the same work as eight, each at half speed, and the "1.6 to 1.8 times the CPU" read from that
+  run was this sharing.
+- **Mend.** Each block run is now kept in `build/blocks` under a digest of its deck, the contents of the project
+  files that it includes and ngspice's version and start-up file, and a later run at the same corner waits on a
+  lock and copies the first run's files. The dc bench gives its block runs the corner's header without the dc input,
+  so both dc runs and the model bench share them, and it runs its record first and reads the model after it. The
+  quantizer bench and the search take a 200 ps maximum step. `.ci/run` gives the modulator sixteen runs at once.
+- **A shared run must not run at a lower priority.** In a CI run of commit a22f920, stopped by hand, both dc runs at
+  ff_cold waited on the model bench's quantizer search, which ran at nice 10 beside fifteen runs at nice 0 and had
+  3 minutes of CPU after 23. Every block run now runs at normal priority.
+- **The 200 ps step checked against 50 ps.** Scratch copies of the quantizer decks of the run on commit 64cfc78 were
+  run with a 200 ps maximum step. The held gain moved by at most 0.01% at the four corners, and the thresholds of
+  mismatch samples 1 and 4 by at most 0.05 mV (worst error 26.23 to 26.20 mV and 82.76 to 82.74 mV). Without
+  mismatch, three thresholds within 2 mV of the ideal fell on the other side of the search's last step, 4 mV away
+  (tt threshold 0 from +2.0 to +6.0 mV, ff_cold thresholds 1 and 2 of set A from -2.0 to +2.0 mV), which is the
+  search's resolution. The decision delay moved by 0.5% on the two samples and by 0.14 ns at tt without mismatch,
+  where the changed near-tie put another decision among those it reads. The same change on the comparator offset
+  deck, from 200 to 500 ps, moved a threshold by one search step (3.9 mV) in four of six draws, so that deck keeps
+  200 ps.
+- **Result.** The sign-off run of commit b444172 (`.ci/run` in a fresh clone with an empty HOME) took 84 minutes
+  (5058 s, 509 CPU-minutes). The dc records started within 3 minutes and ended between 3430 and 3650 s, except the
+  ss_cold record at +0.3 FS, which stopped at 14.8 us with the 2.5 ns step, ran through at 2.4 ns and ended the spec
+  check at 4900 s. The fault fs2_uncrossed ran its four model runs at once, each in 80 to 84 s, because every block
+  run but the impulse bench's had the deck and files of the spec check and was copied from it.
