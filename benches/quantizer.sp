@@ -137,8 +137,8 @@ save v(vdd) i(vdd) v(latch) v(t0) v(t1) v(t2) v(t3) v(xq.rh2) v(xq.rh1) v(xq.rl1
 + v(search) v(acc0a) v(acc0b) v(acc1a) v(acc1b) v(acc2a) v(acc2b) v(acc3a) v(acc3b)
 * Start from zero. With mismatch the latches can have no operating point that
 * ngspice finds, even by its transient fallback, and the first half period
-* (p2) is not judged anyway. A 200 ps maximum step gives the thresholds of a
-* 50 ps step within 0.05 mV at a third of the CPU.
+* (p2) is not judged anyway. A 200 ps maximum step moves a threshold by at
+* most one search step against 50 ps, at about a third of the CPU.
 tran 20p 4200n 0 200p uic
 rusage time
 
