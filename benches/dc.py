@@ -21,6 +21,7 @@ RELEASE_SAMPLES = 8
 # A record that stops is run again from zero with the next maximum step, which changes the whole step sequence.
 # Newton's stops move with the step sequence, and a snapshot restart is not possible here (design notes).
 STEPS = ("2.5n", "2.4n", "2.3n")
+TRAN = re.compile(r"(\s*\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.I)
 STOPPED = re.compile(r"\s*progress: the simulation stopped at (\S+) s")
 INPUT = re.compile(r"\s*\.param\s+input_fs\s*=", re.I)
 
@@ -57,6 +58,16 @@ def agree_pct(model_fs, transistor_fs):
     return 100.0 * abs(model_fs - transistor_fs)
 
 
+def with_step(deck, step):
+    """The deck with the given maximum step on its one .tran line."""
+    found = [index for index, line in enumerate(deck) if TRAN.match(line)]
+    if len(found) != 1:
+        raise blocks.BlockError(f"the dc deck holds {len(found)} .tran lines with uic, not one")
+    changed = list(deck)
+    changed[found[0]] = TRAN.sub(lambda match: match[1] + step + match[3], deck[found[0]])
+    return changed
+
+
 def without_input(header):
     """The corner's header less the line that sets the dc input."""
     lines = header.splitlines(keepends=True)
@@ -83,7 +94,7 @@ def run_record(folder, deck, steps=STEPS):
     for restarts, step in enumerate(steps):
         name = "dc" if restarts == 0 else f"dc_{step}"
         try:
-            text = blocks.simulate(folder, name, blocks.with_max_step(deck, step))
+            text = blocks.simulate(folder, name, with_step(deck, step))
             return text, restarts, cpu + blocks.cpu_seconds(text)
         except blocks.BlockError:
             text = (Path(folder) / f"{name}.log").read_text()

@@ -22,7 +22,6 @@ BENCHES = ROOT / "benches"
 FAILED = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", re.I)
 PROGRESS = re.compile(r"\s*progress:")
 INCLUDE = re.compile(r"\s*\.include\s+(\S+)", re.I)
-TRAN = re.compile(r"(\s*\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.I)
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STORE = ROOT / "build" / "blocks"
 REUSED = "* reused from "
@@ -65,16 +64,6 @@ def failures(text, may_fail=()):
     """Error lines of an ngspice log, less the failed measurements that the deck allows by name."""
     allowed = re.compile(rf"\s*Error:\s*measure\s+({'|'.join(map(re.escape, may_fail))})\s", re.I)
     return [line.strip() for line in text if FAILED.match(line) and not (may_fail and allowed.match(line))]
-
-
-def with_max_step(deck, step):
-    """The deck with the given maximum step on its one transient line that starts from zero."""
-    found = [index for index, line in enumerate(deck) if TRAN.match(line)]
-    if len(found) != 1:
-        raise BlockError(f"the deck holds {len(found)} tran lines with uic, not one")
-    changed = list(deck)
-    changed[found[0]] = TRAN.sub(lambda match: match[1] + step + match[3], deck[found[0]])
-    return changed
 
 
 def expanded(lines, parent=None):

@@ -26,16 +26,16 @@ DECK = ["* Modulator at a DC input", "r1 a 0 1k", ".tran 0.1n 21.7u 0 2.5n uic",
 
 # Maximum step of the deck
 def test_the_step_replaces_only_the_maximum_step_of_the_tran_line():
-    changed = blocks.with_max_step(DECK, "2.4n")
+    changed = dc.with_step(DECK, "2.4n")
     assert changed[2] == ".tran 0.1n 21.7u 0 2.4n uic"
     assert changed[:2] == DECK[:2] and changed[3:] == DECK[3:]
 
 
 def test_a_deck_without_one_tran_line_fails():
     with pytest.raises(blocks.BlockError):
-        blocks.with_max_step([line for line in DECK if not line.startswith(".tran")], "2.4n")
+        dc.with_step([line for line in DECK if not line.startswith(".tran")], "2.4n")
     with pytest.raises(blocks.BlockError):
-        blocks.with_max_step([*DECK, ".tran 0.1n 1u 0 1n uic"], "2.4n")
+        dc.with_step([*DECK, ".tran 0.1n 1u 0 1n uic"], "2.4n")
 
 
 # Reading a stop from the log

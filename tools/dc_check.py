@@ -78,7 +78,7 @@ def main():
     def run(step):
         folder = arguments.folder / f"check_{step}"
         print(f"check: record of {arguments.record} us with a {step} maximum step", file=sys.stderr, flush=True)
-        text = blocks.simulate(folder, "dc", blocks.with_max_step(deck, step), nice=10)
+        text = blocks.simulate(folder, "dc", dc.with_step(deck, step), nice=10)
         return wave.read(folder / "dc.txt", ["time", *codes.BITS, *X1]), blocks.cpu_seconds(text)
 
     with ThreadPoolExecutor(2) as pool:
